@@ -1,0 +1,16 @@
+* lutra_bias operating point
+.include point.inc
+.include cells/lutra_bias.spice
+.options savecurrents
+
+VCC vcc 0 {vcc}
+ITRIM 0 iref {itrim}
+X1 iref vb vcc 0 lutra_bias
+
+.control
+set num_threads=1
+op
+echo STATE
+print all
+.endc
+.end

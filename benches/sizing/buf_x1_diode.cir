@@ -1,0 +1,22 @@
+* lutra_buf_x1 operating point, diode headroom
+.include point.inc
+.include cells/lutra_bias.spice
+.include headroom_alt.spice
+.options savecurrents
+
+VCC vcc 0 {vcc}
+ITRIM 0 iref {itrim}
+X1 iref vb vcc 0 lutra_bias
+
+* drive the inputs at L0, state 0 has A high
+VA vcc a {0.3*state}
+VAN vcc a_n {0.3*(1-state)}
+X2 a a_n y y_n vb vcc 0 lutra_buf_x1_diode
+
+.control
+set num_threads=1
+op
+echo STATE
+print all
+.endc
+.end

@@ -1,0 +1,54 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lutra_bias
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE 35.520 BY 50.400 ;
+  SYMMETRY X Y ;
+  PIN IREF
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 17.840 1.440 18.640 ;
+    END
+  END IREF
+  PIN VB
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 5.280 35.520 6.240 ;
+    END
+  END VB
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 46.560 35.520 50.400 ;
+    END
+  END VCC
+  PIN VEE
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.000 35.520 3.840 ;
+    END
+  END VEE
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 35.520 50.400 ;
+    LAYER Metal2 ;
+      RECT 0.000 0.000 35.520 50.400 ;
+    LAYER Metal3 ;
+      RECT 1.440 6.480 34.080 46.320 ;
+  END
+END lutra_bias
+
+END LIBRARY

@@ -1,0 +1,146 @@
+"""Kit devices"""
+
+import contextlib
+import io
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import rules
+from .template import snap
+
+LIBRARY = "SG13_dev"
+VIA = 0.19
+VIA_END = 0.05
+PAD = round(VIA + 2 * VIA_END, 3)
+
+
+def load_library():
+    """Load the kit's PCell library into the klayout module once."""
+    if db.Library.library_by_name(LIBRARY) is None:
+        python = rules.kit_root() / "libs.tech" / "klayout" / "python"
+        for folder in (python / "pycell4klayout-api" / "source" / "python", python):
+            if str(folder) not in sys.path:
+                sys.path.insert(0, str(folder))
+        # The library prints a warning per PCell when psutil is missing; keep it quiet.
+        with contextlib.redirect_stdout(io.StringIO()):
+            import sg13g2_pycell_lib  # noqa: F401
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise rules.RuleError(f"the kit's PCell library {LIBRARY} did not load")
+    return library
+
+
+@dataclass
+class Access:
+    """Where a terminal meets its Metal2 column, in device coordinates (um)."""
+    terminal: str
+    x: float
+    y: float
+
+
+@dataclass
+class Device:
+    """One kit device with its terminals' columns and the metal that reaches them."""
+    name: str
+    kind: str
+    params: dict
+    cell: object
+    box: db.DBox
+    access: dict
+    metal1: list = field(default_factory=list)
+    metal2: list = field(default_factory=list)
+    via1: list = field(default_factory=list)
+    keepout2: list = field(default_factory=list)
+    spice: str = ""
+
+
+def _pcell(layout, kind, params):
+    load_library()
+    cell = layout.create_cell(kind, LIBRARY, params)
+    if cell is None:
+        raise rules.RuleError(f"the kit's PCell {kind} could not be made with {params}")
+    return cell
+
+
+def _pins(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    return sorted((shape.dbbox() for shape in cell.shapes(index).each()), key=lambda box: box.center().y)
+
+
+def _via_pad(x, y):
+    half = PAD / 2
+    return db.DBox(x - half, y - half, x + half, y + half), db.DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def npn13g2(layout, name, nx=1):
+    """An npn13G2 with nx emitters; B leaves on the left, E on the right and C up the middle."""
+    cell = _pcell(layout, "npn13G2", {"Nx": nx})
+    box = cell.dbbox()
+    collector_bar, base_bar = None, None
+    bars = _pins(layout, cell, (8, 2))
+    base_bar, collector_bar = bars[0], bars[-1]
+    emitter = _pins(layout, cell, (10, 2))[0]
+    plate = db.DBox(box.left + 2.425, -0.785, box.right - 2.425, 0.77)
+    device = Device(name, "npn13G2", {"Nx": nx}, cell, box, {},
+                    spice=f"npn13G2 Nx={nx}")
+
+    # base: bar stretched left to its column
+    base_x = snap(box.left + 1.05)
+    base_y = snap(base_bar.center().y)
+    pad, via = _via_pad(base_x, base_y)
+    device.metal1 += [db.DBox(pad.left, base_bar.bottom, base_bar.left + 0.1, base_bar.top), pad]
+    device.via1.append(via)
+    device.access["B"] = Access("B", base_x, base_y)
+
+    # collector: pad on top of the bar
+    collector_x = snap(collector_bar.center().x)
+    collector_y = snap(collector_bar.top + 0.1)
+    pad, via = _via_pad(collector_x, collector_y)
+    device.metal1.append(db.DBox(pad.left, collector_bar.bottom, pad.right, pad.top))
+    device.via1.append(via)
+    device.access["C"] = Access("C", collector_x, collector_y)
+
+    # emitter: plate stretched right to its column
+    emitter_x = snap(box.right - 1.05)
+    device.metal2.append(db.DBox(emitter.right - 0.1, -0.3, emitter_x + 0.2, 0.3))
+    device.access["E"] = Access("E", emitter_x, 0.0)
+    device.keepout2.append(plate)
+    return device
+
+
+def resistor(layout, name, kind, w, l):
+    """An rsil or rppd strip along y; the top end leaves up its middle, the bottom end 1.44 um to the right."""
+    cell = _pcell(layout, kind, {"w": f"{w}u", "l": f"{l}u"})
+    box = cell.dbbox()
+    bottom, top = _pins(layout, cell, (8, 2))[0], _pins(layout, cell, (8, 2))[-1]
+    device = Device(name, kind, {"w": w, "l": l}, cell, box, {},
+                    spice=f"{kind} w={w}e-6 l={l}e-6")
+
+    # top end
+    top_x, top_y = snap(top.center().x), snap(top.center().y)
+    pad, via = _via_pad(top_x, top_y)
+    device.metal1.append(pad)
+    device.via1.append(via)
+    device.access["PLUS"] = Access("PLUS", top_x, top_y)
+
+    # bottom end, moved aside so both columns can run past the strip
+    bottom_x, bottom_y = snap(top_x + 1.44), snap(bottom.center().y)
+    pad, via = _via_pad(bottom_x, bottom_y)
+    device.metal1 += [db.DBox(bottom.left, bottom.bottom, pad.left + 0.1, bottom.top), pad]
+    device.via1.append(via)
+    device.access["MINUS"] = Access("MINUS", bottom_x, bottom_y)
+    device.box = db.DBox(box.left, box.bottom, max(box.right, pad.right + 0.3), box.top)
+    return device
+
+
+def ptap1(layout, w, l):
+    return _pcell(layout, "ptap1", {"w": f"{w}u", "l": f"{l}u"})
+
+
+def cmim(layout, w, l):
+    return _pcell(layout, "cmim", {"w": f"{w}u", "l": f"{l}u"})

@@ -1,0 +1,188 @@
+"""Slice description and drawing"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import devices, template
+from .template import LAYERS, snap
+
+SUPPLIES = ("VCC", "VEE")
+
+
+@dataclass
+class Part:
+    """A device of a slice: its kind, size, region, orientation and terminal nets."""
+    name: str
+    kind: str
+    size: dict
+    region: str
+    pins: dict
+    mirror: bool = False
+
+
+@dataclass
+class Slice:
+    """What a generator hands to placement, routing and drawing."""
+    name: str
+    parts: list
+    currents: dict
+    pairs: list = field(default_factory=list)
+    mirrored: list = field(default_factory=list)
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    ports: tuple = ()
+
+    def build(self, layout):
+        """Make the kit devices of every part."""
+        self.devices = []
+        for part in self.parts:
+            if part.kind == "npn13G2":
+                device = devices.npn13g2(layout, part.name, part.size.get("Nx", 1))
+            else:
+                device = devices.resistor(layout, part.name, part.kind, part.size["w"], part.size["l"])
+            device.region, device.mirror, device.pins = part.region, part.mirror, part.pins
+            self.devices.append(device)
+        return self.devices
+
+    # geometry of a device in the slice
+    def box(self, device):
+        box = device.box
+        return db.DBox(-box.right, box.bottom, -box.left, box.top) if device.mirror else box
+
+    def origin_y(self, device):
+        if device.region == "low":
+            return snap(template.LOW_REGION[0] - device.box.bottom)
+        return snap(template.HIGH_REGION[1] - device.box.top)
+
+    def column_x(self, device, terminal):
+        x = device.access[terminal].x
+        return -x if device.mirror else x
+
+    def terminal_y(self, device, terminal):
+        return round(self.origin_y(device) + device.access[terminal].y, 3)
+
+    def transform(self, device, x):
+        return db.DCplxTrans(1, 180 if device.mirror else 0, device.mirror, x, self.origin_y(device))
+
+    # nets
+    def connections(self):
+        for device in self.devices:
+            for terminal, net in device.pins.items():
+                yield device, terminal, net
+
+    def band_nets(self):
+        nets = []
+        for _, _, net in self.connections():
+            if net not in SUPPLIES and net != "VB" and net not in nets:
+                nets.append(net)
+        return nets
+
+    def lane_edge(self, net):
+        if net in self.inputs:
+            return "left"
+        if net in self.outputs:
+            return "right"
+        return None
+
+    def jogs(self, width):
+        """Where each port net leaves its lane for its own track: just inside the edge band."""
+        found = {}
+        for index, net in enumerate(self.inputs):
+            found[net] = (snap(template.EDGE_BAND + 0.72 + template.PAIR_PITCH * index),
+                          template.LANE_P if index == 0 else template.LANE_N)
+        for index, net in enumerate(self.outputs):
+            found[net] = (snap(width - template.EDGE_BAND - 0.72 - template.PAIR_PITCH * index),
+                          template.LANE_P if index == 0 else template.LANE_N)
+        return found
+
+    def wire_width(self, net):
+        current = self.currents.get(net, 0.0)
+        if current > template.WIDE_CURRENT_MA:
+            return template.WIDE_WIRE
+        if current > template.BASE_CURRENT_MA:
+            return template.BIAS_WIRE
+        return template.BASE_WIRE
+
+
+class Drawing:
+    """A slice's top cell and the shapes that go into it."""
+
+    def __init__(self, layout, name, width):
+        self.layout, self.width = layout, width
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def pin(self, net, metal, left, bottom, right, top):
+        self.box(f"{metal}.pin", left, bottom, right, top)
+        index = self.layout.layer(*LAYERS[f"{metal}.label"])
+        centre = db.DPoint(snap((left + right) / 2), snap((bottom + top) / 2))
+        self.cell.shapes(index).insert(db.DText(net, db.DTrans(centre)))
+
+    def vias(self, layer, left, bottom, right, top, pitch=0.48, size=devices.VIA):
+        """Fill a box with an array of vias centred on the pitch grid."""
+        first_x = snap(left + pitch / 2)
+        first_y = snap(bottom + pitch / 2)
+        y = first_y
+        while y + size / 2 <= top - 0.05 + 1e-9:
+            x = first_x
+            while x + size / 2 <= right - 0.05 + 1e-9:
+                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+                x = snap(x + pitch)
+            y = snap(y + pitch)
+
+
+def draw_frame(drawing, lanes=True):
+    """Rails, substrate ring, the VB track and their pins."""
+    width = drawing.width
+    band = template.PIN_LENGTH
+
+    # rails with Via1 and Via2 arrays
+    for net, (bottom, top) in (("VEE", template.VEE_RAIL), ("VCC", template.VCC_RAIL)):
+        for metal in template.RAIL_METALS:
+            drawing.box(metal, 0, bottom, width, top)
+        drawing.vias("Via1", 0, bottom, width, top)
+        drawing.vias("Via2", 0, bottom, width, top)
+        for left in (0, width - band):
+            drawing.pin(net, template.PIN_METAL, left, bottom, left + band, top)
+
+    # VB track
+    bottom, top = template.VB_TRACK
+    drawing.box(template.VB_METAL, 0, bottom, width, top)
+    for left in (0, width - band):
+        drawing.pin("VB", template.PIN_METAL, left, bottom, left + band, top)
+
+    # substrate ring: bottom under the VEE rail, sides, top below the VCC rail
+    ring = template.RING_WIDTH
+    inset = template.RING_ACTIV_INSET
+    ring_top = template.RING_TOP[1]
+    segments = [
+        (0, 0, width, ring),
+        (0, 0, ring, ring_top),
+        (width - ring, 0, width, ring_top),
+        (0, ring_top - ring, width, ring_top),
+    ]
+    for left, bottom, right, top in segments:
+        drawing.box("pSD", left, bottom, right, top)
+        drawing.box("Metal1", left, bottom, right, top)
+        drawing.box("Activ", left + inset, bottom + inset, right - inset, top - inset)
+    _ring_contacts(drawing, width, ring, ring_top)
+
+
+def _ring_contacts(drawing, width, ring, ring_top):
+    size, pitch = 0.16, 0.48
+    centre = ring / 2
+    points = set()
+    steps_x = round(width / pitch)
+    steps_y = round(ring_top / pitch)
+    for step in range(1, steps_x):
+        points.add((step * pitch, centre))
+        points.add((step * pitch, ring_top - centre))
+    for step in range(1, steps_y):
+        points.add((centre, step * pitch))
+        points.add((width - centre, step * pitch))
+    for x, y in sorted(points):
+        drawing.box("Cont", x - size / 2, y - size / 2, x + size / 2, y + size / 2)

@@ -1,0 +1,11 @@
+"""Slice generators"""
+
+from . import bias, buf, gap, tail
+
+SLICES = {
+    "lutra_bias": bias.lutra_bias,
+    "lutra_tail": tail.lutra_tail,
+    "lutra_gap": gap.lutra_gap,
+    "lutra_buf_x1": buf.lutra_buf_x1,
+    "lutra_buf_x2": buf.lutra_buf_x2,
+}

@@ -1,0 +1,87 @@
+"""Slice template"""
+
+# grid and outline
+GRID = 0.005
+ORIGIN_GRID = 0.48
+WIDTH_STEP = 0.96
+HEIGHT = 50.40
+
+# rails, stacked Metal1 to Metal3 along the top and bottom edges
+RAIL_WIDTH = 3.84
+RAIL_METALS = ("Metal1", "Metal2", "Metal3")
+VEE_RAIL = (0.0, RAIL_WIDTH)
+VCC_RAIL = (HEIGHT - RAIL_WIDTH, HEIGHT)
+
+# tail-bias line
+VB_METAL = "Metal3"
+VB_WIDTH = 0.96
+VB_CENTRE = 5.76
+VB_TRACK = (VB_CENTRE - VB_WIDTH / 2, VB_CENTRE + VB_WIDTH / 2)
+
+# substrate ring, tied to VEE
+RING_WIDTH = 0.96
+# The ring's Activ sits 0.12 um inside its pSD on every side, so that a lone slice
+# meets pSD.c1 and the Activ of two abutted slices keeps Act.b apart.
+RING_ACTIV_INSET = 0.12
+# The top segment stops 0.48 um below the VCC rail to keep M1.e from the rail.
+RING_TOP = (VCC_RAIL[0] - 0.48 - RING_WIDTH, VCC_RAIL[0] - 0.48)
+
+# signal wiring
+PAIR_PITCH = 1.44
+PAIR_TO_PAIR = 2.88
+BIAS_WIRE = 0.80
+BASE_WIRE = 0.40
+BASE_CURRENT_MA = 0.05
+WIDE_WIRE = 3.0
+WIDE_PITCH = 4.32
+WIDE_CURRENT_MA = 2.4
+EDGE_BAND = 1.44
+
+# floorplan: device regions and the Metal3 track band between them
+LOW_REGION = (4.32, 13.44)
+TRACKS = tuple(round(13.92 + 1.44 * index, 3) for index in range(7))
+HIGH_REGION = (23.52, RING_TOP[0] - 0.48)
+
+# lanes: the input lane at the left edge and the output lane at the right edge share
+# these heights, so that a slice's output meets the next slice's input by abutment
+LANE_P = TRACKS[3]
+LANE_N = TRACKS[4]
+LANE_METAL = "Metal3"
+
+# pins
+PIN_METAL = "Metal3"
+PIN_LENGTH = 0.96
+
+# supply
+VCC_NOMINAL = 3.6
+VCC_RANGE = (3.42, 3.78)
+TEMPERATURE_RANGE = (0, 85)
+
+# headroom of each stack: tail node, feasible headroom drop and the chosen drop, in V
+HEADROOM = {
+    "cml_buffer": {"tail_node": "VCC - Vbe", "feasible": (1.47, 1.67), "chosen": 1.56},
+    "ecl_latch": {"tail_node": "VCC - 2 Vbe", "feasible": (0.61, 0.79), "chosen": 0.70},
+    "e2cl_latch": {"tail_node": "VCC - 3 Vbe", "feasible": None, "chosen": None},
+}
+DEGENERATION_V = 0.20
+
+# GDS layers of the kit
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TEXT": (63, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
+}
+
+
+def snap(value, step=GRID):
+    """Round a length in um to the drawing grid."""
+    return round(round(value / step) * step, 3)
+
+
+def slice_width(width):
+    """Round a width up to the slice width step."""
+    steps = -(-round(width / GRID) // round(WIDTH_STEP / GRID))
+    return round(steps * WIDTH_STEP, 3)
