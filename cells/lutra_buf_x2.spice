@@ -4,12 +4,8 @@ XRL1 VCC Y_N VEE rsil w=1.4u l=29.25u
 XRL2 VCC Y VEE rsil w=1.4u l=29.25u
 XQ1 Y_N A S VEE npn13G2 Nx=2
 XQ2 Y A_N S VEE npn13G2 Nx=2
-XRHA S RH_1 VEE rsil w=1.4u l=26u
-XRHB RH_1 RH_2 VEE rsil w=1.4u l=26u
-XRHC RH_2 RH_3 VEE rsil w=1.4u l=26u
-XRHD RH_3 RH_4 VEE rsil w=1.4u l=26u
-XRHE RH_4 RH_5 VEE rsil w=1.4u l=26u
-XRHF RH_5 TC VEE rsil w=1.4u l=26u
+XQDA S S DH VEE npn13G2 Nx=8
+XQDB DH DH TC VEE npn13G2 Nx=8
 XQT TC VB TE VEE npn13G2 Nx=4
 XRE TE VEE VEE rppd w=4u l=1.28u
 .ends lutra_buf_x2

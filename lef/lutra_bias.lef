@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO lutra_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 35.520 BY 50.400 ;
+  SIZE 80.640 BY 50.400 ;
   SYMMETRY X Y ;
   PIN IREF
     DIRECTION INOUT ;
@@ -20,7 +20,7 @@ MACRO lutra_bias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 35.520 6.240 ;
+        RECT 0.000 5.280 80.640 6.240 ;
     END
   END VB
   PIN VCC
@@ -29,7 +29,7 @@ MACRO lutra_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 35.520 50.400 ;
+        RECT 0.000 46.560 80.640 50.400 ;
     END
   END VCC
   PIN VEE
@@ -38,16 +38,16 @@ MACRO lutra_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 35.520 3.840 ;
+        RECT 0.000 0.000 80.640 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 35.520 50.400 ;
+      RECT 0.000 0.000 80.640 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 35.520 50.400 ;
+      RECT 0.000 0.000 80.640 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 34.080 46.320 ;
+      RECT 1.440 6.480 79.200 46.320 ;
   END
 END lutra_bias
 

@@ -65,7 +65,8 @@ def _draw_devices(drawing, spec, origins, routes):
     # devices and their own access metal
     for device in spec.devices:
         trans = spec.transform(device, origins[device.name])
-        drawing.cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+        placement = trans * device.local if device.local else trans
+        drawing.cell.insert(db.DCellInstArray(device.cell.cell_index(), placement))
         for layer, shapes in (("Metal1", device.metal1), ("Metal2", device.metal2), ("Via1", device.via1)):
             for shape in shapes:
                 box = shape.transformed(trans)
@@ -73,8 +74,8 @@ def _draw_devices(drawing, spec, origins, routes):
 
     # columns from each terminal to its track, rail or the VB line
     for device, terminal, net in spec.connections():
-        x = snap(origins[device.name] + spec.column_x(device, terminal))
-        y = spec.terminal_y(device, terminal)
+        x = snap(origins[device.name][0] + spec.column_x(device, terminal))
+        y = spec.terminal_y(device, terminal, origins[device.name])
         if net == "VCC":
             target = sum(template.VCC_RAIL) / 2
         elif net == "VEE":

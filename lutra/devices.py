@@ -55,6 +55,7 @@ class Device:
     via1: list = field(default_factory=list)
     keepout2: list = field(default_factory=list)
     spice: str = ""
+    local: object = None
 
 
 def _pcell(layout, kind, params):
@@ -113,28 +114,55 @@ def npn13g2(layout, name, nx=1):
     return device
 
 
-def resistor(layout, name, kind, w, l):
-    """An rsil or rppd strip along y; the top end leaves up its middle, the bottom end 1.44 um to the right."""
-    cell = _pcell(layout, kind, {"w": f"{w}u", "l": f"{l}u"})
+def resistor(layout, name, kind, w, l, segments=1, horizontal=False):
+    """An rsil or rppd strip, or a serpentine of strips joined on Metal1.
+
+    Upright, the top end leaves up its middle and the bottom end 1.44 um to the right. Lying (R90),
+    both ends leave from their own pads, on the left (PLUS) and the right (MINUS).
+    """
+    params = {"w": f"{w}u", "l": f"{l}u"}
+    if segments % 2 == 0:
+        raise ValueError(f"{name}: a serpentine needs an odd number of strips so its ends lie apart")
+    if segments > 1:
+        pitch = snap(w + 0.9)
+        params.update({"NumberOfSegments": segments, "SegmentConnection": "Serial", "SegmentSpacing": f"{pitch}u"})
+    cell = _pcell(layout, kind, params)
     box = cell.dbbox()
-    bottom, top = _pins(layout, cell, (8, 2))[0], _pins(layout, cell, (8, 2))[-1]
-    device = Device(name, kind, {"w": w, "l": l}, cell, box, {},
-                    spice=f"{kind} w={w}e-6 l={l}e-6")
+    pads = _pins(layout, cell, (8, 2))
+    first = min(pads, key=lambda pad: (pad.center().x, pad.center().y))
+    last = max(pads, key=lambda pad: (pad.center().x, pad.center().y))
+    size = {"w": w, "l": l} if segments == 1 else {"w": w, "l": l, "segments": segments}
+    device = Device(name, kind, size, cell, box, {}, spice=f"{kind} w={w}e-6 l={l}e-6")
+    if not horizontal:
+        if segments > 1:
+            raise ValueError(f"{name}: a serpentine is drawn lying down")
 
-    # top end
-    top_x, top_y = snap(top.center().x), snap(top.center().y)
-    pad, via = _via_pad(top_x, top_y)
-    device.metal1.append(pad)
-    device.via1.append(via)
-    device.access["PLUS"] = Access("PLUS", top_x, top_y)
+        # top end
+        top_x, top_y = snap(last.center().x), snap(last.center().y)
+        pad, via = _via_pad(top_x, top_y)
+        device.metal1.append(pad)
+        device.via1.append(via)
+        device.access["PLUS"] = Access("PLUS", top_x, top_y)
 
-    # bottom end, moved aside so both columns can run past the strip
-    bottom_x, bottom_y = snap(top_x + 1.44), snap(bottom.center().y)
-    pad, via = _via_pad(bottom_x, bottom_y)
-    device.metal1 += [db.DBox(bottom.left, bottom.bottom, pad.left + 0.1, bottom.top), pad]
-    device.via1.append(via)
-    device.access["MINUS"] = Access("MINUS", bottom_x, bottom_y)
-    device.box = db.DBox(box.left, box.bottom, max(box.right, pad.right + 0.3), box.top)
+        # bottom end, moved aside so both columns can run past the strip
+        bottom_x, bottom_y = snap(top_x + 1.44), snap(first.center().y)
+        pad, via = _via_pad(bottom_x, bottom_y)
+        device.metal1 += [db.DBox(first.left, first.bottom, pad.left + 0.1, first.top), pad]
+        device.via1.append(via)
+        device.access["MINUS"] = Access("MINUS", bottom_x, bottom_y)
+        device.box = db.DBox(box.left, box.bottom, max(box.right, pad.right + 0.3), box.top)
+        return device
+
+    # lying down: rotate the strip and its end pads by 90 degrees
+    device.local = db.DCplxTrans(1, 90, False, 0, 0)
+    for terminal, end in (("PLUS", last), ("MINUS", first)):
+        centre = device.local * end.center()
+        x, y = snap(centre.x), snap(centre.y)
+        pad, via = _via_pad(x, y)
+        device.metal1.append(pad)
+        device.via1.append(via)
+        device.access[terminal] = Access(terminal, x, y)
+    device.box = box.transformed(device.local)
     return device
 
 

@@ -29,30 +29,42 @@ def place(spec, seed=1, limit=20.0):
     model.Add(width == steps * width_steps)
     band = units(template.EDGE_BAND)
 
-    # device origins and their boxes in each region
-    origin, boxes = {}, {"low": [], "high": []}
+    # device origins: the low row stands on its floor, the high region is packed in two dimensions
+    origin, heights, low_boxes, high_x, high_y = {}, {}, [], [], []
+    bottom, top = units(template.HIGH_REGION[0]), units(template.HIGH_REGION[1])
     for device in spec.devices:
         box = spec.box(device)
         left, right = units(box.left - DEVICE_GAP / 2) - 1, units(box.right + DEVICE_GAP / 2) + 1
         x = model.NewIntVar(0, 400 * width_steps, f"x_{device.name}")
         model.Add(x + left >= band)
         model.Add(x + right <= width - band)
-        size = right - left
         start = model.NewIntVar(0, 400 * width_steps, f"start_{device.name}")
         model.Add(start == x + left)
-        boxes[device.region].append(model.NewIntervalVar(start, size, start + size, f"box_{device.name}"))
+        across = model.NewIntervalVar(start, right - left, start + right - left, f"box_{device.name}")
         origin[device.name] = x
-    for region in boxes.values():
-        model.AddNoOverlap(region)
+        if device.region == "low":
+            low_boxes.append(across)
+            continue
+        lower, upper = math.floor(box.bottom / UNIT) - 1, math.ceil(box.top / UNIT) + 1
+        y = model.NewIntVar(bottom - lower, top - upper, f"y_{device.name}")
+        floor = model.NewIntVar(0, 2 * top, f"floor_{device.name}")
+        model.Add(floor == y + lower)
+        high_x.append(across)
+        high_y.append(model.NewIntervalVar(floor, upper - lower, floor + upper - lower, f"rise_{device.name}"))
+        heights[device.name] = y
+    model.AddNoOverlap(low_boxes)
+    model.AddNoOverlap2D(high_x, high_y)
 
     # mirror symmetry of every matched pair about the slice's centre line
     for first, second in spec.mirrored:
         model.Add(origin[first] + origin[second] == width)
+        if first in heights:
+            model.Add(heights[first] == heights[second])
 
-    # columns that cross the track band keep apart
+    # columns that cross the track band or the high region keep apart
     columns, spans = [], {}
     for device, terminal, net in spec.connections():
-        if net not in spec.band_nets():
+        if net not in spec.band_nets() and device.region == "low":
             continue
         x = spec.column_x(device, terminal)
         half = math.ceil((_column_width(spec, net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
@@ -60,7 +72,8 @@ def place(spec, seed=1, limit=20.0):
         offset = units(x)
         model.Add(start == origin[device.name] + offset - half)
         columns.append(model.NewIntervalVar(start, 2 * half, start + 2 * half, f"colint_{device.name}_{terminal}"))
-        spans.setdefault(net, []).append(start + half)
+        if net in spec.band_nets():
+            spans.setdefault(net, []).append(start + half)
 
     # jogs of the port nets, just inside the edge bands
     for index, net in enumerate(spec.inputs + spec.outputs):
@@ -84,4 +97,9 @@ def place(spec, seed=1, limit=20.0):
 
     model.Minimize(1000 * steps + sum(lengths))
     values = solve(model, f"placement of {spec.name}", seed, limit)
-    return round(values.Value(width) * UNIT, 3), {name: round(values.Value(x) * UNIT, 3) for name, x in origin.items()}
+    placed = {}
+    for device in spec.devices:
+        x = round(values.Value(origin[device.name]) * UNIT, 3)
+        y = round(values.Value(heights[device.name]) * UNIT, 3) if device.name in heights else spec.low_y(device)
+        placed[device.name] = (x, y)
+    return round(values.Value(width) * UNIT, 3), placed

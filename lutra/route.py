@@ -29,8 +29,8 @@ def route(spec, width, origins, seed=1, limit=20.0):
     points = {net: [] for net in nets}
     for device, terminal, net in spec.connections():
         if net in points:
-            x = origins[device.name] + spec.column_x(device, terminal)
-            points[net].append((units(x), units(spec.terminal_y(device, terminal))))
+            x = origins[device.name][0] + spec.column_x(device, terminal)
+            points[net].append((units(x), units(spec.terminal_y(device, terminal, origins[device.name]))))
     for net, point in jogs.items():
         points[net].append(point)
 

@@ -40,7 +40,8 @@ class Slice:
             if part.kind == "npn13G2":
                 device = devices.npn13g2(layout, part.name, part.size.get("Nx", 1))
             else:
-                device = devices.resistor(layout, part.name, part.kind, part.size["w"], part.size["l"])
+                device = devices.resistor(layout, part.name, part.kind, part.size["w"], part.size["l"],
+                                          part.size.get("segments", 1), part.size.get("horizontal", False))
             device.region, device.mirror, device.pins = part.region, part.mirror, part.pins
             self.devices.append(device)
         return self.devices
@@ -50,20 +51,19 @@ class Slice:
         box = device.box
         return db.DBox(-box.right, box.bottom, -box.left, box.top) if device.mirror else box
 
-    def origin_y(self, device):
-        if device.region == "low":
-            return snap(template.LOW_REGION[0] - device.box.bottom)
-        return snap(template.HIGH_REGION[1] - device.box.top)
+    def low_y(self, device):
+        """Origin height of a device in the low row, which stands on the region's floor."""
+        return snap(template.LOW_REGION[0] - device.box.bottom)
 
     def column_x(self, device, terminal):
         x = device.access[terminal].x
         return -x if device.mirror else x
 
-    def terminal_y(self, device, terminal):
-        return round(self.origin_y(device) + device.access[terminal].y, 3)
+    def terminal_y(self, device, terminal, origin):
+        return round(origin[1] + device.access[terminal].y, 3)
 
-    def transform(self, device, x):
-        return db.DCplxTrans(1, 180 if device.mirror else 0, device.mirror, x, self.origin_y(device))
+    def transform(self, device, origin):
+        return db.DCplxTrans(1, 180 if device.mirror else 0, device.mirror, origin[0], origin[1])
 
     # nets
     def connections(self):

@@ -163,10 +163,10 @@ lutra_buf_x1 on VB, and runs to 6 us.
 =======  =====  ==========  ==========================  ===========================
 corner   T (C)  VB at 6 us  overshoot above final (mV)  VB peak to peak, 3 to 6 us
 =======  =====  ==========  ==========================  ===========================
-tt       0      1.0946 V    0.2                        below 1 uV
-tt       85     0.9447 V    0.2                        below 1 uV
-slow     0      1.0929 V    0.2                        below 1 uV
-slow     85     0.9469 V    0.2                        below 1 uV
+tt       0      1.0946 V    0.2                         below 1 uV
+tt       85     0.9447 V    0.2                         below 1 uV
+slow     0      1.0929 V    0.2                         below 1 uV
+slow     85     0.9469 V    0.2                         below 1 uV
 =======  =====  ==========  ==========================  ===========================
 
 VB reaches 99 % of its final value 0.67 us to 0.77 us into the ramp, and the

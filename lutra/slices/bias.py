@@ -2,28 +2,35 @@
 
 from ..slice import Part, Slice
 
-SIZE = {
-    "Rn": ("rsil", 0.6, 12.0), "Rref": ("rsil", 0.5, 12.0), "Rpu": ("rppd", 0.5, 12.0),
-    "Rch": ("rppd", 0.5, 6.0), "Rvb": ("rppd", 0.5, 6.0), "Rd": ("rppd", 1.0, 1.5),
+# resistors: kind, w and total l in um, and the strips of the serpentine drawn for it
+RESISTORS = {
+    "RN": ("rsil", 0.6, 341.4, 13),
+    "RREF": ("rsil", 0.6, 141.75, 5),
+    "RPU": ("rppd", 1.0, 159.0, 7),
+    "RCH": ("rppd", 1.0, 31.6, 3),
+    "RVB": ("rppd", 1.0, 20.0, 1),
+    "RD": ("rppd", 1.0, 1.28, 1),
 }
 
 
-def lutra_bias():
-    def resistor(name, region, plus, minus):
-        kind, w, l = SIZE[name]
-        return Part(name.upper(), kind, {"w": w, "l": l}, region, {"PLUS": plus, "MINUS": minus})
+def _resistor(name, region, plus, minus):
+    kind, w, total, strips = RESISTORS[name]
+    size = {"w": w, "l": round(round(total / strips / 0.005) * 0.005, 3), "segments": strips,
+            "horizontal": region == "high"}
+    return Part(name, kind, size, region, {"PLUS": plus, "MINUS": minus})
 
+
+def lutra_bias():
     parts = [
-        resistor("Rn", "high", "VCC", "N1"),
-        resistor("Rref", "high", "N1", "IREF"),
-        resistor("Rpu", "high", "VCC", "G"),
-        resistor("Rch", "high", "VCC", "HC"),
+        _resistor("RN", "high", "VCC", "N1"),
+        _resistor("RREF", "high", "N1", "IREF"),
+        _resistor("RPU", "high", "VCC", "G"),
+        _resistor("RCH", "high", "VCC", "HC"),
+        _resistor("RVB", "high", "VB", "VEE"),
         Part("QA", "npn13G2", {"Nx": 1}, "low", {"B": "N1", "C": "G", "E": "IREF"}),
         Part("QH", "npn13G2", {"Nx": 1}, "low", {"B": "G", "C": "HC", "E": "VB"}),
         Part("QD", "npn13G2", {"Nx": 1}, "low", {"B": "VB", "C": "IREF", "E": "ED"}),
-        resistor("Rvb", "low", "VB", "VEE"),
-        resistor("Rd", "low", "ED", "VEE"),
+        _resistor("RD", "low", "ED", "VEE"),
     ]
-    currents = {"N1": 0.5, "G": 0.04, "HC": 0.2, "ED": 0.5, "IREF": 0.5}
-    spec = Slice("lutra_bias", parts, currents, inputs=["IREF"], ports=("IREF", "VB", "VCC", "VEE"))
-    return spec
+    currents = {"N1": 0.5, "IREF": 0.5, "G": 0.04, "HC": 0.2, "ED": 0.5}
+    return Slice("lutra_bias", parts, currents, inputs=["IREF"], ports=("IREF", "VB", "VCC", "VEE"))

@@ -1,4 +1,4 @@
-* lutra_buf_x1 operating point, diode headroom
+* lutra_buf_x1 operating point, rsil headroom resistor
 .include point.inc
 .include cells/lutra_bias.spice
 .include headroom_alt.spice
@@ -11,7 +11,7 @@ X1 iref vb vcc 0 lutra_bias
 * drive the inputs at L0, state 0 has A high
 VA vcc a {0.3*state}
 VAN vcc a_n {0.3*(1-state)}
-X2 a a_n y y_n vb vcc 0 lutra_buf_x1_diode
+X2 a a_n y y_n vb vcc 0 lutra_buf_x1_rh
 
 .control
 set num_threads=1

@@ -1,0 +1,102 @@
+# lutra-slice
+
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+.DEFAULT_GOAL := demo
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
+CONFIG := signoff/lutra.toml
+
+.PHONY: demo cells lef lef-update extract test signoff check clean pdk-root
+
+# python environment
+$(INSTALLED): pyproject.toml
+	@base=""; \
+	for candidate in python3.11 python3; do \
+	  if $$candidate -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null; then \
+	    base=$$candidate; break; \
+	  fi; \
+	done; \
+	if [ -z "$$base" ]; then echo "error: no Python 3.11 found (tried python3.11 and python3)" >&2; exit 1; fi; \
+	echo "creating $(VENV) with $$base"; \
+	$$base -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	@touch $@
+
+# kit location
+pdk-root:
+	@if [ -z "$${PDK_ROOT:-}" ]; then echo "error: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2" >&2; exit 1; fi
+	@if [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then echo "error: PDK_ROOT has no ihp-sg13g2 folder" >&2; exit 1; fi
+
+# slices and arrays
+cells: $(INSTALLED) pdk-root
+	$(PYTHON) -m lutra.build --out build
+	$(PYTHON) -m lutra.arrays --out build
+
+# committed LEF against the generated one
+lef: cells
+	@if diff -ru lef build/lef; then \
+	  echo "lef/ matches build/lef"; \
+	else \
+	  echo "error: lef/ differs from build/lef; review the diff, then run make lef-update" >&2; exit 1; \
+	fi
+
+lef-update:
+	@if ! ls build/lef/*.lef >/dev/null 2>&1; then echo "error: build/lef holds no LEF; run make lef first" >&2; exit 1; fi
+	cp build/lef/*.lef lef/
+
+extract: pdk-root
+	signoff extract $(CONFIG)
+
+# slice table from the generator's report
+define report_script
+import json
+import subprocess
+import sys
+
+cells = json.load(open(sys.argv[1]))
+commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+print("# lutra-slice build report")
+print()
+print("Made by make demo from build/report.json" + (" at commit " + commit if commit else "") + ".")
+print()
+print("| cell | width (um) | area (um2) | devices | generation CPU (s) |")
+print("| --- | ---: | ---: | ---: | ---: |")
+for name in sorted(cells):
+    cell = cells[name]
+    print(f"| {name} | {cell['width_um']:.2f} | {cell['area_um2']:.2f} | {cell['devices']} | {cell['generation_cpu_s']:.2f} |")
+endef
+export report_script
+
+demo: cells
+	$(PYTHON) -c "$$report_script" build/report.json > build/report.md
+	@cat build/report.md
+
+test: $(INSTALLED) pdk-root
+	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "error: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+# Keep the verdict line: signoff exits 0 on OPEN too, so the log's last line is
+# read again here and by the CI script.
+signoff: pdk-root
+	@mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.log
+	@verdict=$$(tail -n 1 build/signoff.log); \
+	case "$$verdict" in \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	  *) echo "error: signoff did not pass: $$verdict" >&2; exit 1 ;; \
+	esac
+
+# every stage in order, each timed
+check:
+	@for stage in test cells extract signoff; do \
+	  echo "== make $$stage"; \
+	  TIMEFORMAT="== $$stage: %1R s wall, %1U s user, %1S s system"; \
+	  time $(MAKE) --no-print-directory $$stage; \
+	done
+
+clean:
+	rm -rf build

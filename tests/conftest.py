@@ -1,0 +1,76 @@
+"""Shared test fixtures"""
+
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# make the package importable when pytest runs from another folder
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lutra import build, rules  # noqa: E402
+from lutra.slices import SLICES  # noqa: E402
+
+
+@dataclass
+class Build:
+    """One build of every slice: its output folder and what each generator run returned."""
+    out: Path
+    status: int
+    generated: dict = field(default_factory=dict)
+    placed: dict = field(default_factory=dict)
+
+    def gds(self, name):
+        return self.out / "gds" / f"{name}.gds"
+
+    def lef(self, name):
+        return self.out / "lef" / f"{name}.lef"
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+@pytest.fixture(scope="session")
+def kit_rule_file():
+    return rules.kit_root() / rules.RULE_FILE
+
+
+@pytest.fixture(scope="session")
+def kit_table(kit_rule_file):
+    return json.loads(kit_rule_file.read_text())["drc_rules"]
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    result = Build(out, status=None)
+    generate, place = build.generate, build.place
+
+    # record placement and generation while the CLI runs, so that every slice is built once
+    def recording_generate(name, *args, **kwargs):
+        result.generated[name] = generate(name, *args, **kwargs)
+        return result.generated[name]
+
+    def recording_place(spec, *args, **kwargs):
+        result.placed[spec.name] = place(spec, *args, **kwargs)
+        return result.placed[spec.name]
+
+    print(f"\nbuilding {', '.join(SLICES)} into {out}")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(build, "generate", recording_generate)
+        patch.setattr(build, "place", recording_place)
+        result.status = build.main([*SLICES, "--out", str(out)])
+    return result
+
+
+def single_line(text):
+    """True for a message that holds exactly one non-empty line."""
+    return len(text.strip().splitlines()) == 1 and text.strip() != ""

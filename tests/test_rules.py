@@ -1,0 +1,89 @@
+"""Rule table tests"""
+
+import json
+
+import pytest
+
+from conftest import single_line
+from lutra import rules
+
+
+def fails(call):
+    """Run a load that must stop, and return its one-line message."""
+    with pytest.raises(rules.RuleError) as caught:
+        call()
+    message = str(caught.value)
+    print(f"  stopped with: {message}")
+    assert single_line(message)
+    return message
+
+
+# loading the kit's table
+def test_kit_table_loads(kit_table):
+    print("check: the kit's rule table loads and holds M1_b, Mn_b, V1_a and Cnt_a")
+    table = rules.load()
+    for name in ("M1_b", "Mn_b", "V1_a", "Cnt_a"):
+        assert table[name] == pytest.approx(float(kit_table[name]))
+        assert table[name] > 0
+    assert set(rules.NEEDED) <= set(table)
+
+
+@pytest.mark.parametrize("name", rules.NEEDED)
+def test_missing_rule_fails(name, kit_table, tmp_path):
+    print(f"check: a rule file without {name} stops and names the rule")
+    table = {key: value for key, value in kit_table.items() if key != name}
+    path = tmp_path / "rules.json"
+    path.write_text(json.dumps({"drc_rules": table}))
+    message = fails(lambda: rules.load(path=path))
+    assert f"rule {name} is missing" in message
+
+
+# broken files and settings
+def test_garbled_file_fails(cases):
+    print("check: a rule file that is not valid JSON stops")
+    fails(lambda: rules.load(path=cases / "garbled_rules.json"))
+
+
+def test_file_without_drc_rules_fails(cases):
+    print("check: a JSON file without drc_rules stops")
+    fails(lambda: rules.load(path=cases / "no_drc_rules.json"))
+
+
+@pytest.mark.xfail(strict=True, reason="rules.load raises AttributeError instead of RuleError when "
+                                       "drc_rules is a list rather than an object")
+def test_drc_rules_list_fails(cases):
+    print("check: a JSON file whose drc_rules is a list stops with a rule error")
+    fails(lambda: rules.load(path=cases / "drc_rules_list.json"))
+
+
+def test_unreadable_file_fails(tmp_path):
+    print("check: a rule file that does not exist stops")
+    fails(lambda: rules.load(path=tmp_path / "absent.json"))
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    print("check: an unset PDK_ROOT stops")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("LUTRA_KIT", raising=False)
+    message = fails(rules.load)
+    assert "PDK_ROOT" in message
+
+
+def test_other_kit_fails():
+    print("check: a kit other than ihp-sg13g2 stops and names the kit")
+    message = fails(lambda: rules.load(kit="nokit"))
+    assert "nokit" in message
+
+
+# wide-metal space
+@pytest.mark.parametrize("layer, key", [("Metal1", "M1"), ("Metal2", "Mn")])
+def test_wide_space(layer, key):
+    print(f"check: {layer} space switches to {key}_e just past {key}_e_w and {key}_e_cr, not at them")
+    table = rules.load()
+    limit_width, limit_run = table[f"{key}_e_w"], table[f"{key}_e_cr"]
+    past_width, past_run = limit_width + 0.005, limit_run + 0.005
+    assert table.space(layer, past_width, past_run) == table[f"{key}_e"]
+    assert table.space(layer, limit_width, past_run) == table[f"{key}_b"]
+    assert table.space(layer, past_width, limit_run) == table[f"{key}_b"]
+    assert table.space(layer, limit_width, limit_run) == table[f"{key}_b"]
+    assert table[f"{key}_e"] > table[f"{key}_b"]
