@@ -11,7 +11,7 @@ CONFIG := signoff/lutra.toml
 
 .PHONY: demo cells lef lef-update extract test signoff check clean pdk-root
 
-# python environment
+# create the Python 3.11 environment once
 $(INSTALLED): pyproject.toml
 	@base=""; \
 	for candidate in python3.11 python3; do \
@@ -25,17 +25,17 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	@touch $@
 
-# kit location
+# check the kit location
 pdk-root:
 	@if [ -z "$${PDK_ROOT:-}" ]; then echo "error: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2" >&2; exit 1; fi
 	@if [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then echo "error: PDK_ROOT has no ihp-sg13g2 folder" >&2; exit 1; fi
 
-# slices and arrays
+# generate slices and arrays
 cells: $(INSTALLED) pdk-root
 	$(PYTHON) -m lutra.build --out build
 	$(PYTHON) -m lutra.arrays --out build
 
-# committed LEF against the generated one
+# compare committed LEF with the generated one
 lef: cells
 	@if diff -ru lef build/lef; then \
 	  echo "lef/ matches build/lef"; \
@@ -50,7 +50,7 @@ lef-update:
 extract: pdk-root
 	signoff extract $(CONFIG)
 
-# slice table from the generator's report
+# tabulate the slices from the generator's report
 define report_script
 import json
 import subprocess
@@ -58,6 +58,9 @@ import sys
 
 cells = json.load(open(sys.argv[1]))
 commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+changed = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()
+if commit and changed:
+    commit += " with local changes"
 print("# lutra-slice build report")
 print()
 print("Made by make demo from build/report.json" + (" at commit " + commit if commit else "") + ".")
@@ -79,8 +82,8 @@ test: $(INSTALLED) pdk-root
 	if [ $$status -eq 5 ]; then echo "error: pytest collected no tests" >&2; fi; \
 	exit $$status
 
-# Keep the verdict line: signoff exits 0 on OPEN too, so the log's last line is
-# read again here and by the CI script.
+# Fail on anything but a PASS or OPEN verdict. The log is kept because the CI
+# script reads its last line again after printing the open items.
 signoff: pdk-root
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
@@ -90,7 +93,7 @@ signoff: pdk-root
 	  *) echo "error: signoff did not pass: $$verdict" >&2; exit 1 ;; \
 	esac
 
-# every stage in order, each timed
+# run every stage in order, each timed
 check:
 	@for stage in test cells extract signoff; do \
 	  echo "== make $$stage"; \

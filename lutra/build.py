@@ -121,21 +121,35 @@ def _via2(drawing, x, y, wire):
         drawing.box("Via2", x + offset - size / 2, y - size / 2, x + offset + size / 2, y + size / 2)
 
 
-def write(name, out, seed=1, limit=20.0):
-    """Write build/gds/NAME.gds and build/lef/NAME.lef; nothing is left behind on failure."""
-    start = time.process_time()
-    layout, cell, width, pins, spec, report = generate(name, seed, limit)
-    report["generation_cpu_s"] = round(time.process_time() - start, 3)
-    out = Path(out)
-    for folder in ("gds", "lef"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
+def save_options():
+    """GDS with no time stamps and no PCell context, so two builds are byte-identical."""
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
     options.gds2_write_timestamps = False
     options.gds2_write_cell_properties = False
     options.select_all_cells()
-    gds = out / "gds" / f"{name}.gds"
+    return options
+
+
+def canonical(layout, top):
+    """Copy a cell tree into a new layout whose layers are in (layer, datatype) order.
+
+    The kit's PCells add layers in the order they are first made in a process, which would
+    otherwise make a slice's GDS depend on the slices built before it.
+    """
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    for info in sorted(layout.layer_infos(), key=lambda info: (info.layer, info.datatype)):
+        copy.layer(info)
+    copy.create_cell(top.name).copy_tree(top)
+    return copy
+
+
+def write_gds(layout, gds, options):
+    """Write through a temporary file, so a failed run leaves no partial GDS."""
+    for folder in ("gds", "lef"):
+        (gds.parent.parent / folder).mkdir(parents=True, exist_ok=True)
     with tempfile.NamedTemporaryFile(dir=gds.parent, suffix=".part", delete=False) as handle:
         partial = Path(handle.name)
     try:
@@ -143,6 +157,15 @@ def write(name, out, seed=1, limit=20.0):
         partial.replace(gds)
     finally:
         partial.unlink(missing_ok=True)
+
+
+def write(name, out, seed=1, limit=20.0):
+    """Write build/gds/NAME.gds and build/lef/NAME.lef; nothing is left behind on failure."""
+    start = time.process_time()
+    layout, cell, width, pins, spec, report = generate(name, seed, limit)
+    report["generation_cpu_s"] = round(time.process_time() - start, 3)
+    out = Path(out)
+    write_gds(canonical(layout, cell), out / "gds" / f"{name}.gds", save_options())
     (out / "lef" / f"{name}.lef").write_text(lef.write(name, width, pins, spec.ports))
     return report
 

@@ -48,6 +48,8 @@ def load(kit=None, pdk_root=None, path=None):
         table = json.loads(text)["drc_rules"]
     except (ValueError, KeyError, TypeError):
         raise RuleError(f"rule file {path} is not the kit's rule JSON") from None
+    if not isinstance(table, dict):
+        raise RuleError(f"rule file {path} is not the kit's rule JSON")
     rules = {}
     for name in NEEDED:
         value = table.get(name)

@@ -73,13 +73,7 @@ def test_repeat_build(name, alone):
     assert (first / "lef" / f"{name}.lef").read_text() == (second / "lef" / f"{name}.lef").read_text()
 
 
-LAYER_ORDER = pytest.mark.xfail(strict=True, reason=(
-    "the GDS bytes of a slice with kit PCells depend on the slices built before it in the same process: "
-    "the layout's layer order follows the PCell library, which changes as cells are made, and shapes are "
-    "written in layer order"))
-
-
-@pytest.mark.parametrize("name", [pytest.param("lutra_buf_x1", marks=LAYER_ORDER), "lutra_gap"])
+@pytest.mark.parametrize("name", ["lutra_buf_x1", "lutra_gap"])
 def test_build_alone_matches_full_build(name, alone, built):
     print(f"check: {name} built alone gives the same GDS bytes and LEF as in the build of every slice")
     folder = alone(name, 1)

@@ -43,7 +43,7 @@ def test_mirrored_parts(name, built):
         assert first_x + second_x == pytest.approx(width, abs=1e-6)
         assert first_y == pytest.approx(second_y, abs=1e-6)
 
-        # one part of the pair is the mirror image of the other
+        # check that one part mirrors the other
         assert devices[first].mirror != devices[second].mirror
         left = spec.box(devices[first]).moved(first_x, 0)
         right = spec.box(devices[second]).moved(second_x, 0)
@@ -65,7 +65,7 @@ def test_report_widths(name, built):
     (2.399, 0.80), (2.4, 0.80), (2.401, 3.0),
 ])
 def test_wire_width_limits(current, width):
-    print(f"check: a net of {current} mA gets a {width} um wire")
+    print(f"check: a net of {current} mA gets a {width:.2f} um wire")
     spec = Slice("lutra_probe", [], {"N": current})
     assert spec.wire_width("N") == width
 

@@ -18,7 +18,7 @@ def fails(call):
     return message
 
 
-# loading the kit's table
+# kit table
 def test_kit_table_loads(kit_table):
     print("check: the kit's rule table loads and holds M1_b, Mn_b, V1_a and Cnt_a")
     table = rules.load()
@@ -49,8 +49,6 @@ def test_file_without_drc_rules_fails(cases):
     fails(lambda: rules.load(path=cases / "no_drc_rules.json"))
 
 
-@pytest.mark.xfail(strict=True, reason="rules.load raises AttributeError instead of RuleError when "
-                                       "drc_rules is a list rather than an object")
 def test_drc_rules_list_fails(cases):
     print("check: a JSON file whose drc_rules is a list stops with a rule error")
     fails(lambda: rules.load(path=cases / "drc_rules_list.json"))

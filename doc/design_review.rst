@@ -1,0 +1,137 @@
+Design review
+=============
+
+The findings R1 to R10 come from the document "Design review of the
+architecture", which examined the plan before any layout was drawn. Each one is
+kept here with the fix that "lutra-slice architecture" now carries and with
+the test or run that covers it. Where that part of the project is not built yet, the covering item stands
+in signoff/pending under the key given, and a run prints it until the part
+lands. No release is cut while any of these rows remain.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - IREF used to sweep a ring's tail current drives the tail out of its
+       window (Vce 1.82 V at half current, saturation at 1.5 times), so the
+       delay table would stop near 1.3 mA.
+     - high
+     - Four ring variants at 0.5, 1.0, 1.75 and 2.5 mA per stage, each
+       holding 300 mV with its own headroom. IREF is a +/- 20 % trim only.
+     - dcop rows of every ring variant at both ends of the trim, and the ring
+       benches. Pending as the ``lutra:spec:ring_*`` rows,
+       ``todo:lutra_ring_050`` and the rows of the other ring variants.
+   * - R2
+     - A doubled bias resistor ratio gives 395 mV to 459 mV of swing in
+       lutra_buf_x1, which a minimum-only swing row lets through.
+     - high
+     - Every swing row has a maximum (360 mV) as well as a minimum (250 mV).
+       The fault is planted in the direction that doubles the current.
+     - The bias_ratio_doubled fault, which must fail the swing_max rows.
+       Pending as ``todo:fault:bias_ratio_doubled``.
+   * - R3
+     - A next-release cell listed under a signoff key has nothing failing
+       under it, and signoff turns the row into a failure on every run.
+     - high
+     - Next-release cells stand as rows of the project's own (``next:CELL``),
+       which signoff prints but does not judge.
+     - The signoff run on every landing. The ``next:CELL`` rows are the
+       project's own.
+   * - R4
+     - signoff drives VB as a logic input. With VB at 0 V every tail is off
+       and the logic check fails on every slice with a tail.
+     - high
+     - ``bias = {VB = "open"}`` in the library section, lutra_bias as the
+       fixture, and VB with only a direction in Liberty.
+     - ``bias = {VB = "open"}`` is set in signoff/lutra.toml, with
+       lutra_bias as the fixture. The logic check covers it once Liberty
+       exists. Pending as ``lutra:logic``.
+   * - R5
+     - lutra_ch_buf at 8 mA cannot give 600 mVppd into 100 ohm differential,
+       the tails run at 71 % of nominal at the slow corner, and a 12 mA
+       output net does not fit the 0.80 um template wire.
+     - high
+     - Its own swing of 400 mVppd into 100 ohm at the slow corner, on-chip
+       50 ohm back-termination, an 11 mA output stage at Nx = 4, the wide-pair
+       track class and TopMetal1 straps. The layout checker compares every
+       net's DC current with JMAX.
+     - ch bench rows and the checker's current-density tests. Pending as
+       ``todo:lutra_ch_buf`` and ``todo:check-layout``.
+   * - R6
+     - In the demonstrator row a ring beside lutra_ch_buf's output lane joins
+       OUT to the ring's feedback net. No abutment outside the demonstrator
+       is checked, because signoff judges abutment only for row cells.
+     - high
+     - A fixed row order with lutra_ch_buf at the end, lutra_gap between
+       chains, the abutted arrays listed as cells, and an edge band that keeps
+       all but template metal away from the side edges.
+     - drc and lvs of the array cells (``lutra_*_array``) in
+       signoff/lutra.toml. The edge band is pending as
+       ``todo:check-layout``.
+   * - R7
+     - On a 2-core machine the 34-minute estimate for 8 cores becomes 64 to
+       124 minutes, against the 60 minutes allowed.
+     - high
+     - A budget of at most 100 CPU-minutes after installs, every step
+       parallel over nproc, and a measured wall time in each closing note,
+       on this machine and with taskset on two cores.
+     - The wall time of each step, printed by .ci/run and quoted in each
+       closing note.
+   * - R8
+     - At 0 C and 3.42 V the E2CL tail reaches Vbc +0.396 V at the slow
+       corner and +0.41 V to +0.42 V at hbt wcs with res bcs, against the
+       0.40 V rule, and the DC test never ran the mixed pairing.
+     - medium
+     - E2CL clock pair and tail at 0.75 mA per Nx (Nx = 2), a headroom table
+       with the degeneration's temperature and rsil-corner dependence, and
+       the mixed pairings in the DC test.
+     - dcop rows of lutra_latch_e2cl and lutra_div2_e2cl. Pending as
+       ``todo:lutra_latch_e2cl``.
+   * - R9
+     - Delays taken at the differential crossing miss an emitter follower's
+       falling pin by 2.7 ps to 3.2 ps at 50 fF, outside signoff's 5 % or
+       2 ps.
+     - medium
+     - Each output pin is characterised single-ended at 50 % of its own
+       swing, with its own rise and fall tables. The crossing is only
+       reported.
+     - arcs check of lutra_ef1 and lutra_ef2. Pending as
+       ``todo:characterise``.
+   * - R10
+     - A 450 um demonstrator fed from one end drops 47 mV to 57 mV of VEE at
+       the far slices, which costs about 19 % of tail current there.
+     - medium
+     - A 10 mV budget from the bias slice to any tail, and TopMetal1 straps
+       on a TopMetal2 bus. A DC bench on the demonstrator reports every tail
+       current with rail resistance.
+     - demo_dc bench row. Pending as ``todo:lutra_demo``.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - case
+     - status
+     - pending key
+   * - IREF trim of +/- 20 % and the CML tail
+     - Under study, see the section "IREF trim" of the report "Sizing of the
+       bias, tail and buffer slices".
+     -
+   * - Fixed vbe_ef at the range points
+     - Not built yet. The dcop and swing benches come with characterisation.
+     - ``todo:case:vbe_ef_range``
+   * - Forward Vbc of the output buffer with an AC-coupled load
+     - Not built yet. It comes with lutra_ch_buf.
+     - ``todo:case:ch_buf_ac_load``

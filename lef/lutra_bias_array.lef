@@ -1,0 +1,54 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lutra_bias_array
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE 241.920 BY 50.400 ;
+  SYMMETRY X Y ;
+  PIN IREF1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 240.480 17.840 241.920 18.640 ;
+    END
+  END IREF1
+  PIN VB
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 5.280 241.920 6.240 ;
+    END
+  END VB
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 46.560 241.920 50.400 ;
+    END
+  END VCC
+  PIN VEE
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.000 241.920 3.840 ;
+    END
+  END VEE
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 241.920 50.400 ;
+    LAYER Metal2 ;
+      RECT 0.000 0.000 241.920 50.400 ;
+    LAYER Metal3 ;
+      RECT 1.440 6.480 240.480 46.320 ;
+  END
+END lutra_bias_array
+
+END LIBRARY
