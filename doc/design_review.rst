@@ -126,9 +126,15 @@ Cases from the second review
      - status
      - pending key
    * - IREF trim of +/- 20 % and the CML tail
-     - Under study, see the section "IREF trim" of the report "Sizing of the
-       bias, tail and buffer slices".
-     -
+     - Held for the plan: with an rsil headroom resistor the tail of
+       lutra_buf_x1 reached Vce 1.66 V (tt, 85 C, 3.78 V, -20 %) and Vbc
+       +0.60 V (slow, 0 C, 3.42 V, +20 %). Fixed at tt and slow by two
+       diode-connected npn13G2 in place of the resistor in lutra_tail,
+       lutra_buf_x1 and lutra_buf_x2 (worst Vce 1.356 V, Vbc +0.373 V over
+       +/- 20 %). Still open at the mixed pairings (-15 % to +10 %) and in
+       lutra_bias itself (+/- 5 %). The figures are in the section "Headroom
+       element" of the report "Sizing of the bias, tail and buffer slices".
+     - ``todo:case:iref_trim_mixed``, ``todo:case:bias_trim``
    * - Fixed vbe_ef at the range points
      - Not built yet. The dcop and swing benches come with characterisation.
      - ``todo:case:vbe_ef_range``
