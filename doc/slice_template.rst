@@ -161,34 +161,46 @@ VCC is 3.6 V nominal and ranges from 3.42 V to 3.78 V. The junction
 temperature ranges from 0 C to 85 C. Every tail is an npn13G2 current source
 whose rppd degeneration drops 0.20 V nominal.
 
-A stack that is shallower than the deepest one takes its extra voltage in an
-rsil headroom resistor between the tail node and the tail's collector, never
-across a transistor. The drop of that resistor is chosen near the middle of
-the feasible interval, which holds the drops for which every transistor of the
-stack keeps its Vce window over the whole supply and temperature range.
+A stack that is shallower than the deepest one takes its extra voltage in a
+headroom element between the tail node and the tail's collector, never across
+a single transistor. Its drop is chosen near the middle of the feasible
+interval, which holds the drops for which every transistor of the stack keeps
+its Vce window over the whole supply and temperature range.
+
+In the CML stack (lutra_tail, lutra_buf_x1, lutra_buf_x2) the element is two
+diode-connected npn13G2 in series. An rsil resistor, as first planned, drops a
+voltage that follows the IREF trim, and at +/- 20 % of trim it took the tail
+to Vce 1.66 V and Vbc +0.60 V. The diodes drop 1.64 V at 27 C and 3.6 V and
+move by less than 15 mV over the trim. The feasible interval below is the one
+that the sizing study found, mixed pairings included. The ECL latch keeps an
+rsil headroom resistor until its own study is made.
 
 .. list-table::
    :header-rows: 1
 
    * - stack
      - tail node
+     - headroom element
      - feasible headroom drop
      - chosen drop
    * - CML buffer
      - VCC - Vbe
-     - 1.47 V to 1.67 V
-     - 1.56 V
+     - two diode-connected npn13G2
+     - 1.49 V to 1.73 V
+     - 1.64 V
    * - ECL latch
      - VCC - 2 Vbe
+     - rsil resistor
      - 0.61 V to 0.79 V
      - 0.70 V
    * - E2CL latch
      - VCC - 3 Vbe
      - none
      - none
+     - none
 
 The E2CL latch is the deepest stack and sets the supply, so it has no
-headroom resistor.
+headroom element.
 
 Departures from the architecture
 --------------------------------

@@ -57,9 +57,13 @@ VCC_NOMINAL = 3.6
 VCC_RANGE = (3.42, 3.78)
 TEMPERATURE_RANGE = (0, 85)
 
-# headroom of each stack: tail node, feasible headroom drop and the chosen drop, in V
+# headroom of each stack: tail node, feasible headroom drop and the chosen drop, in V.
+# The CML stack takes two diode-connected npn13G2 in place of an rsil resistor, because a
+# resistor's drop follows the IREF trim and leaves the window at +/-20 %; its interval and
+# drop are those of the sizing study (tt 27 C 3.6 V for the drop).
 HEADROOM = {
-    "cml_buffer": {"tail_node": "VCC - Vbe", "feasible": (1.47, 1.67), "chosen": 1.56},
+    "cml_buffer": {"tail_node": "VCC - Vbe", "feasible": (1.49, 1.73), "chosen": 1.64,
+                   "element": "two diode-connected npn13G2"},
     "ecl_latch": {"tail_node": "VCC - 2 Vbe", "feasible": (0.61, 0.79), "chosen": 0.70},
     "e2cl_latch": {"tail_node": "VCC - 3 Vbe", "feasible": None, "chosen": None},
 }
