@@ -27,9 +27,8 @@ def generate(name, seed=1, limit=20.0):
 
     # ports of the array: rails and VB, the lanes at the two outer edges
     band = template.PIN_LENGTH
-    outer = {"VCC": [(0, *template.VCC_RAIL[:1], total, template.VCC_RAIL[1])],
-             "VEE": [(0, template.VEE_RAIL[0], total, template.VEE_RAIL[1])],
-             "VB": [(0, template.VB_TRACK[0], total, template.VB_TRACK[1])]}
+    outer = {net: [(0, bottom, total, top)] for net, (bottom, top) in
+             (("VCC", template.VCC_RAIL), ("VEE", template.VEE_RAIL), ("VB", template.VB_TRACK))}
     for net in ("VCC", "VEE", "VB"):
         box = outer[net][0]
         for left in (0, total - band):
@@ -46,10 +45,11 @@ def generate(name, seed=1, limit=20.0):
 def _outer_pins(spec, net, box, width, total):
     """The left slice is mirrored, so its outputs leave at the left edge; the right one's inputs at the right."""
     left, bottom, right, top = box
+    stem, negative = (net[:-2], "_N") if net.endswith("_N") else (net, "")
     if net in spec.outputs:
-        yield f"{net}0" if not net.endswith("_N") else f"{net[:-2]}0_N", (0, bottom, right - left, top)
+        yield f"{stem}0{negative}", (0, bottom, right - left, top)
     else:
-        yield f"{net}1" if not net.endswith("_N") else f"{net[:-2]}1_N", (total - (right - left), bottom, total, top)
+        yield f"{stem}1{negative}", (total - (right - left), bottom, total, top)
 
 
 def write(name, out, seed=1, limit=20.0):

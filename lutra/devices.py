@@ -2,7 +2,6 @@
 
 import contextlib
 import io
-import os
 import sys
 from dataclasses import dataclass, field
 
@@ -53,7 +52,6 @@ class Device:
     metal1: list = field(default_factory=list)
     metal2: list = field(default_factory=list)
     via1: list = field(default_factory=list)
-    keepout2: list = field(default_factory=list)
     spice: str = ""
     local: object = None
 
@@ -82,11 +80,9 @@ def npn13g2(layout, name, nx=1):
     """An npn13G2 with nx emitters; B leaves on the left, E on the right and C up the middle."""
     cell = _pcell(layout, "npn13G2", {"Nx": nx})
     box = cell.dbbox()
-    collector_bar, base_bar = None, None
     bars = _pins(layout, cell, (8, 2))
     base_bar, collector_bar = bars[0], bars[-1]
     emitter = _pins(layout, cell, (10, 2))[0]
-    plate = db.DBox(box.left + 2.425, -0.785, box.right - 2.425, 0.77)
     device = Device(name, "npn13G2", {"Nx": nx}, cell, box, {},
                     spice=f"npn13G2 Nx={nx}")
 
@@ -110,7 +106,6 @@ def npn13g2(layout, name, nx=1):
     emitter_x = snap(box.right - 1.05)
     device.metal2.append(db.DBox(emitter.right - 0.1, -0.3, emitter_x + 0.2, 0.3))
     device.access["E"] = Access("E", emitter_x, 0.0)
-    device.keepout2.append(plate)
     return device
 
 

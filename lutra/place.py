@@ -16,10 +16,6 @@ def units(value):
     return round(value / UNIT)
 
 
-def _column_width(spec, net):
-    return spec.wire_width(net)
-
-
 def place(spec, seed=1, limit=20.0):
     """Place the devices of a slice in x inside their regions, with every differential pair mirrored."""
     model = cp_model.CpModel()
@@ -67,7 +63,7 @@ def place(spec, seed=1, limit=20.0):
         if net not in spec.band_nets() and device.region == "low":
             continue
         x = spec.column_x(device, terminal)
-        half = math.ceil((_column_width(spec, net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
+        half = math.ceil((spec.wire_width(net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
         start = model.NewIntVar(-400 * width_steps, 400 * width_steps, f"col_{device.name}_{terminal}")
         offset = units(x)
         model.Add(start == origin[device.name] + offset - half)
@@ -77,7 +73,7 @@ def place(spec, seed=1, limit=20.0):
 
     # jogs of the port nets, just inside the edge bands
     for index, net in enumerate(spec.inputs + spec.outputs):
-        half = math.ceil((_column_width(spec, net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
+        half = math.ceil((spec.wire_width(net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
         rank = index if net in spec.inputs else index - len(spec.inputs)
         offset = units(template.EDGE_BAND + 0.72 + template.PAIR_PITCH * rank)
         start = model.NewIntVar(-400 * width_steps, 400 * width_steps, f"jog_{net}")

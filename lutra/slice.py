@@ -135,7 +135,7 @@ class Drawing:
             y = snap(y + pitch)
 
 
-def draw_frame(drawing, lanes=True):
+def draw_frame(drawing):
     """Rails, substrate ring, the VB track and their pins."""
     width = drawing.width
     band = template.PIN_LENGTH
