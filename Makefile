@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
 CONFIG := signoff/lutra.toml
 
-.PHONY: demo cells lef lef-update extract test signoff check clean pdk-root
+.PHONY: demo cells lef lef-update extract test signoff check clean pdk-root wiring
 
 # create the Python 3.11 environment once
 $(INSTALLED): pyproject.toml
@@ -49,6 +49,14 @@ lef-update:
 
 extract: pdk-root
 	signoff extract $(CONFIG)
+
+# wiring report, old layout against the current build
+WIRING_CHECKOUT ?= .
+
+wiring: $(INSTALLED) pdk-root
+	$(PYTHON) benches/ring_buf/ring.py --checkout $(WIRING_CHECKOUT) --out build/ring_buf
+	$(PYTHON) -m lutra.wiring_report --checkout $(WIRING_CHECKOUT) --ring build/ring_buf/ring.json \
+	  --before doc/reports/wiring_before.json --out doc/reports/wiring.rst
 
 # tabulate the slices from the generator's report
 define report_script

@@ -1,7 +1,14 @@
 * lutra_buf_x2 CML buffer, 2.0 mA
+* Each load is the four series rsil strips that are drawn, folded over its own transistor.
 .subckt lutra_buf_x2 A A_N Y Y_N VB VCC VEE
-XRL1 VCC Y_N VEE rsil w=1.4u l=29.25u
-XRL2 VCC Y VEE rsil w=1.4u l=29.25u
+XRL1A VCC RL1_1 VEE rsil w=1.4u l=6.335u
+XRL1B RL1_1 RL1_2 VEE rsil w=1.4u l=6.335u
+XRL1C RL1_2 RL1_3 VEE rsil w=1.4u l=6.335u
+XRL1D RL1_3 Y_N VEE rsil w=1.4u l=6.335u
+XRL2A VCC RL2_1 VEE rsil w=1.4u l=6.335u
+XRL2B RL2_1 RL2_2 VEE rsil w=1.4u l=6.335u
+XRL2C RL2_2 RL2_3 VEE rsil w=1.4u l=6.335u
+XRL2D RL2_3 Y VEE rsil w=1.4u l=6.335u
 XQ1 Y_N A S VEE npn13G2 Nx=2
 XQ2 Y A_N S VEE npn13G2 Nx=2
 XQDA S S DH VEE npn13G2 Nx=8

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO lutra_buf_x1_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 216.000 BY 50.400 ;
+  SIZE 48.960 BY 50.400 ;
   SYMMETRY X Y ;
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 214.560 18.040 216.000 18.440 ;
+        RECT 47.520 32.920 48.960 33.320 ;
     END
   END A1
   PIN A1_N
@@ -20,7 +20,7 @@ MACRO lutra_buf_x1_array
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 214.560 19.480 216.000 19.880 ;
+        RECT 47.520 34.360 48.960 34.760 ;
     END
   END A1_N
   PIN Y0
@@ -28,7 +28,7 @@ MACRO lutra_buf_x1_array
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 17.840 1.440 18.640 ;
+        RECT 0.000 32.920 1.440 33.320 ;
     END
   END Y0
   PIN Y0_N
@@ -36,7 +36,7 @@ MACRO lutra_buf_x1_array
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 19.280 1.440 20.080 ;
+        RECT 0.000 34.360 1.440 34.760 ;
     END
   END Y0_N
   PIN VB
@@ -44,7 +44,7 @@ MACRO lutra_buf_x1_array
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 216.000 6.240 ;
+        RECT 0.000 5.280 48.960 6.240 ;
     END
   END VB
   PIN VCC
@@ -53,7 +53,7 @@ MACRO lutra_buf_x1_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 216.000 50.400 ;
+        RECT 0.000 46.560 48.960 50.400 ;
     END
   END VCC
   PIN VEE
@@ -62,16 +62,16 @@ MACRO lutra_buf_x1_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 216.000 3.840 ;
+        RECT 0.000 0.000 48.960 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 216.000 50.400 ;
+      RECT 0.000 0.000 48.960 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 216.000 50.400 ;
+      RECT 0.000 0.000 48.960 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 214.560 46.320 ;
+      RECT 1.440 6.480 47.520 46.320 ;
   END
 END lutra_buf_x1_array
 

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO lutra_buf_x2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 88.320 BY 50.400 ;
+  SIZE 23.040 BY 50.400 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 18.040 1.440 18.440 ;
+        RECT 0.000 32.920 1.440 33.320 ;
     END
   END A
   PIN A_N
@@ -20,7 +20,7 @@ MACRO lutra_buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 19.480 1.440 19.880 ;
+        RECT 0.000 34.360 1.440 34.760 ;
     END
   END A_N
   PIN Y
@@ -28,7 +28,7 @@ MACRO lutra_buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 86.880 17.840 88.320 18.640 ;
+        RECT 21.600 32.920 23.040 33.320 ;
     END
   END Y
   PIN Y_N
@@ -36,7 +36,7 @@ MACRO lutra_buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 86.880 19.280 88.320 20.080 ;
+        RECT 21.600 34.360 23.040 34.760 ;
     END
   END Y_N
   PIN VB
@@ -44,7 +44,7 @@ MACRO lutra_buf_x2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 88.320 6.240 ;
+        RECT 0.000 5.280 23.040 6.240 ;
     END
   END VB
   PIN VCC
@@ -53,7 +53,7 @@ MACRO lutra_buf_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 88.320 50.400 ;
+        RECT 0.000 46.560 23.040 50.400 ;
     END
   END VCC
   PIN VEE
@@ -62,16 +62,16 @@ MACRO lutra_buf_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 88.320 3.840 ;
+        RECT 0.000 0.000 23.040 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 88.320 50.400 ;
+      RECT 0.000 0.000 23.040 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 88.320 50.400 ;
+      RECT 0.000 0.000 23.040 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 86.880 46.320 ;
+      RECT 1.440 6.480 21.600 46.320 ;
   END
 END lutra_buf_x2
 

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO lutra_tail
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 45.120 BY 50.400 ;
+  SIZE 15.360 BY 50.400 ;
   SYMMETRY X Y ;
   PIN T
     DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 43.680 17.840 45.120 18.640 ;
+        RECT 13.920 32.720 15.360 33.520 ;
     END
   END T
   PIN VB
@@ -20,7 +20,7 @@ MACRO lutra_tail
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 45.120 6.240 ;
+        RECT 0.000 5.280 15.360 6.240 ;
     END
   END VB
   PIN VCC
@@ -29,7 +29,7 @@ MACRO lutra_tail
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 45.120 50.400 ;
+        RECT 0.000 46.560 15.360 50.400 ;
     END
   END VCC
   PIN VEE
@@ -38,16 +38,16 @@ MACRO lutra_tail
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 45.120 3.840 ;
+        RECT 0.000 0.000 15.360 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 45.120 50.400 ;
+      RECT 0.000 0.000 15.360 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 45.120 50.400 ;
+      RECT 0.000 0.000 15.360 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 43.680 46.320 ;
+      RECT 1.440 6.480 13.920 46.320 ;
   END
 END lutra_tail
 

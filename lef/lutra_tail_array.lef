@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO lutra_tail_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 135.360 BY 50.400 ;
+  SIZE 46.080 BY 50.400 ;
   SYMMETRY X Y ;
   PIN T0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 17.840 1.440 18.640 ;
+        RECT 0.000 32.720 1.440 33.520 ;
     END
   END T0
   PIN VB
@@ -20,7 +20,7 @@ MACRO lutra_tail_array
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 135.360 6.240 ;
+        RECT 0.000 5.280 46.080 6.240 ;
     END
   END VB
   PIN VCC
@@ -29,7 +29,7 @@ MACRO lutra_tail_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 135.360 50.400 ;
+        RECT 0.000 46.560 46.080 50.400 ;
     END
   END VCC
   PIN VEE
@@ -38,16 +38,16 @@ MACRO lutra_tail_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 135.360 3.840 ;
+        RECT 0.000 0.000 46.080 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 135.360 50.400 ;
+      RECT 0.000 0.000 46.080 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 135.360 50.400 ;
+      RECT 0.000 0.000 46.080 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 133.920 46.320 ;
+      RECT 1.440 6.480 44.640 46.320 ;
   END
 END lutra_tail_array
 

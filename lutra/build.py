@@ -10,9 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import lef, rules, template
-from .place import place
+from .place import FloorplanError, place
 from .route import route
-from .slice import Drawing, draw_frame
+from .slice import Drawing, draw_frame, wire_width
 from .slices import SLICES
 from .solve import SolverError
 from .template import snap
@@ -22,40 +22,39 @@ class BuildError(Exception):
     """A slice that can't be generated."""
 
 
-def generate(name, seed=1, limit=20.0):
-    """Place, route and draw one slice; return its layout, width and report."""
+def generate(name, seed=1, limit=20.0, table=None):
+    """Place, route and draw one slice with the kit's rule table, or with the table given."""
     if name not in SLICES:
         raise BuildError(f"unknown cell {name!r}; the cells are {', '.join(sorted(SLICES))}")
-    rules.load()
+    table = table if table is not None else rules.load()
     spec = SLICES[name]()
     layout = db.Layout()
     layout.dbu = 0.001
-    spec.build(layout)
+    spec.build(layout, table)
     if spec.devices:
-        width, origins = place(spec, seed, limit)
-        routes = route(spec, width, origins, seed, limit)
+        width, origins = place(spec, table, seed, limit)
+        routing = route(spec, table, width, origins, seed, limit)
     else:
-        width, origins, routes = template.slice_width(spec.min_width), {}, {}
+        width, origins, routing = template.slice_width(spec.min_width), {}, None
     drawing = Drawing(layout, name, width)
     draw_frame(drawing)
-    pins = _draw_devices(drawing, spec, origins, routes)
+    pins = _draw(drawing, spec, origins, routing, table)
+    nets = routing.nets if routing else {}
     report = {
         "cell": name,
         "width_um": width,
         "height_um": template.HEIGHT,
         "area_um2": round(width * template.HEIGHT, 2),
         "devices": len(spec.devices),
-        "nets": {net: {"track": value["track"], "length_um": value["length_um"], "stub_um": round(value["stub"] + value["before"], 3),
-                       "width_um": spec.wire_width(net), "current_ma": spec.currents.get(net, 0.0)}
-                 for net, value in routes.items()},
+        "nets": {net: dict(value, weight=spec.weight(net)) for net, value in sorted(nets.items())},
         "pairs": [list(pair) for pair in spec.pairs],
     }
     return layout, drawing.cell, width, pins, spec, report
 
 
-def _draw_devices(drawing, spec, origins, routes):
+def _draw(drawing, spec, origins, routing, table):
     width = drawing.width
-    pins = {"VCC": [], "VEE": [], "VB": []}
+    pins = {}
     for port in ("VCC", "VEE"):
         bottom, top = template.VCC_RAIL if port == "VCC" else template.VEE_RAIL
         pins[port] = [(0, bottom, width, top)]
@@ -70,54 +69,48 @@ def _draw_devices(drawing, spec, origins, routes):
             for shape in shapes:
                 box = shape.transformed(trans)
                 drawing.box(layer, box.left, box.bottom, box.right, box.top)
+    if routing is None:
+        return pins
 
-    # columns from each terminal to its track, rail or the VB line
-    for device, terminal, net in spec.connections():
-        x = snap(origins[device.name][0] + spec.column_x(device, terminal))
-        y = spec.terminal_y(device, terminal, origins[device.name])
-        if net == "VCC":
-            target = sum(template.VCC_RAIL) / 2
-        elif net == "VEE":
-            target = sum(template.VEE_RAIL) / 2
-        elif net == "VB":
-            target = template.VB_CENTRE
-        else:
-            target = template.TRACKS[routes[net]["track"]]
-        wire = template.BIAS_WIRE if net in ("VCC", "VEE") else spec.wire_width(net)
-        end = 0.145
-        drawing.box("Metal2", x - wire / 2, min(y, target) - end, x + wire / 2, max(y, target) + end)
-        if net not in ("VCC", "VEE"):
-            _via2(drawing, x, target, wire)
+    # columns, tracks, jogs and lanes, then the Via2 arrays where they cross
+    unit = template.GRID
+    for layer, _, left, bottom, right, top, _ in routing.shapes:
+        drawing.box(layer, left * unit, bottom * unit, right * unit, top * unit)
+    placed = {}
+    for net, x, y, column, track in routing.crossings:
+        _via2(drawing, table, placed.setdefault(net, []), x * unit, y * unit, column * unit, track * unit)
 
-    # tracks, and the lane piece and jog of every port net
-    jogs = spec.jogs(width)
-    for net, value in routes.items():
-        wire = spec.wire_width(net)
-        y = template.TRACKS[value["track"]]
-        drawing.box("Metal3", value["low"] - value["before"] - wire / 2, y - wire / 2, value["high"] + value["stub"] + wire / 2,
-                    y + wire / 2)
-        if net not in jogs:
-            continue
-        x, lane = jogs[net]
-        edge = spec.lane_edge(net)
-        left, right = (0, x + wire / 2) if edge == "left" else (x - wire / 2, width)
-        drawing.box("Metal3", left, lane - wire / 2, right, lane + wire / 2)
-        if lane != y:
-            drawing.box("Metal2", x - wire / 2, min(y, lane) - 0.145, x + wire / 2, max(y, lane) + 0.145)
-            _via2(drawing, x, y, wire)
-            _via2(drawing, x, lane, wire)
-        start = 0 if edge == "left" else width - template.EDGE_BAND
-        box = (start, snap(lane - wire / 2), snap(start + template.EDGE_BAND), snap(lane + wire / 2))
+    # lane pins in the edge band
+    for net in spec.inputs + spec.outputs:
+        lane = spec.lane_y(net)
+        half = wire_width(spec.port_current(net)) / 2
+        start = 0 if spec.lane_edge(net) == "left" else width - template.EDGE_BAND
+        box = (start, snap(lane - half), snap(start + template.EDGE_BAND), snap(lane + half))
         drawing.pin(net, template.PIN_METAL, *box)
         pins[net] = [box]
     return pins
 
 
-def _via2(drawing, x, y, wire):
-    size = 0.19
-    offsets = [0.0] if wire < 0.6 else [-0.205, 0.205]
-    for offset in offsets:
-        drawing.box("Via2", x + offset - size / 2, y - size / 2, x + offset + size / 2, y + size / 2)
+def _via2(drawing, table, placed, x, y, column, track):
+    """Fill the square where a column crosses its track with Via2, keeping the endcap on every side.
+
+    Two columns of one net can cross the track closer than a via pitch; a via that would crowd one
+    already placed on the net is left out, since their metal merges there.
+    """
+    size, space, enclosure = table["Vn_a"], table["Vn_b"], table["Vn_c1"]
+    counts = []
+    for extent in (column, track):
+        counts.append(max(1, int((extent - 2 * enclosure + space + 1e-9) // (size + space))))
+    pitch = size + space
+    for row in range(counts[1]):
+        for col in range(counts[0]):
+            centre_x = snap(x + (col - (counts[0] - 1) / 2) * pitch)
+            centre_y = snap(y + (row - (counts[1] - 1) / 2) * pitch)
+            if any(abs(centre_x - other_x) < pitch - 1e-9 and abs(centre_y - other_y) < pitch - 1e-9
+                   for other_x, other_y in placed):
+                continue
+            placed.append((centre_x, centre_y))
+            drawing.box("Via2", centre_x - size / 2, centre_y - size / 2, centre_x + size / 2, centre_y + size / 2)
 
 
 def save_options():
@@ -158,10 +151,10 @@ def write_gds(layout, gds, options):
         partial.unlink(missing_ok=True)
 
 
-def write(name, out, seed=1, limit=20.0):
+def write(name, out, seed=1, limit=20.0, table=None):
     """Write build/gds/NAME.gds and build/lef/NAME.lef; nothing is left behind on failure."""
     start = time.process_time()
-    layout, cell, width, pins, spec, report = generate(name, seed, limit)
+    layout, cell, width, pins, spec, report = generate(name, seed, limit, table)
     report["generation_cpu_s"] = round(time.process_time() - start, 3)
     out = Path(out)
     write_gds(canonical(layout, cell), out / "gds" / f"{name}.gds", save_options())
@@ -175,14 +168,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--limit", type=float, default=20.0, help="deterministic-time limit of each solver run")
+    parser.add_argument("--rules", help="rule table to draw with (default: the kit's)")
     args = parser.parse_args(argv)
     names = args.cells or list(SLICES)
     reports = []
     try:
+        table = rules.load(path=args.rules)
         for name in names:
             print(f"generating {name}", flush=True)
-            reports.append(write(name, args.out, args.seed, args.limit))
-    except (BuildError, SolverError, rules.RuleError) as error:
+            reports.append(write(name, args.out, args.seed, args.limit, table))
+    except (BuildError, FloorplanError, SolverError, rules.RuleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     report = Path(args.out) / "report.json"

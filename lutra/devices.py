@@ -54,6 +54,7 @@ class Device:
     via1: list = field(default_factory=list)
     spice: str = ""
     local: object = None
+    inner_metal2: list = field(default_factory=list)
 
 
 def _pcell(layout, kind, params):
@@ -85,6 +86,10 @@ def npn13g2(layout, name, nx=1):
     emitter = _pins(layout, cell, (10, 2))[0]
     device = Device(name, "npn13G2", {"Nx": nx}, cell, box, {},
                     spice=f"npn13G2 Nx={nx}")
+    metal2 = layout.find_layer(10, 0)
+    if metal2 is not None:
+        device.inner_metal2 = [polygon.bbox().to_dtype(layout.dbu)
+                               for polygon in db.Region(cell.begin_shapes_rec(metal2)).each()]
 
     # base: bar stretched left to its column
     base_x = snap(box.left + 1.05)
@@ -158,6 +163,38 @@ def resistor(layout, name, kind, w, l, segments=1, horizontal=False):
         device.via1.append(via)
         device.access[terminal] = Access(terminal, x, y)
     device.box = box.transformed(device.local)
+    return device
+
+
+def folded(layout, name, kind, w, l, strips, gap):
+    """Strips of rsil or rppd side by side, joined in series on Metal1 at alternate ends.
+
+    MINUS leaves from the bottom of the first strip and PLUS from the free end of the last one,
+    which is its top for an odd count and its bottom for an even one.
+    """
+    strip = _pcell(layout, kind, {"w": f"{w}u", "l": f"{l}u"})
+    outline = strip.dbbox()
+    pitch = snap(outline.width() + gap + 0.0049)
+    pads = _pins(layout, strip, (8, 2))
+    bottom, top = pads[0], pads[-1]
+    cell = layout.create_cell(f"{name}_strips")
+    for index in range(strips):
+        cell.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(index * pitch, 0)))
+    metal1 = layout.layer(8, 0)
+    for index in range(strips - 1):
+        pad = top if index % 2 == 0 else bottom
+        cell.shapes(metal1).insert(db.DBox(pad.left + index * pitch, pad.bottom, pad.right + (index + 1) * pitch, pad.top))
+    box = db.DBox(outline.left, outline.bottom, outline.right + (strips - 1) * pitch, outline.top)
+    size = {"w": w, "l": l, "strips": strips}
+    device = Device(name, kind, size, cell, box, {}, spice=f"{kind} w={w}e-6 l={l}e-6")
+    last = top if strips % 2 else bottom
+    for terminal, x, y in (("MINUS", bottom.center().x, bottom.center().y),
+                           ("PLUS", last.center().x + (strips - 1) * pitch, last.center().y)):
+        x, y = snap(x), snap(y)
+        pad, via = _via_pad(x, y)
+        device.metal1.append(pad)
+        device.via1.append(via)
+        device.access[terminal] = Access(terminal, x, y)
     return device
 
 

@@ -1,101 +1,167 @@
-"""Device placement on CP-SAT"""
-
-import math
+"""Slot placement on CP-SAT"""
 
 from ortools.sat.python import cp_model
 
 from . import template
+from .slice import SUPPLIES
 from .solve import solve
 
-UNIT = 0.24  # placement step of device origins, um
-DEVICE_GAP = 0.96
-COLUMN_CLEAR = 0.24
+UNIT = template.GRID
+LARGEST = 400.0
+
+
+class FloorplanError(Exception):
+    """A stack that does not fit the device zone, or a generator that names parts badly."""
 
 
 def units(value):
     return round(value / UNIT)
 
 
-def place(spec, seed=1, limit=20.0):
-    """Place the devices of a slice in x inside their regions, with every differential pair mirrored."""
-    model = cp_model.CpModel()
-    width_steps = round(template.WIDTH_STEP / UNIT)
-    steps = model.NewIntVar(1, 400, "width_steps")
-    width = model.NewIntVar(0, 400 * width_steps, "width")
-    model.Add(width == steps * width_steps)
+def up(value):
+    """A length rounded up to the drawing grid, in grid units."""
+    return -(-round(value * 1e6) // round(UNIT * 1e6))
+
+
+def stack_of(spec):
+    """Slot index of every part, with a check that each part stands in exactly one row."""
+    slot = {}
+    for index, stack in enumerate(spec.stacks):
+        for row in stack:
+            for name in row:
+                if name in slot:
+                    raise FloorplanError(f"{spec.name}: part {name} stands in two rows")
+                slot[name] = index
+    missing = [device.name for device in spec.devices if device.name not in slot]
+    if missing:
+        raise FloorplanError(f"{spec.name}: parts {', '.join(missing)} stand in no stack")
+    return slot
+
+
+def heights(spec, table):
+    """Origin height of every part: the rows of a stack stand on each other from the device floor up.
+
+    Each row stands clear of every device of the row below by the gap that their kinds need, and
+    the top row clears the ring's top segment.
+    """
+    floor, ceiling = units(template.DEVICE_FLOOR), units(template.DEVICE_CEILING)
+    found = {}
+    for index, stack in enumerate(spec.stacks):
+        below = []
+        for row in stack:
+            parts = [spec.device(name) for name in row]
+            bottom = max([top + up(table.gap(kind, device.kind)) for top, kind in below for device in parts],
+                         default=floor)
+            for device in parts:
+                found[device.name] = bottom - units(device.box.bottom)
+            below = [(bottom + units(device.box.height()), device.kind) for device in parts]
+        reach = max(top + up(table.gap(kind, "ptap1")) for top, kind in below)
+        if reach > ceiling:
+            raise FloorplanError(f"{spec.name}: stack {index} reaches {reach * UNIT:.2f} um, "
+                                 f"above the device zone's top at {ceiling * UNIT:.2f} um")
+    return found
+
+
+def place(spec, table, seed=1, limit=20.0):
+    """Order the slots and set the parts' x in one dimension; rows and heights come from the stacks.
+
+    The objective is the weighted horizontal extent of every signal and bias net, then the width.
+    """
+    slot = stack_of(spec)
+    rise = heights(spec, table)
+    gap = up(table.device_gap)
+    kind = {device.name: device.kind for device in spec.devices}
     band = units(template.EDGE_BAND)
+    step = units(template.WIDTH_STEP)
+    span = units(LARGEST)
 
-    # device origins: the low row stands on its floor, the high region is packed in two dimensions
-    origin, heights, low_boxes, high_x, high_y = {}, {}, [], [], []
-    bottom, top = units(template.HIGH_REGION[0]), units(template.HIGH_REGION[1])
-    for device in spec.devices:
-        box = spec.box(device)
-        left, right = units(box.left - DEVICE_GAP / 2) - 1, units(box.right + DEVICE_GAP / 2) + 1
-        x = model.NewIntVar(0, 400 * width_steps, f"x_{device.name}")
-        model.Add(x + left >= band)
-        model.Add(x + right <= width - band)
-        start = model.NewIntVar(0, 400 * width_steps, f"start_{device.name}")
-        model.Add(start == x + left)
-        across = model.NewIntervalVar(start, right - left, start + right - left, f"box_{device.name}")
-        origin[device.name] = x
-        if device.region == "low":
-            low_boxes.append(across)
-            continue
-        lower, upper = math.floor(box.bottom / UNIT) - 1, math.ceil(box.top / UNIT) + 1
-        y = model.NewIntVar(bottom - lower, top - upper, f"y_{device.name}")
-        floor = model.NewIntVar(0, 2 * top, f"floor_{device.name}")
-        model.Add(floor == y + lower)
-        high_x.append(across)
-        high_y.append(model.NewIntervalVar(floor, upper - lower, floor + upper - lower, f"rise_{device.name}"))
-        heights[device.name] = y
-    model.AddNoOverlap(low_boxes)
-    model.AddNoOverlap2D(high_x, high_y)
+    def build(best=None):
+        model = cp_model.CpModel()
+        steps = model.NewIntVar(1, span // step, "steps")
+        width = model.NewIntVar(step, span, "width")
+        model.Add(width == steps * step)
 
-    # mirror symmetry of every matched pair about the slice's centre line
-    for first, second in spec.mirrored:
-        model.Add(origin[first] + origin[second] == width)
-        if first in heights:
-            model.Add(heights[first] == heights[second])
+        # parts and their own outline
+        x, left, right = {}, {}, {}
+        for device in spec.devices:
+            box = spec.box(device)
+            x[device.name] = model.NewIntVar(-span, span, f"x_{device.name}")
+            left[device.name], right[device.name] = units(box.left), units(box.right)
 
-    # columns that cross the track band or the high region keep apart
-    columns, spans = [], {}
-    for device, terminal, net in spec.connections():
-        if net not in spec.band_nets() and device.region == "low":
-            continue
-        x = spec.column_x(device, terminal)
-        half = math.ceil((spec.wire_width(net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
-        start = model.NewIntVar(-400 * width_steps, 400 * width_steps, f"col_{device.name}_{terminal}")
-        offset = units(x)
-        model.Add(start == origin[device.name] + offset - half)
-        columns.append(model.NewIntervalVar(start, 2 * half, start + 2 * half, f"colint_{device.name}_{terminal}"))
-        if net in spec.band_nets():
-            spans.setdefault(net, []).append(start + half)
+        # slots in a row across the slice, each holding its parts
+        low, high, intervals = [], [], []
+        for index in range(len(spec.stacks)):
+            low.append(model.NewIntVar(band, span, f"lo_{index}"))
+            high.append(model.NewIntVar(band, span, f"hi_{index}"))
+            size = model.NewIntVar(0, span, f"size_{index}")
+            end = model.NewIntVar(band, span + gap, f"end_{index}")
+            model.Add(end == high[index] + gap)
+            model.Add(size == end - low[index])
+            intervals.append(model.NewIntervalVar(low[index], size, end, f"slot_{index}"))
+            model.Add(high[index] <= width - band)
+        model.AddNoOverlap(intervals)
+        for name, index in slot.items():
+            model.Add(x[name] + left[name] >= low[index])
+            model.Add(x[name] + right[name] <= high[index])
 
-    # jogs of the port nets, just inside the edge bands
-    for index, net in enumerate(spec.inputs + spec.outputs):
-        half = math.ceil((spec.wire_width(net) / 2 + COLUMN_CLEAR / 2) / UNIT - 1e-9)
-        rank = index if net in spec.inputs else index - len(spec.inputs)
-        offset = units(template.EDGE_BAND + 0.72 + template.PAIR_PITCH * rank)
-        start = model.NewIntVar(-400 * width_steps, 400 * width_steps, f"jog_{net}")
-        model.Add(start == (offset if net in spec.inputs else width - offset) - half)
-        columns.append(model.NewIntervalVar(start, 2 * half, start + 2 * half, f"jogint_{net}"))
-        spans.setdefault(net, []).append(start + half)
-    model.AddNoOverlap(columns)
+        # parts of a row in their listed order; npn13G2 neighbours abut, because their pSD outlines
+        # may merge but must not stand closer than pSD.b apart
+        for stack in spec.stacks:
+            for row in stack:
+                for first, second in zip(row, row[1:]):
+                    if kind[first] == kind[second] == "npn13G2":
+                        model.Add(x[second] + left[second] == x[first] + right[first])
+                    else:
+                        apart = up(table.gap(kind[first], kind[second]))
+                        model.Add(x[second] + left[second] >= x[first] + right[first] + apart)
 
-    # horizontal extent of every band net, to keep wires short
-    lengths = []
-    for net, points in spans.items():
-        low = model.NewIntVar(-400 * width_steps, 400 * width_steps, f"lo_{net}")
-        high = model.NewIntVar(-400 * width_steps, 400 * width_steps, f"hi_{net}")
-        model.AddMinEquality(low, points)
-        model.AddMaxEquality(high, points)
-        lengths.append(high - low)
+        # mirror symmetry of every matched pair about its slot's centre line
+        for first, second in spec.mirrored:
+            if slot[first] != slot[second]:
+                raise FloorplanError(f"{spec.name}: mirrored parts {first} and {second} stand in two stacks")
+            index = slot[first]
+            model.Add(x[first] + x[second] == low[index] + high[index])
 
-    model.Minimize(1000 * steps + sum(lengths))
+        # loads centred over their own transistor, within half a grid step where the widths' parity differs
+        for device in spec.devices:
+            under = device.part.above
+            if under:
+                offset = (2 * x[device.name] + left[device.name] + right[device.name]
+                          - 2 * x[under] - left[under] - right[under])
+                model.Add(offset <= 1)
+                model.Add(offset >= -1)
+
+        # horizontal extent of every net, ports reaching their edge
+        extents = []
+        for net in spec.nets():
+            if net in SUPPLIES or net == "VB":
+                continue
+            points = [x[device.name] + units(spec.column_x(device, terminal))
+                      for device, terminal, name in spec.connections() if name == net]
+            edge = spec.lane_edge(net)
+            if edge == "left":
+                points.append(model.NewConstant(band))
+            elif edge == "right":
+                points.append(width - band)
+            if len(points) < 2:
+                continue
+            lowest = model.NewIntVar(-span, span, f"min_{net}")
+            highest = model.NewIntVar(-span, span, f"max_{net}")
+            model.AddMinEquality(lowest, points)
+            model.AddMaxEquality(highest, points)
+            extents.append(spec.weight(net) * (highest - lowest))
+        wiring = sum(extents) if extents else model.NewConstant(0)
+        if best is None:
+            model.Minimize(wiring)
+        else:
+            model.Add(wiring <= best)
+            model.Minimize(width)
+        return model, x, width, wiring
+
+    # capacitance first, then width
+    model, _, _, wiring = build()
+    best = solve(model, f"placement of {spec.name}", seed, limit).Value(wiring)
+    model, x, width, _ = build(best)
     values = solve(model, f"placement of {spec.name}", seed, limit)
-    placed = {}
-    for device in spec.devices:
-        x = round(values.Value(origin[device.name]) * UNIT, 3)
-        y = round(values.Value(heights[device.name]) * UNIT, 3) if device.name in heights else spec.low_y(device)
-        placed[device.name] = (x, y)
+    placed = {name: (round(values.Value(value) * UNIT, 3), round(rise[name] * UNIT, 3)) for name, value in x.items()}
     return round(values.Value(width) * UNIT, 3), placed

@@ -4,6 +4,8 @@ import json
 import os
 from pathlib import Path
 
+from . import template
+
 KIT = "ihp-sg13g2"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
@@ -15,6 +17,7 @@ NEEDED = (
     "V1_a", "V1_b", "V1_c", "V1_c1",
     "Mn_a", "Mn_b", "Mn_e", "Mn_e_w", "Mn_e_cr",
     "Vn_a", "Vn_b", "Vn_c", "Vn_c1",
+    "Mn_d", "EXTB_b", "EXTB_c", "Sal_b",
     "Rsil_a", "Rppd_a", "LU_b",
 )
 
@@ -56,6 +59,12 @@ def load(kit=None, pdk_root=None, path=None):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise RuleError(f"rule {name} is missing from {path}")
         rules[name] = float(value)
+
+    # template numbers that must stay clear of their rule
+    for margin, (size, name, what) in template.MARGINS.items():
+        if rules[name] > size + 1e-9:
+            raise RuleError(f"rule {name} ({rules[name]:g} um) is wider than the template's {margin} "
+                            f"({size:g} um, {what})")
     return Rules(rules)
 
 
@@ -76,3 +85,21 @@ class Rules(dict):
 
     def width(self, layer):
         return self["M1_a"] if layer == "Metal1" else self["Mn_a"]
+
+    def gap(self, first, second):
+        """Least gap between two device outlines of these kinds; the ring counts as "ptap1".
+
+        Two npn13G2 abut, since their pSD outlines merge. A resistor keeps its EXTBlock and pSD
+        space, and two rppd also their SalBlock space.
+        """
+        if first == second == "npn13G2" or {first, second} == {"npn13G2", "ptap1"}:
+            return 0.0
+        gap = max(self["EXTB_b"], self["EXTB_c"], self["pSD_b"])
+        if first == second == "rppd":
+            gap = max(gap, self["Sal_b"])
+        return gap
+
+    @property
+    def device_gap(self):
+        """The widest gap that any two devices need."""
+        return self.gap("rppd", "rppd")

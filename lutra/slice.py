@@ -12,48 +12,63 @@ SUPPLIES = ("VCC", "VEE")
 
 @dataclass
 class Part:
-    """A device of a slice: its kind, size, region, orientation and terminal nets."""
+    """A device of a slice: its kind, size, terminal nets and the largest DC current through it (mA).
+
+    A part with above set stands centred over that part, as a load over its transistor.
+    """
     name: str
     kind: str
     size: dict
-    region: str
     pins: dict
+    current: float = 0.0
     mirror: bool = False
+    above: str = ""
 
 
 @dataclass
 class Slice:
-    """What a generator hands to placement, routing and drawing."""
+    """What a generator hands to placement, routing and drawing.
+
+    Each stack is a column of rows in circuit order, listed from the bottom up, and each row
+    names its parts from left to right.
+    """
     name: str
     parts: list
-    currents: dict
+    stacks: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
     mirrored: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     ports: tuple = ()
+    port_currents: dict = field(default_factory=dict)
+    emitter_nets: list = field(default_factory=list)
+    signal_nets: list = field(default_factory=list)
+    min_width: float = 0.0
 
-    def build(self, layout):
+    def build(self, layout, table):
         """Make the kit devices of every part."""
         self.devices = []
         for part in self.parts:
             if part.kind == "npn13G2":
                 device = devices.npn13g2(layout, part.name, part.size.get("Nx", 1))
+            elif part.size.get("strips", 1) > 1:
+                device = devices.folded(layout, part.name, part.kind, part.size["w"], part.size["l"],
+                                        part.size["strips"], table.gap(part.kind, part.kind))
             else:
                 device = devices.resistor(layout, part.name, part.kind, part.size["w"], part.size["l"],
                                           part.size.get("segments", 1), part.size.get("horizontal", False))
-            device.region, device.mirror, device.pins = part.region, part.mirror, part.pins
+            device.part = part
+            device.mirror, device.pins = part.mirror, part.pins
             self.devices.append(device)
         return self.devices
+
+    def device(self, name):
+        return next(device for device in self.devices if device.name == name)
 
     # geometry of a device in the slice
     def box(self, device):
         box = device.box
         return db.DBox(-box.right, box.bottom, -box.left, box.top) if device.mirror else box
-
-    def low_y(self, device):
-        """Origin height of a device in the low row, which stands on the region's floor."""
-        return snap(template.LOW_REGION[0] - device.box.bottom)
 
     def column_x(self, device, terminal):
         x = device.access[terminal].x
@@ -71,12 +86,30 @@ class Slice:
             for terminal, net in device.pins.items():
                 yield device, terminal, net
 
-    def band_nets(self):
-        nets = []
+    def terminal_current(self, device, terminal):
+        """Largest DC current into one terminal: a base carries the collector current over the least gain."""
+        current = device.part.current
+        if device.kind == "npn13G2" and terminal == "B":
+            return round(current / template.BETA_MIN, 4)
+        return current
+
+    def nets(self):
+        found = []
         for _, _, net in self.connections():
-            if net not in SUPPLIES and net != "VB" and net not in nets:
-                nets.append(net)
-        return nets
+            if net not in found:
+                found.append(net)
+        for net in self.inputs + self.outputs:
+            if net not in found:
+                found.append(net)
+        return found
+
+    def weight(self, net):
+        """Capacitance weight of a net's class: signal 100, common emitter 10, bias and supply 1."""
+        if net in self.inputs or net in self.outputs or net in self.signal_nets:
+            return 100
+        if net in self.emitter_nets:
+            return 10
+        return 1
 
     def lane_edge(self, net):
         if net in self.inputs:
@@ -85,24 +118,21 @@ class Slice:
             return "right"
         return None
 
-    def jogs(self, width):
-        """Where each port net leaves its lane for its own track: just inside the edge band."""
-        found = {}
-        for index, net in enumerate(self.inputs):
-            found[net] = (snap(template.EDGE_BAND + 0.72 + template.PAIR_PITCH * index),
-                          template.LANE_P if index == 0 else template.LANE_N)
-        for index, net in enumerate(self.outputs):
-            found[net] = (snap(width - template.EDGE_BAND - 0.72 - template.PAIR_PITCH * index),
-                          template.LANE_P if index == 0 else template.LANE_N)
-        return found
+    def lane_y(self, net):
+        group = self.inputs if net in self.inputs else self.outputs
+        return template.LANE_P if group.index(net) == 0 else template.LANE_N
 
-    def wire_width(self, net):
-        current = self.currents.get(net, 0.0)
-        if current > template.WIDE_CURRENT_MA:
-            return template.WIDE_WIRE
-        if current > template.BASE_CURRENT_MA:
-            return template.BIAS_WIRE
-        return template.BASE_WIRE
+    def port_current(self, net):
+        return self.port_currents.get(net, template.BASE_CURRENT_MA)
+
+
+def wire_width(current):
+    """Wire width for a DC current in mA."""
+    if current > template.WIDE_CURRENT_MA:
+        return template.WIDE_WIRE
+    if current > template.BASE_CURRENT_MA:
+        return template.BIAS_WIRE
+    return template.BASE_WIRE
 
 
 class Drawing:

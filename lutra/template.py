@@ -23,8 +23,10 @@ RING_WIDTH = 0.96
 # The ring's Activ sits 0.12 um inside its pSD on every side, so that a lone slice
 # meets pSD.c1 and the Activ of two abutted slices keeps Act.b apart.
 RING_ACTIV_INSET = 0.12
-# The top segment stops 0.48 um below the VCC rail to keep M1.e from the rail.
-RING_TOP = (VCC_RAIL[0] - 0.48 - RING_WIDTH, VCC_RAIL[0] - 0.48)
+# The top segment stops short of the VCC rail, because its Metal1 is on VEE and the
+# rail's Metal1 is wide.
+RING_RAIL_GAP = 0.48
+RING_TOP = (VCC_RAIL[0] - RING_RAIL_GAP - RING_WIDTH, VCC_RAIL[0] - RING_RAIL_GAP)
 
 # signal wiring
 PAIR_PITCH = 1.44
@@ -32,20 +34,30 @@ PAIR_TO_PAIR = 2.88
 BIAS_WIRE = 0.80
 BASE_WIRE = 0.40
 BASE_CURRENT_MA = 0.05
+# least npn13G2 current gain assumed when a base wire is sized
+BETA_MIN = 50
 WIDE_WIRE = 3.0
 WIDE_PITCH = 4.32
 WIDE_CURRENT_MA = 2.4
 EDGE_BAND = 1.44
 
-# floorplan: device regions and the Metal3 track band between them
-LOW_REGION = (4.32, 13.44)
-TRACKS = tuple(round(13.92 + 1.44 * index, 3) for index in range(7))
-HIGH_REGION = (23.52, RING_TOP[0] - 0.48)
+# device zone: every npn13G2 and resistor stands between the VB track and the ring's top segment
+DEVICE_FLOOR = VB_TRACK[1]
+DEVICE_CEILING = RING_TOP[0]
+
+# routing grid: Metal3 track heights and jog positions are chosen on this step
+TRACK_STEP = 0.24
+# a net's track may run at most this far above or below its own terminals
+ROUTE_WINDOW = 4.8
+# jog positions tried for each port, one routing step apart from the edge band inwards
+JOG_CHOICES = 6
 
 # lanes: the input lane at the left edge and the output lane at the right edge share
-# these heights, so that a slice's output meets the next slice's input by abutment
-LANE_P = TRACKS[3]
-LANE_N = TRACKS[4]
+# these heights, so that a slice's output meets the next slice's input by abutment.
+# They sit just above the collectors of a pair in the fourth row of a stack, where a
+# buffer's output tracks run, so that only the inputs jog.
+LANE_P = 33.12
+LANE_N = round(LANE_P + PAIR_PITCH, 3)
 LANE_METAL = "Metal3"
 
 # pins
@@ -77,6 +89,16 @@ LAYERS = {
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TEXT": (63, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
     "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
+}
+
+
+# Template numbers that stand above a kit rule, each with the rule it must keep clear of.
+# The rule table checks them when it loads, so a kit whose rule outgrows one stops the build.
+MARGINS = {
+    "RING_RAIL_GAP": (RING_RAIL_GAP, "M1_e", "VEE ring Metal1 to the wide VCC rail Metal1"),
+    "RING_ACTIV_INSET": (RING_ACTIV_INSET, "pSD_c1", "pSD enclosure of the ring's Activ"),
+    "PAIR_GAP": (round(PAIR_PITCH - BIAS_WIRE, 3), "Mn_e", "space between the two bias wires of a pair"),
+    "EDGE_GAP": (round(2 * (EDGE_BAND - RING_WIDTH), 3), "pSD_b", "device pSD of two abutted slices"),
 }
 
 

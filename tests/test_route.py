@@ -2,7 +2,8 @@
 
 import pytest
 
-from lutra.slice import Slice
+from lutra import template
+from lutra.slice import wire_width
 
 BUFFERS = ["lutra_buf_x1", "lutra_buf_x2"]
 
@@ -18,7 +19,7 @@ def expected_width(current):
 # differential pairs
 @pytest.mark.parametrize("name", BUFFERS)
 def test_pairs_match(name, built):
-    print(f"check: the two nets of every pair of {name} have equal length and neighbouring tracks")
+    print(f"check: the two nets of every pair of {name} have equal length, N one pair pitch above P")
     layout, cell, width, pins, spec, report = built.generated[name]
     assert spec.pairs
     for positive, negative in spec.pairs:
@@ -26,12 +27,12 @@ def test_pairs_match(name, built):
         print(f"  {positive}: track {first['track']}, {first['length_um']} um; "
               f"{negative}: track {second['track']}, {second['length_um']} um")
         assert first["length_um"] == pytest.approx(second["length_um"], abs=1e-6)
-        assert abs(first["track"] - second["track"]) == 1
+        assert second["track"] - first["track"] == pytest.approx(template.PAIR_PITCH, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", BUFFERS)
 def test_mirrored_parts(name, built):
-    print(f"check: every mirrored part pair of {name} is drawn symmetric about the slice centre")
+    print(f"check: the halves of every mirrored pair of {name} abut, mirrored about the pair's own centre line")
     layout, cell, width, pins, spec, report = built.generated[name]
     placed_width, origins = built.placed[name]
     assert placed_width == pytest.approx(width)
@@ -39,24 +40,60 @@ def test_mirrored_parts(name, built):
     assert spec.mirrored
     for first, second in spec.mirrored:
         (first_x, first_y), (second_x, second_y) = origins[first], origins[second]
-        print(f"  {first} at ({first_x}, {first_y}) um, {second} at ({second_x}, {second_y}) um, width {width} um")
-        assert first_x + second_x == pytest.approx(width, abs=1e-6)
+        axis = (first_x + second_x) / 2
+        print(f"  {first} at ({first_x}, {first_y}) um, {second} at ({second_x}, {second_y}) um, axis {axis} um")
         assert first_y == pytest.approx(second_y, abs=1e-6)
-
-        # check that one part mirrors the other
         assert devices[first].mirror != devices[second].mirror
-        left = spec.box(devices[first]).moved(first_x, 0)
-        right = spec.box(devices[second]).moved(second_x, 0)
-        assert left.left + right.right == pytest.approx(width, abs=1e-6)
-        assert left.right + right.left == pytest.approx(width, abs=1e-6)
+        left = spec.box(devices[first]).moved(first_x, first_y)
+        right = spec.box(devices[second]).moved(second_x, second_y)
+        assert left.left + right.right == pytest.approx(2 * axis, abs=1e-6)
+        assert left.right + right.left == pytest.approx(2 * axis, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", BUFFERS)
+def test_nothing_between_halves(name, built):
+    print(f"check: no part of {name} stands between the two halves of its pair")
+    layout, cell, width, pins, spec, report = built.generated[name]
+    _, origins = built.placed[name]
+    devices = {device.name: device for device in spec.devices}
+    first, second = spec.mirrored[0]
+    left = spec.box(devices[first]).moved(*origins[first])
+    right = spec.box(devices[second]).moved(*origins[second])
+    assert left.right == pytest.approx(right.left, abs=1e-6), "the halves do not abut"
+    for name_, device in devices.items():
+        if name_ in (first, second):
+            continue
+        box = spec.box(device).moved(*origins[name_])
+        inside = box.left < right.left - 1e-6 and box.right > left.right + 1e-6
+        level = box.bottom < left.top - 1e-6 and box.top > left.bottom + 1e-6
+        assert not (inside and level), f"{name_} stands between {first} and {second}"
+
+
+@pytest.mark.parametrize("name", BUFFERS)
+def test_loads_over_their_transistor(name, built):
+    print(f"check: every load of {name} stands centred over its own transistor and no wider than it")
+    layout, cell, width, pins, spec, report = built.generated[name]
+    _, origins = built.placed[name]
+    loads = [device for device in spec.devices if device.part.above]
+    assert loads
+    for load in loads:
+        under = spec.device(load.part.above)
+        top = spec.box(load).moved(*origins[load.name])
+        bottom = spec.box(under).moved(*origins[under.name])
+        print(f"  {load.name} {top.left:.3f} to {top.right:.3f} um over {under.name} {bottom.left:.3f} to "
+              f"{bottom.right:.3f} um")
+        assert top.center().x == pytest.approx(bottom.center().x, abs=template.GRID)
+        assert top.width() <= bottom.width() + 1e-6
+        assert top.bottom >= bottom.top - 1e-6
 
 
 # wire widths
 @pytest.mark.parametrize("name", BUFFERS)
 def test_report_widths(name, built):
-    print(f"check: every routed net of {name} has the wire width of its current")
+    print(f"check: the widest wire of every routed net of {name} is the width of its largest current")
     report = built.generated[name][-1]
     for net, value in report["nets"].items():
+        print(f"  {net}: {value['current_ma']} mA, {value['width_um']} um")
         assert value["width_um"] == expected_width(value["current_ma"]), net
 
 
@@ -66,10 +103,9 @@ def test_report_widths(name, built):
 ])
 def test_wire_width_limits(current, width):
     print(f"check: a net of {current} mA gets a {width:.2f} um wire")
-    spec = Slice("lutra_probe", [], {"N": current})
-    assert spec.wire_width("N") == width
+    assert wire_width(current) == width
 
 
 def test_wire_width_without_current():
-    print("check: a net with no current given gets the 0.40 um base-current wire")
-    assert Slice("lutra_probe", [], {}).wire_width("N") == 0.40
+    print("check: no current gets the 0.40 um base-current wire")
+    assert wire_width(0.0) == 0.40

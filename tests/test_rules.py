@@ -5,7 +5,7 @@ import json
 import pytest
 
 from conftest import single_line
-from lutra import rules
+from lutra import rules, template
 
 
 def fails(call):
@@ -39,24 +39,17 @@ def test_missing_rule_fails(name, kit_table, tmp_path):
 
 
 # broken files and settings
-def test_garbled_file_fails(cases):
-    print("check: a rule file that is not valid JSON stops")
-    fails(lambda: rules.load(path=cases / "garbled_rules.json"))
-
-
-def test_file_without_drc_rules_fails(cases):
-    print("check: a JSON file without drc_rules stops")
-    fails(lambda: rules.load(path=cases / "no_drc_rules.json"))
-
-
-def test_drc_rules_list_fails(cases):
-    print("check: a JSON file whose drc_rules is a list stops with a rule error")
-    fails(lambda: rules.load(path=cases / "drc_rules_list.json"))
+@pytest.mark.parametrize("case", ["garbled_rules.json", "no_drc_rules.json", "drc_rules_list.json"])
+def test_broken_file_fails(cases, case):
+    print(f"check: {case} stops with a message that says it is not the kit's rule JSON")
+    message = fails(lambda: rules.load(path=cases / case))
+    assert message == f"rule file {cases / case} is not the kit's rule JSON"
 
 
 def test_unreadable_file_fails(tmp_path):
-    print("check: a rule file that does not exist stops")
-    fails(lambda: rules.load(path=tmp_path / "absent.json"))
+    print("check: a rule file that does not exist stops and says it can't be read")
+    message = fails(lambda: rules.load(path=tmp_path / "absent.json"))
+    assert message.startswith(f"rule file {tmp_path / 'absent.json'} can't be read")
 
 
 def test_unset_pdk_root_fails(monkeypatch):
@@ -68,9 +61,29 @@ def test_unset_pdk_root_fails(monkeypatch):
 
 
 def test_other_kit_fails():
-    print("check: a kit other than ihp-sg13g2 stops and names the kit")
+    print("check: a kit other than ihp-sg13g2 stops, names the kit and says it is not supported")
     message = fails(lambda: rules.load(kit="nokit"))
-    assert "nokit" in message
+    assert message == "kit 'nokit' is not supported; lutra-slice is drawn for ihp-sg13g2"
+
+
+# template margins above kit rules
+@pytest.mark.parametrize("case, rule, margin", [
+    ("rules_m1_e_past_ring_gap.json", "M1_e", "RING_RAIL_GAP"),
+    ("rules_mn_e_past_pair_gap.json", "Mn_e", "PAIR_GAP"),
+])
+def test_rule_past_margin_fails(cases, case, rule, margin):
+    print(f"check: {rule} raised just past the template's {margin} stops the load and names both")
+    message = fails(lambda: rules.load(path=cases / case))
+    assert message.startswith(f"rule {rule} (")
+    assert f"wider than the template's {margin} (" in message
+
+
+def test_kit_rules_clear_margins():
+    print("check: every template margin stands clear of its rule in the kit's own table")
+    table = rules.load()
+    for margin, (size, rule, _) in template.MARGINS.items():
+        print(f"  {margin} {size} um against {rule} {table[rule]} um")
+        assert table[rule] <= size
 
 
 # wide-metal space

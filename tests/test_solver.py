@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from conftest import single_line
-from lutra import build
+from lutra import build, rules
 from lutra.place import place
 from lutra.route import route
 from lutra.slice import Part, Slice
@@ -24,7 +24,7 @@ def status_of(error):
 
 def made(name):
     spec = SLICES[name]()
-    spec.build(db.Layout())
+    spec.build(db.Layout(), rules.load())
     return spec
 
 
@@ -32,17 +32,17 @@ def made(name):
 def test_infeasible_placement():
     print("check: two parts that both mirror a third clash, and placement stops INFEASIBLE naming the cell")
 
-    # Q2 and Q3 both mirror Q1, so both sit at width - x(Q1) in the low region and overlap
+    # Q2 and Q3 both mirror Q1 about the stack's centre line, so they would stand on one spot
     parts = [
-        Part("Q1", "npn13G2", {"Nx": 1}, "low", {"B": "A", "C": "Y_N", "E": "S"}, mirror=True),
-        Part("Q2", "npn13G2", {"Nx": 1}, "low", {"B": "A_N", "C": "Y", "E": "S"}),
-        Part("Q3", "npn13G2", {"Nx": 1}, "low", {"B": "B", "C": "Z", "E": "S"}),
+        Part("Q1", "npn13G2", {"Nx": 1}, {"B": "A", "C": "Y_N", "E": "S"}, 1.0),
+        Part("Q2", "npn13G2", {"Nx": 1}, {"B": "A_N", "C": "Y", "E": "S"}, 1.0, mirror=True),
+        Part("Q3", "npn13G2", {"Nx": 1}, {"B": "B", "C": "Z", "E": "S"}, 1.0, mirror=True),
     ]
-    spec = Slice("lutra_clash", parts, {"Y": 1.0, "Y_N": 1.0, "S": 2.0},
-                 mirrored=[("Q1", "Q2"), ("Q1", "Q3")])
-    spec.build(db.Layout())
+    spec = Slice("lutra_clash", parts, [[["Q1", "Q2", "Q3"]]], mirrored=[("Q1", "Q2"), ("Q1", "Q3")])
+    table = rules.load()
+    spec.build(db.Layout(), table)
     with pytest.raises(SolverError) as caught:
-        place(spec)
+        place(spec, table)
     assert status_of(caught.value) == "INFEASIBLE"
     assert "lutra_clash" in str(caught.value)
 
@@ -52,7 +52,7 @@ def test_placement_time_out():
     print("check: placement of lutra_buf_x2 with a limit of 1e-9 stops with a status other than OPTIMAL")
     spec = made("lutra_buf_x2")
     with pytest.raises(SolverError) as caught:
-        place(spec, seed=1, limit=1e-9)
+        place(spec, rules.load(), seed=1, limit=1e-9)
     status = status_of(caught.value)
     assert status in STATUSES and status != "OPTIMAL"
     assert "placement of lutra_buf_x2" in str(caught.value)
@@ -61,9 +61,10 @@ def test_placement_time_out():
 def test_routing_time_out():
     print("check: routing of lutra_buf_x2 with a limit of 1e-9 stops with a status other than OPTIMAL")
     spec = made("lutra_buf_x2")
-    width, origins = place(spec)
+    table = rules.load()
+    width, origins = place(spec, table)
     with pytest.raises(SolverError) as caught:
-        route(spec, width, origins, seed=1, limit=1e-9)
+        route(spec, table, width, origins, seed=1, limit=1e-9)
     status = status_of(caught.value)
     assert status in STATUSES and status != "OPTIMAL"
     assert "routing of lutra_buf_x2" in str(caught.value)

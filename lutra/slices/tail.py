@@ -10,11 +10,12 @@ def lutra_tail():
     current = size["tail_ma"]
     diode = {"Nx": size["diode_nx"]}
     parts = [
-        Part("QDA", "npn13G2", diode, "low", {"B": "T", "C": "T", "E": "DH"}),
-        Part("QDB", "npn13G2", diode, "low", {"B": "DH", "C": "DH", "E": "TC"}),
-        Part("QT", "npn13G2", {"Nx": size["tail_nx"]}, "low", {"B": "VB", "C": "TC", "E": "TE"}),
-        Part("RE", "rppd", {"w": size["degeneration"][0], "l": size["degeneration"][1]}, "low",
-             {"PLUS": "TE", "MINUS": "VEE"}),
+        Part("QT", "npn13G2", {"Nx": size["tail_nx"]}, {"B": "VB", "C": "TC", "E": "TE"}, current),
+        Part("RE", "rppd", {"w": size["degeneration"][0], "l": size["degeneration"][1]},
+             {"PLUS": "TE", "MINUS": "VEE"}, current),
+        Part("QDB", "npn13G2", diode, {"B": "DH", "C": "DH", "E": "TC"}, current),
+        Part("QDA", "npn13G2", diode, {"B": "T", "C": "T", "E": "DH"}, current),
     ]
-    currents = {"T": current, "DH": current, "TC": current, "TE": current}
-    return Slice("lutra_tail", parts, currents, outputs=["T"], ports=("T", "VB", "VCC", "VEE"))
+    stacks = [[["QT", "RE"], ["QDB"], ["QDA"]]]
+    return Slice("lutra_tail", parts, stacks, outputs=["T"], ports=("T", "VB", "VCC", "VEE"),
+                 port_currents={"T": current})

@@ -1,0 +1,5 @@
+* capacitor line without its value
+.subckt lutra_buf_x1 A A_N Y Y_N VB VCC VEE
+Cw0 A A_N 1e-15
+Cw1 Y Y_N
+.ends lutra_buf_x1
