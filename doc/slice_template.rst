@@ -17,8 +17,9 @@ and the width of a slice is a multiple of 0.96 um, chosen per cell. Every slice 
 Floorplan
 ---------
 
-A slice is built in horizontal bands. Devices sit in a low region and a high
-region, and the signal tracks run between them.
+A slice is built in horizontal bands. The rails and the VB track run along
+the bottom and top edges, and every device stands in the device zone between
+the VB track and the ring's top segment.
 
 .. list-table::
    :header-rows: 1
@@ -27,42 +28,45 @@ region, and the signal tracks run between them.
      - contents
    * - 0 to 3.84
      - VEE rail, with the ring's bottom segment (0 to 0.96) under it
-   * - 4.32 to 13.44
-     - low device region
    * - 5.28 to 6.24
-     - VB track on Metal3 (centre 5.76), drawn over the low region
-   * - 13.92 to 22.56
-     - seven Metal3 tracks, 1.44 apart
-   * - 23.52 to 44.64
-     - high device region
+     - VB track on Metal3 (centre 5.76)
+   * - 6.24 to 45.12
+     - device zone
    * - 45.12 to 46.08
      - ring's top segment
    * - 46.56 to 50.40
      - VCC rail
 
-The track centres are:
+Inside the device zone every slice is drawn around its signal core. Each
+stack of the circuit is a column (a slot), with its rows in circuit order
+from the bottom up: the tail and its degeneration, the headroom devices, the
+pair, and the loads. The two halves of a pair stand side by side and abut,
+mirrored about the pair's own centre line, which is also the centre line of
+its slot, so only their shared emitter wiring lies between them. Each load is
+folded into series strips and stands centred over its own transistor, no
+wider than it. The slice generator names the rows and the parts in them, and
+the placement solver orders the slots across the slice and sets every part's
+x. Its objective is the estimated capacitance of every net, weighted by class
+(signal nets 100, common-emitter nodes 10, bias and supply nets 1), and after
+that the slice width.
 
-.. list-table::
-   :header-rows: 1
+Rows stand on each other from the bottom of the device zone. Two npn13G2
+abut, because their pSD outlines merge. A resistor keeps a gap from any
+other device and from the ring, taken from the kit's rules (EXTB.b, EXTB.c
+and pSD.b, and Sal.b between two rppd). The same gap separates the strips of
+a folded resistor and the slots.
 
-   * - track
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-   * - centre
-     - 13.92
-     - 15.36
-     - 16.80
-     - 18.24
-     - 19.68
-     - 21.12
-     - 22.56
+Routing
+-------
 
-Tracks 3 and 4 are also the P and N lanes.
+Vertical wiring is on Metal2 and horizontal wiring on Metal3. Every net runs
+a Metal2 column from each of its terminals to one Metal3 track, whose height
+the routing solver chooses on a 0.24 um grid within 4.8 um of the net's
+terminals and lane. VCC and VEE columns end in their rail, and VB columns
+end on the VB track. The solver keeps the kit's space rules between every
+two shapes, the wide-metal rule included, and minimises the weighted wire
+length with the same class weights as the placement. Via2 arrays fill the
+square where a column meets its track.
 
 Rails, VB and ring
 ------------------
@@ -83,15 +87,20 @@ rail and its top segment lies below the VCC rail, from 45.12 to 46.08.
 Signal wiring
 -------------
 
-Vertical wiring is on Metal2 and horizontal wiring on Metal3. The two nets of
-a differential pair run on neighbouring tracks at a P-to-N centre pitch of
-1.44 um, and pairs are 2.88 um apart. The width of a wire follows the DC
-current of its net:
+The two nets of a differential pair run on tracks one pair pitch apart
+(1.44 um), N above P, and have equal drawn length. Where the geometry leaves
+one net shorter, its track goes on past its last column by the difference.
+Pairs are 2.88 um apart. The width of each piece of wire follows the DC
+current that can flow through it. A column carries its terminal's current,
+so a base column carries the collector current over a current gain of 50. A
+track segment carries the smaller of the currents on its two sides, so the
+branch from a collector to its lane, which feeds only the next slice's base,
+is a base-current wire.
 
 .. list-table::
    :header-rows: 1
 
-   * - net current
+   * - current
      - wire width
      - P-to-N pitch
    * - up to 0.05 mA (base current only)
@@ -104,8 +113,8 @@ current of its net:
      - 3.0
      - 4.32
 
-You give every net its DC current in the slice generator, and the width is
-chosen from this table.
+You give every part the largest DC current through it in the slice
+generator, and the widths are chosen from this table.
 
 Edge band
 ---------
@@ -121,13 +130,17 @@ Lanes and jogs
 A lane is a fixed Metal3 height at which a port net crosses the side edge, so
 that one slice's output meets the next slice's input by abutment. Inputs enter
 at the left edge and outputs leave at the right edge. The first net of a port
-pair (for example ``A``) uses the P lane at 18.24, and the second (``A_N``) uses
-the N lane at 19.68.
+pair (for example ``A``) uses the P lane at 33.12, and the second (``A_N``)
+uses the N lane at 34.56. These heights lie just above the collectors of a
+pair in the fourth row of a stack, as in a buffer, so that the outputs run
+on their lanes from the collectors to the edge and only the inputs jog down
+to their bases.
 
-A port net runs on its lane from the side edge to a jog just inside the edge
-band. There a Metal2 jog, with a Via2 at each end, takes it to its own track,
-which the router chose. The jog of the second net of a pair lies 1.44 um
-further from the edge than the first. A net whose track is its lane needs no jog.
+A port net runs on its lane from the side edge to its jog. There a Metal2
+column, with a Via2 array at each end, takes it to the net's own track. The
+routing solver picks the jog on the 0.24 um grid just inside the edge band,
+and the second net of a pair jogs one pair pitch further in. A net whose
+track is its lane needs no jog.
 
 Pins
 ----
@@ -172,8 +185,12 @@ diode-connected npn13G2 in series. An rsil resistor, as first planned, drops a
 voltage that follows the IREF trim, and at +/- 20 % of trim it took the tail
 to Vce 1.66 V and Vbc +0.60 V. The diodes drop 1.64 V at 27 C and 3.6 V and
 move by less than 15 mV over the trim. The feasible interval below is the one
-that the sizing study found, mixed pairings included. The ECL latch keeps an
-rsil headroom resistor until its own study is made.
+that the sizing study found, mixed pairings included. The ECL latch takes a
+Vbe-referenced element too, one diode-connected npn13G2 of about 0.80 V at
+27 C, because an rsil resistor there moves 0.14 V with the trim against
+0.09 V of margin (design review R11). Its drop tracks Vbe, so it is not held
+to the interval below, which is for a drop that does not move with
+temperature. The latch's own study comes with the latch.
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +207,9 @@ rsil headroom resistor until its own study is made.
      - 1.64 V
    * - ECL latch
      - VCC - 2 Vbe
-     - rsil resistor
+     - one diode-connected npn13G2
      - 0.61 V to 0.79 V
-     - 0.70 V
+     - about 0.80 V
    * - E2CL latch
      - VCC - 3 Vbe
      - none
@@ -201,6 +218,38 @@ rsil headroom resistor until its own study is made.
 
 The E2CL latch is the deepest stack and sets the supply, so it has no
 headroom element.
+
+Margins above the kit's rules
+-----------------------------
+
+A few template numbers stand above a kit rule. ``lutra/rules.py`` checks each
+against its rule when it loads the rule table, so a kit whose rule outgrows
+one stops the build with a message naming the rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - template number
+     - value
+     - rule it stands above
+     - reason
+   * - RING_RAIL_GAP
+     - 0.48
+     - M1.e (0.22)
+     - the ring's top segment is VEE Metal1 beside the wide VCC rail Metal1
+   * - RING_ACTIV_INSET
+     - 0.12
+     - pSD.c1 (0.03)
+     - the ring's Activ sits inside its pSD, so that a lone slice meets
+       pSD.c1 and the Activ of two abutted slices keeps Act.b apart
+   * - PAIR_GAP
+     - 0.64
+     - M2.e and M3.e (0.24)
+     - the space that the 1.44 um pair pitch leaves between two 0.80 um wires
+   * - EDGE_GAP
+     - 0.48
+     - pSD.b (0.31)
+     - the space between the ring and a device at the edge band
 
 Departures from the architecture
 --------------------------------

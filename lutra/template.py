@@ -70,13 +70,15 @@ VCC_RANGE = (3.42, 3.78)
 TEMPERATURE_RANGE = (0, 85)
 
 # headroom of each stack: tail node, feasible headroom drop and the chosen drop, in V.
-# The CML stack takes two diode-connected npn13G2 in place of an rsil resistor, because a
-# resistor's drop follows the IREF trim and leaves the window at +/-20 %; its interval and
-# drop are those of the sizing study (tt 27 C 3.6 V for the drop).
+# The CML and ECL stacks take diode-connected npn13G2 in place of an rsil resistor, because a
+# resistor's drop follows the IREF trim and leaves the window at +/-20 %. The CML interval and
+# drop are those of the sizing study (tt 27 C 3.6 V for the drop); the ECL diode's drop tracks
+# Vbe, so it stands just above an interval that holds for a drop fixed over temperature.
 HEADROOM = {
     "cml_buffer": {"tail_node": "VCC - Vbe", "feasible": (1.49, 1.73), "chosen": 1.64,
                    "element": "two diode-connected npn13G2"},
-    "ecl_latch": {"tail_node": "VCC - 2 Vbe", "feasible": (0.61, 0.79), "chosen": 0.70},
+    "ecl_latch": {"tail_node": "VCC - 2 Vbe", "feasible": (0.61, 0.79), "chosen": 0.80,
+                  "element": "one diode-connected npn13G2"},
     "e2cl_latch": {"tail_node": "VCC - 3 Vbe", "feasible": None, "chosen": None},
 }
 DEGENERATION_V = 0.20
@@ -98,7 +100,7 @@ MARGINS = {
     "RING_RAIL_GAP": (RING_RAIL_GAP, "M1_e", "VEE ring Metal1 to the wide VCC rail Metal1"),
     "RING_ACTIV_INSET": (RING_ACTIV_INSET, "pSD_c1", "pSD enclosure of the ring's Activ"),
     "PAIR_GAP": (round(PAIR_PITCH - BIAS_WIRE, 3), "Mn_e", "space between the two bias wires of a pair"),
-    "EDGE_GAP": (round(2 * (EDGE_BAND - RING_WIDTH), 3), "pSD_b", "device pSD of two abutted slices"),
+    "EDGE_GAP": (round(EDGE_BAND - RING_WIDTH, 3), "pSD_b", "the ring's pSD to a device at the edge band"),
 }
 
 

@@ -133,14 +133,14 @@ def commit_of(checkout):
 
 
 # ngspice runs
-def run(deck, paths, folder, spiceinit):
+def run(deck, paths, folder, spiceinit, point=POINT):
     """Run one deck in its own folder and return its log."""
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "netlist").mkdir(parents=True)
     shutil.copy(HERE / deck, folder / deck)
     shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "point.inc").write_text(POINT)
+    (folder / "point.inc").write_text(point)
     for cell, path in paths.items():
         shutil.copy(path, folder / "netlist" / f"{cell}.spice")
 
@@ -156,8 +156,8 @@ def run(deck, paths, folder, spiceinit):
     return log
 
 
-def ring(paths, folder, spiceinit):
-    run("ring.cir", paths, folder, spiceinit)
+def ring(paths, folder, spiceinit, point=POINT):
+    run("ring.cir", paths, folder, spiceinit, point)
     times, values = read_wave(folder / "ring.txt")
     crossings = rising_crossings(times, values)
     period = period_of(crossings)
@@ -195,13 +195,76 @@ def measure(checkout, out, jobs):
             "r_load_ohm": figures["load"]}
 
 
+def subcircuit(path, cell):
+    """The lines of one .subckt block of a netlist file."""
+    block, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        if inside:
+            block.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(block) + "\n"
+    raise RingError(f"{path} holds no .subckt {cell}")
+
+
+def measure_signoff():
+    """Run as signoff's bench ring_buf: the extracted buffer is the one in $SIGNOFF_NETLIST.
+
+    The extracted lutra_bias comes from build/extracted, which signoff extract writes, and the
+    models, temperature and supply from $SIGNOFF_HEADER.
+    """
+    names = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RingError(f"{', '.join(missing)} not set; signoff sets them for a bench command")
+    out = Path(os.environ["SIGNOFF_DIR"])
+    staged = out / "netlists"
+    staged.mkdir(parents=True, exist_ok=True)
+    buffer = staged / "lutra_buf_x1.spice"
+    buffer.write_text(subcircuit(os.environ["SIGNOFF_NETLIST"], "lutra_buf_x1"))
+    sets = netlists(Path.cwd())
+    sets["extracted"]["lutra_buf_x1"] = buffer
+    point = f".include {os.environ['SIGNOFF_HEADER']}\n.param vcc={{vdd}}\n"
+    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise RingError("PDK_ROOT has no ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+
+    # both rings side by side, then the wiring of the extracted buffer
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {kind: pool.submit(ring, sets[kind], out / kind, spiceinit, point) for kind in sets}
+        figures = {kind: future.result() for kind, future in futures.items()}
+    sys.path.insert(0, str(Path.cwd()))
+    from lutra import wiring
+    try:
+        load = wiring.output_load(wiring.read(buffer))
+    except wiring.WiringError as error:
+        raise RingError(str(error)) from None
+    return figures, load
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Stage delay of a ring of five lutra_buf_x1, "
                                                  "schematic against extracted, at tt.")
     parser.add_argument("--checkout", default=".", help="checkout that holds cells/ and build/extracted/")
     parser.add_argument("--out", default="build/ring_buf", help="folder for the run folders and ring.json")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as signoff's bench ring_buf and print its figures")
     args = parser.parse_args(argv)
+    if args.signoff:
+        try:
+            figures, load = measure_signoff()
+        except RingError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        schematic, extracted = figures["schematic"]["stage_delay_ps"], figures["extracted"]["stage_delay_ps"]
+        print(f"schematic_stage_delay_ps = {schematic:.3f}")
+        print(f"stage_delay_ps = {extracted:.3f}")
+        print(f"ratio = {extracted / schematic:.4f}")
+        print(f"output_load_ff = {load['effective'] / 1e-15:.3f}")
+        return 0
     out = Path(args.out).resolve()
     try:
         print(f"running the schematic and extracted rings and the load deck in {out}", flush=True)

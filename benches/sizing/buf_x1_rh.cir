@@ -2,7 +2,8 @@
 .include point.inc
 .include cells/lutra_bias.spice
 .include headroom_alt.spice
-.options savecurrents
+* more Newton steps, because a few points of the folded loads need them to converge
+.options savecurrents itl1=300
 
 VCC vcc 0 {vcc}
 ITRIM 0 iref {itrim}
