@@ -2,8 +2,9 @@ Design review
 =============
 
 The findings R1 to R10 come from the document "Design review of the
-architecture", which examined the plan before any layout was drawn. Each one is
-kept here with the fix that "lutra-slice architecture" now carries and with
+architecture", which examined the plan before any layout was drawn, and R11 to
+R15 from its section "Review of the signal core", made after the first slices
+were measured. Each one is kept here with the fix that "lutra-slice architecture" now carries and with
 the test or run that covers it. Where that part of the project is not built yet, the covering item stands
 in signoff/pending under the key given, and a run prints it until the part
 lands. No release is cut while any of these rows remain.
@@ -115,6 +116,81 @@ Findings
        current with rail resistance.
      - demo_dc bench row. Pending as ``todo:lutra_demo``.
 
+Findings of the signal-core review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R11
+     - At the mixed pairings the CML tail reaches Vbc +0.425 V at +20 % of
+       IREF trim and Vce 1.416 V at -20 %, and an rsil headroom resistor in
+       the ECL latch moves 0.14 V with the trim against 0.09 V of margin.
+     - high
+     - The +/-20 % trim is run at both ends in every dcop bench, a stack that
+       holds less stands in the open list with its range, and the ECL latch
+       takes a Vbe-referenced headroom element.
+     - The dcop benches at trim -20 %, 0 and +20 % are not written yet. The
+       sizing study finds that lutra_tail, lutra_buf_x1 and lutra_buf_x2 hold
+       -15 % to +10 % at the mixed pairings. Pending as
+       ``todo:case:iref_trim_mixed`` and the ``lutra:spec:*_vce`` and
+       ``lutra:spec:*_vbc_forward`` rows.
+   * - R12
+     - The placement objective alone mirrors a buffer's pair, so dropping the
+       symmetry constraint leaves lutra_buf_x1 unchanged and the planted
+       fault can't be seen there.
+     - high
+     - The fault test first shows that the patched layout differs, in a cell
+       where the constraint binds, and the fault is a listed miss until then.
+     - With the slot floorplan the two halves of a pair abut with mirrored
+       orientations, so they are mirror images about their shared edge
+       whatever the constraint does. Dropping the constraint from
+       lutra/place.py moves the pair of lutra_buf_x1 0.02 um off its slot's
+       centre line, so its GDS differs, but a check of the pair's own symmetry
+       can't see that. The fault waits for the latches and the checker.
+       Pending as ``todo:fault:mirror_symmetry_dropped``.
+   * - R13
+     - With 6 fF of wiring per node the ring runs at 1.34 to 1.52 times the
+       schematic ring, depending on how much of the wiring is P-to-N
+       coupling.
+     - medium
+     - A budget of 8.5 fF effective (to ground plus twice P-to-N) per output
+       node, with the ring ratio of 1.5 as the gate.
+     - The spec rows ``ring_buf_ratio`` and ``buf_x1_output_load`` of
+       signoff/lutra.toml, measured at tt by the bench ``ring_buf``, and the
+       report "Wiring capacitance and ring delay" (``make wiring``).
+   * - R14
+     - A capacitance objective over free two-dimensional placement is
+       unlikely to be proved OPTIMAL for a 30-device divider, and anything
+       short of OPTIMAL fails the build.
+     - high
+     - A slot floorplan, in which the solver orders stack columns and sets
+       their x in one dimension, and a divider that reuses one solved latch
+       core twice.
+     - lutra/place.py places every slice on slots, and every solver run of
+       the five slices ends OPTIMAL. The latch and divider cores are not
+       drawn yet. The solve time and status of the largest slice are given
+       in each closing note. Pending as ``todo:lutra_div2_ecl`` and
+       ``todo:lutra_div2_e2cl``.
+   * - R15
+     - With thirty lutra_tail on VB, QA of lutra_bias saturates, QH reaches
+       Vce 2.87 V and forward Vbc +0.91 V, and a tail current moves by up to
+       127 % between one and thirty tails.
+     - high
+     - lutra_bias drives up to 30 mA of tails with every device inside its
+       limits at every point and trim, and each tail within 5 % of its
+       single-tail value.
+     - The bias rework, with the dcop_bias and bias benches loaded by thirty
+       tails, is not done yet. Pending as ``todo:case:bias_vb_load``,
+       ``todo:case:bias_trim``, ``todo:case:bias_mixed_vbc`` and the
+       ``lutra:spec:bias_*`` rows.
+
 Cases from the second review
 ----------------------------
 
@@ -130,10 +206,12 @@ Cases from the second review
        lutra_buf_x1 reached Vce 1.66 V (tt, 85 C, 3.78 V, -20 %) and Vbc
        +0.60 V (slow, 0 C, 3.42 V, +20 %). Fixed at tt and slow by two
        diode-connected npn13G2 in place of the resistor in lutra_tail,
-       lutra_buf_x1 and lutra_buf_x2 (worst Vce 1.356 V, Vbc +0.373 V over
-       +/- 20 %). Still open at the mixed pairings (-15 % to +10 %) and in
-       lutra_bias itself (+/- 5 %). The figures are in the section "Headroom
-       element" of the report "Sizing of the bias, tail and buffer slices".
+       lutra_buf_x1 and lutra_buf_x2 (worst Vce 1.356 V, Vbc +0.367 V over
+       +/- 20 %, sizing study at commit e9f28ac). Still open at the mixed
+       pairings (-15 % to +10 %) and in lutra_bias itself (-10 % to +5 % at
+       tt and slow, and not at zero trim at the mixed pairings). The figures
+       are in the section "Headroom element" of the report "Sizing of the
+       bias, tail and buffer slices".
      - ``todo:case:iref_trim_mixed``, ``todo:case:bias_trim``
    * - Fixed vbe_ef at the range points
      - Not built yet. The dcop and swing benches come with characterisation.

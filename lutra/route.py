@@ -161,15 +161,15 @@ class Router:
         if len(xs) == 1:
             widths[xs[0]] = units(template.BASE_WIRE)
 
-        # columns from every terminal, and the jog from the lane
+        # columns from every terminal; a net whose columns share one x joins on Metal2 alone
         length = xs[-1] - xs[0]
-        # a net whose columns share one x joins on Metal2 alone
         for point in self.terminals.get(net, []):
             width = units(wire_width(point.current))
             shapes.append(self.column(net, point.x, point.y, track, width, widths[point.x]))
             if len(xs) > 1:
                 crossings.append((net, point.x, track, width, widths[point.x]))
             length += abs(point.y - track)
+        # jog from the lane, and the lane piece to the edge
         if jog:
             x, lane, edge = jog
             width = units(wire_width(spec.port_current(net)))

@@ -187,3 +187,27 @@ def test_whole_run_with_stand_in(checkout, tmp_path, capsys):
     assert status == 0
     assert "schematic: stage_delay_ps = 3.170" in out and "ratio = 1.000" in out
     assert (tmp_path / "runs" / "ring.json").is_file()
+
+
+# signoff bench mode
+def test_subcircuit_picks_one_block(tmp_path):
+    print("check: subcircuit() returns the named .subckt block and stops when it is missing")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* two cells\n.subckt other A B\nR1 A B 1\n.ends other\n"
+                       ".subckt lutra_buf_x1 A A_N Y Y_N VB VCC VEE\nC1 Y VEE 1f\n.ends lutra_buf_x1\n")
+    block = ring.subcircuit(netlist, "lutra_buf_x1")
+    assert block.splitlines()[0].startswith(".subckt lutra_buf_x1") and block.splitlines()[-1].startswith(".ends")
+    assert "other" not in block
+    message = fails(lambda: ring.subcircuit(netlist, "lutra_buf_x2"))
+    assert "no .subckt lutra_buf_x2" in message
+
+
+def test_signoff_mode_without_signoff_fails(monkeypatch, capsys):
+    print("check: --signoff outside a signoff run exits 2 naming the variables it lacks")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    status = ring.main(["--signoff"])
+    error = capsys.readouterr().err
+    print(f"  stderr: {error.strip()}")
+    assert status == 2 and single_line(error)
+    assert "SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER not set" in error
