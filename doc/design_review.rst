@@ -210,8 +210,8 @@ Cases from the second review
        +/- 20 %, sizing study at commit e9f28ac). Still open at the mixed
        pairings (-15 % to +10 %) and in lutra_bias itself (-10 % to +5 % at
        tt and slow, and not at zero trim at the mixed pairings). The figures
-       are in the section "Headroom element" of the report "Sizing of the
-       bias, tail and buffer slices".
+       are in the section "IREF trim" of the report "Sizing of the bias,
+       tail and buffer slices".
      - ``todo:case:iref_trim_mixed``, ``todo:case:bias_trim``
    * - Fixed vbe_ef at the range points
      - Not built yet. The dcop and swing benches come with characterisation.

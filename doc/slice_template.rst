@@ -188,7 +188,7 @@ move by less than 15 mV over the trim. The feasible interval below is the one
 that the sizing study found, mixed pairings included. The ECL latch takes a
 Vbe-referenced element too, one diode-connected npn13G2 of about 0.80 V at
 27 C, because an rsil resistor there moves 0.14 V with the trim against
-0.09 V of margin (design review R11). Its drop tracks Vbe, so it is not held
+0.09 V of margin (finding R11 of the design review). Its drop tracks Vbe, so it is not held
 to the interval below, which is for a drop that does not move with
 temperature. The latch's own study comes with the latch.
 

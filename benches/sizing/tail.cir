@@ -2,7 +2,7 @@
 .include point.inc
 .include cells/lutra_bias.spice
 .include cells/lutra_tail.spice
-* more Newton steps, because a few points of the folded loads need them to converge
+* more Newton steps than the default, which one point of the buf_x2 study needs to converge
 .options savecurrents itl1=300
 
 VCC vcc 0 {vcc}
