@@ -76,10 +76,10 @@ class Router:
 
         # lanes of the ports: height and edge
         self.lanes = {net: (units(spec.lane_y(net)), spec.lane_edge(net)) for net in spec.inputs + spec.outputs}
-        self.fixed_arrays = self._arrays(self.fixed)
+        self.fixed_arrays = self.arrays(self.fixed)
 
     # geometry helpers
-    def _arrays(self, shapes):
+    def arrays(self, shapes):
         """Shapes by layer as arrays of net index, x1, y1, x2, y2 and width."""
         arrays = {}
         for layer in LAYERS:
@@ -208,7 +208,7 @@ class Router:
 
     def legal(self, option):
         """True when no shape of the option breaks a space rule with fixed metal of another net."""
-        shapes = self._arrays(option.shapes)
+        shapes = self.arrays(option.shapes)
         for layer in LAYERS:
             if len(shapes[layer]) and len(self.fixed_arrays[layer]):
                 if self.clash(shapes[layer], self.fixed_arrays[layer]).any():
@@ -217,7 +217,7 @@ class Router:
 
     def inner_clash(self, option):
         """True when two shapes of the option itself break a space rule."""
-        shapes = self._arrays(option.shapes)
+        shapes = self.arrays(option.shapes)
         return any(len(shapes[layer]) and self.clash(shapes[layer], shapes[layer]).any() for layer in LAYERS)
 
     def tracks(self, net):
@@ -296,7 +296,7 @@ def route(spec, table, width, origins, seed=1, limit=20.0):
               for index, options in enumerate(groups)]
     for literals in chosen:
         model.AddExactlyOne(literals)
-    arrays = [[router._arrays(option.shapes) for option in options] for options in groups]
+    arrays = [[router.arrays(option.shapes) for option in options] for options in groups]
     for first in range(len(groups)):
         for second in range(first + 1, len(groups)):
             for layer in LAYERS:

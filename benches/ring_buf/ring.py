@@ -13,6 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from lutra import wiring, wiring_report  # noqa: E402
+
 CELLS = ("lutra_bias", "lutra_buf_x1")
 STAGES = 5
 FIRST, LAST = 20, 30
@@ -120,16 +124,10 @@ def fingerprint(path):
 
 def commit_of(checkout):
     """Short commit of the checkout, marked when it has local changes."""
-    def git(*args):
-        return subprocess.run(["git", "-C", str(checkout), *args], capture_output=True, text=True)
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        raise RingError(f"{checkout} is not a git checkout")
-
-    # leave out the wiring report, which every make wiring rewrites
-    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".",
-                ":(exclude)doc/reports/wiring.rst").stdout.strip()
-    return head.stdout.strip() + (" with local changes" if dirty else "")
+    try:
+        return wiring_report.commit_of(checkout)
+    except wiring_report.ReportError as error:
+        raise RingError(str(error)) from None
 
 
 # ngspice runs
@@ -235,8 +233,6 @@ def measure_signoff():
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {kind: pool.submit(ring, sets[kind], out / kind, spiceinit, point) for kind in sets}
         figures = {kind: future.result() for kind, future in futures.items()}
-    sys.path.insert(0, str(Path.cwd()))
-    from lutra import wiring
     try:
         load = wiring.output_load(wiring.read(buffer))
     except wiring.WiringError as error:
