@@ -71,6 +71,16 @@ def built(tmp_path_factory):
     return result
 
 
+def stops(kind, call):
+    """Run a call that must raise kind with a one-line message, and return the message."""
+    with pytest.raises(kind) as caught:
+        call()
+    message = str(caught.value)
+    print(f"  stopped with: {message}")
+    assert single_line(message)
+    return message
+
+
 def single_line(text):
     """True for a message that holds exactly one non-empty line."""
     return len(text.strip().splitlines()) == 1 and text.strip() != ""

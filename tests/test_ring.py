@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, single_line
+from conftest import ROOT, single_line, stops
 
 SCRIPT = ROOT / "benches" / "ring_buf" / "ring.py"
 spec = importlib.util.spec_from_file_location("ring_bench", SCRIPT)
@@ -37,12 +37,7 @@ def write_wave(path, stop, step=0.37e-12):
 
 
 def fails(call):
-    with pytest.raises(ring.RingError) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  stopped with: {message}")
-    assert single_line(message)
-    return message
+    return stops(ring.RingError, call)
 
 
 # synthetic waveform

@@ -4,18 +4,12 @@ import json
 
 import pytest
 
-from conftest import single_line
+from conftest import stops
 from lutra import rules, template
 
 
 def fails(call):
-    """Run a load that must stop, and return its one-line message."""
-    with pytest.raises(rules.RuleError) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  stopped with: {message}")
-    assert single_line(message)
-    return message
+    return stops(rules.RuleError, call)
 
 
 # kit table

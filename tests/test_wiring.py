@@ -2,19 +2,14 @@
 
 import pytest
 
-from conftest import single_line
+from conftest import single_line, stops
 from lutra import wiring
 
 FF = wiring.FEMTO
 
 
 def fails(call):
-    with pytest.raises(wiring.WiringError) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  stopped with: {message}")
-    assert single_line(message)
-    return message
+    return stops(wiring.WiringError, call)
 
 
 def made(couplings, cell="lutra_buf_x1", ports=("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE")):

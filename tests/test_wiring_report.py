@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from conftest import single_line
+from conftest import single_line, stops
 from lutra import wiring_report as report
 
 NETLISTS = {"lutra_bias": "wiring_bias.spice", "lutra_tail": "wiring_tail.spice", "lutra_gap": "wiring_gap.spice",
@@ -18,12 +18,7 @@ C_EFF = 15.5
 
 
 def fails(call):
-    with pytest.raises(report.ReportError) as caught:
-        call()
-    message = str(caught.value)
-    print(f"  stopped with: {message}")
-    assert single_line(message)
-    return message
+    return stops(report.ReportError, call)
 
 
 def ring_result(checkout, schematic_ps=3.0, ratio=1.0):
