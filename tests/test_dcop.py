@@ -1,0 +1,365 @@
+"""DC operating-point test"""
+
+import re
+
+import pytest
+
+from conftest import ROOT, single_line, stops
+from lutra import dcop
+
+CASES = ROOT / "tests" / "cases" / "dcop"
+HEADER = CASES / "header_tt.spice"
+LIMITS = ROOT / "signoff" / "lutra.limits.toml"
+SINGLE = ["--point", "typ,typ,27,3.6", "--trim", "0"]
+BUFFER_STATES = ["--state", "A=vdd,A_N=vdd-0.3", "--state", "A=vdd-0.3,A_N=vdd"]
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+
+# load of lutra_buf_x1, four rsil strips of 0.7 x 6.41 um: rsh_rsil is 7.0 ohm/sq in res_typ of
+# cornerRES.lib; the rsil subcircuit of resistors_mod.lib passes w + 0.01 um to r3_cmc, whose xw adds
+# another 0.01 um, and each end adds rzspec / w with rzspec = 4.5e-6 ohm m
+R_LOAD = 4 * (7.0 * 6.41 / (0.7 + 0.02) + 2 * 4.5e-6 / 0.7e-6)
+I_TAIL = 1.0e-3
+
+
+def fails(call):
+    return stops(dcop.DcopError, call)
+
+
+class Result:
+    """Exit status, figures, naming lines and row verdicts of one main() call."""
+
+    def __init__(self, status, out, error):
+        self.status, self.out, self.error = status, out, error
+        self.figures, self.where, self.rows = {}, {}, {}
+        lines = out.splitlines()
+        for index, line in enumerate(lines):
+            match = FIGURE_LINE.match(line)
+            if match:
+                self.figures[match.group(1)] = float(match.group(2))
+                self.where[match.group(1)] = lines[index + 1]
+            verdict = re.match(r"^(PASS|FAIL) (\w+):", line)
+            if verdict:
+                self.rows[verdict.group(2)] = verdict.group(1) == "PASS"
+
+
+def run_dcop(tmp_path, capsys, case, *extra, bench="dcop_tail", points=SINGLE):
+    """Run the test on a planted case (a name in tests/cases/dcop) or a netlist path."""
+    argv = ["--netlist", str(CASES / case), "--header", str(HEADER), "--corner", "tt",
+            "--fixture", str(ROOT / "cells" / "lutra_bias.spice"), "--out", str(tmp_path / "out"),
+            "--limits", str(LIMITS), *points, *extra]
+    if bench:
+        argv += ["--bench", bench]
+    earlier = capsys.readouterr().out
+    status = dcop.main(argv)
+    captured = capsys.readouterr()
+    print(earlier + captured.out.rstrip())
+    if captured.err:
+        print(f"  stderr: {captured.err.strip()}")
+    return Result(status, captured.out, captured.err)
+
+
+def failed_run(result):
+    assert result.status == 2
+    assert single_line(result.error) and result.error.startswith("error: ")
+    assert not result.figures
+    return result.error
+
+
+# header rewrite
+def header_text():
+    return HEADER.read_text()
+
+
+def test_header_rewrite():
+    print("check: a point replaces the hbt and res sections, .temp and vdd, and keeps every other line")
+    text = dcop.rewrite_header(header_text(), dcop.Point("hbt_wcs", "res_bcs", 0, 3.42))
+    assert ".lib cornerHBT.lib hbt_wcs" in text and ".lib cornerRES.lib res_bcs" in text
+    assert re.search(r"^\.temp 0$", text, re.M) and re.search(r"^\.param vdd=3\.42$", text, re.M)
+    assert ".lib cornerCAP.lib cap_typ" in text and ".lib cornerMOSlv.lib mos_tt" in text
+    assert ".param vbe_ef=0.845" in text and "hbt_typ" not in text and "res_typ" not in text
+
+
+def test_header_gives_corner_sections_and_points():
+    print("check: the corner's own sections give the four range points, then the two mixed pairings")
+    assert dcop.corner_sections(header_text()) == ("hbt_typ", "res_typ")
+    labels = [point.label for point in dcop.points_of(header_text())]
+    assert labels == ["hbt_typ, res_typ, 0 C, 3.42 V", "hbt_typ, res_typ, 0 C, 3.78 V",
+                      "hbt_typ, res_typ, 85 C, 3.42 V", "hbt_typ, res_typ, 85 C, 3.78 V",
+                      "hbt_wcs, res_bcs, 0 C, 3.42 V", "hbt_bcs, res_wcs, 85 C, 3.78 V"]
+    assert dcop.header_params(header_text()) == {"vbe_ef": 0.845}
+
+
+@pytest.mark.parametrize("pattern, what", [
+    (r"^\.lib cornerHBT\.lib.*\n", "cornerHBT"), (r"^\.lib cornerRES\.lib.*\n", "cornerRES"),
+    (r"^\.temp.*\n", ".temp"), (r"^\.param vdd.*\n", "vdd"),
+])
+def test_header_without_a_line_fails(pattern, what):
+    print(f"check: a header without its {what} line stops")
+    text = re.sub(pattern, "", header_text(), flags=re.M)
+    fails(lambda: dcop.rewrite_header(text, dcop.Point("hbt_typ", "res_typ", 0, 3.42)))
+
+
+def test_header_with_two_temp_lines_fails():
+    print("check: a header with two .temp lines stops")
+    fails(lambda: dcop.corner_sections(header_text() + ".temp 85\n"))
+
+
+# states
+def test_state_levels():
+    print("check: L0 levels at 3.42 V and an L2 level from vbe_ef")
+    state = dcop.parse_state("A=vdd, A_N=vdd - 0.3")
+    assert dcop.drive_levels(state, 3.42, {}) == pytest.approx({"A": 3.42, "A_N": 3.12})
+    state = dcop.parse_state("CLK=vdd-2*vbe_ef")
+    assert dcop.drive_levels(state, 3.6, {"vbe_ef": 0.845})["CLK"] == pytest.approx(1.91)
+
+
+@pytest.mark.parametrize("text", ["A", "A=", "A=vdd,A=vdd-0.3", "A=vdd-vbe", "A=__import__('os')"])
+def test_bad_state_fails(text):
+    print(f"check: the state {text!r} stops")
+    fails(lambda: dcop.drive_levels(dcop.parse_state(text), 3.6, {"vbe_ef": 0.845}))
+
+
+def test_states_must_drive_cell_inputs():
+    print("check: states that drive an unknown port, a supply, or different ports stop")
+    ports = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
+    fails(lambda: dcop.check_states([dcop.parse_state("B=vdd")], ports))
+    fails(lambda: dcop.check_states([dcop.parse_state("VB=1")], ports))
+    fails(lambda: dcop.check_states([dcop.parse_state("A=vdd"), dcop.parse_state("A_N=vdd")], ports))
+
+
+# netlist reading
+def test_devices_of_nested_netlist(tmp_path):
+    print("check: npn13G2 are found in any case, with Nx, through a subcircuit, with nets named as ngspice does")
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt inner C B E VEE\nXQ C B e1 VEE npn13G2 Nx=2\nXRE e1 E VEE rppd w=1u l=1u\n"
+                    ".ends inner\n.subckt lutra_buf_x1 A A_N Y Y_N VB VCC VEE\nXQT tc VB te VEE npn13g2\n"
+                    "+ nx=4\nXIN Y A s VEE inner\n.ends lutra_buf_x1\n")
+    subckts = dcop.read_subckts(path)
+    nets = {"a": "in_a", "y": "open_y", "vb": "vb", "vee": "0"}
+    devices = dcop.devices_of(subckts, "lutra_buf_x1", "xdut", "", nets)
+    assert [(device.name, device.nx) for device in devices] == [("XQT", 4.0), ("XIN.XQ", 2.0)]
+    assert (devices[0].collector, devices[0].base, devices[0].emitter) == ("xdut.tc", "vb", "xdut.te")
+    assert (devices[1].collector, devices[1].base, devices[1].emitter) == ("open_y", "in_a", "xdut.xin.e1")
+    assert devices[1].current_probe == "@q.xdut.xin.xq.qnpn13g2[ic]"
+
+
+# ngspice output
+DEVICES = [dcop.Device("XQ1", "xdut.xq1", "xdut.c", "in_a", "xdut.s", 1.0),
+           dcop.Device("XQT", "xdut.xqt", "xdut.s", "vb", "0", 2.0)]
+PROBES = dcop.probes_of(DEVICES)
+OUTPUT = """No. of Data Rows : 1
+dcop probes begin
+v(xdut.c) = 3.300000e+00
+v(in_a) = 3.600000e+00
+v(xdut.s) = 2.700000e+00
+v(vb) = 1.000000e+00
+@q.xdut.xq1.qnpn13g2[ic] = 1.000000e-03
+@q.xdut.xqt.qnpn13g2[ic] = -3.000000e-03
+dcop probes end
+"""
+
+
+def test_read_op_and_device_figures():
+    print("check: Vce is Vc - Ve, Vbc is Vb - Vc, Ic per Nx in mA from the probe block")
+    values = dcop.read_op(OUTPUT, PROBES)
+    run = dcop.Run(dcop.Point("hbt_typ", "res_typ", 27, 3.6), 0, 0, "A at vdd")
+    first, tail = dcop.device_records(values, DEVICES, run)
+    assert (first["vce"], first["vbc"], first["ic_nx_ma"]) == pytest.approx((0.6, 0.3, 1.0))
+    assert (tail["vce"], tail["vbc"], tail["ic_nx_ma"]) == pytest.approx((2.7, -1.7, 1.5))
+
+
+@pytest.mark.parametrize("old, new, what", [
+    ("v(xdut.s) = 2.700000e+00", "v(xdut.s) = 2.7000#0e+00", "a garbled value"),
+    ("v(xdut.s) = 2.700000e+00", "v(xdut.s) = -nan", "a value that is not a number"),
+    ("v(xdut.s) = 2.700000e+00", "v(xdut.s) 2.700000e+00", "a line without its equals sign"),
+    ("@q.xdut.xqt.qnpn13g2[ic] = -3.000000e-03\n", "", "a missing device probe"),
+    ("dcop probes end\n", "", "a block that does not end"),
+    ("dcop probes begin\n", "", "no probe block"),
+    ("v(vb) = 1.000000e+00\n", "v(vb) = 1.000000e+00\nv(vb) = 1.000000e+00\n", "a probe printed twice"),
+    ("v(vb) = 1.000000e+00\n", "v(vb) = 1.000000e+00\nsome other line\n", "an unexpected line"),
+])
+def test_garbled_output_fails(old, new, what):
+    print(f"check: ngspice output with {what} stops")
+    assert old in OUTPUT
+    fails(lambda: dcop.read_op(OUTPUT.replace(old, new), PROBES))
+
+
+# worst of every run
+def records(order):
+    runs = [dcop.Run(dcop.Point("hbt_typ", "res_typ", 0, 3.42), -20, 0, "A at vdd"),
+            dcop.Run(dcop.Point("hbt_wcs", "res_bcs", 0, 3.42), 20, 1, "A at vdd-0.3")]
+    rows = [{"device": "XQ1", "run": runs[0], "vce": 1.20, "vbc": -0.50, "ic_nx_ma": 1.1},
+            {"device": "XQT", "run": runs[1], "vce": 1.30, "vbc": 0.35, "ic_nx_ma": 0.9},
+            {"device": "XQ2", "run": runs[0], "vce": 0.90, "vbc": -0.80, "ic_nx_ma": 1.3}]
+    return [rows[index] for index in order]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_of_in_both_orders(order):
+    print(f"check: each worst names its own device and run, records in order {order}")
+    worst = dcop.worst_of(records(order))
+    names = {figure: (round(value, 4), record["device"]) for figure, (value, record) in worst.items()}
+    assert names == {"vce_max_v": (1.30, "XQT"), "vbc_max_v": (0.35, "XQT"), "vbc_min_v": (-0.80, "XQ2"),
+                     "ic_nx_max_ma": (1.3, "XQ2"), "bvceo_margin_v": (0.30, "XQT")}
+    assert worst["vce_max_v"][1]["run"].label == "hbt_wcs, res_bcs, 0 C, 3.42 V, trim +20 %, A at vdd-0.3"
+
+
+def test_worst_of_nothing_fails():
+    print("check: no records stop")
+    fails(lambda: dcop.worst_of([]))
+
+
+def test_report_lines_have_five_figures():
+    print("check: the report holds the five figures, each followed by a line with no equals sign")
+    lines = dcop.report_lines(dcop.worst_of(records((0, 1, 2))))
+    figures = [FIGURE_LINE.match(line).group(1) for line in lines if FIGURE_LINE.match(line)]
+    assert figures == list(dcop.FIGURES)
+    assert all("=" not in line for line in lines[1::2])
+
+
+# planted netlists, judged against the rows of the limits file
+@pytest.mark.parametrize("case, row, passes, figure, value", [
+    ("vce_141.spice", "tail_vce", False, "vce_max_v", 1.41),
+    ("vce_139.spice", "tail_vce", True, "vce_max_v", 1.39),
+    ("vbc_forward_041.spice", "tail_vbc_forward", False, "vbc_max_v", 0.41),
+    ("vbc_forward_039.spice", "tail_vbc_forward", True, "vbc_max_v", 0.39),
+    ("vbc_reverse_381.spice", "tail_vbc_reverse", False, "vbc_min_v", -3.81),
+    ("vbc_reverse_379.spice", "tail_vbc_reverse", True, "vbc_min_v", -3.79),
+    ("ic_36.spice", "tail_ic", False, "ic_nx_max_ma", 3.6),
+    ("ic_34.spice", "tail_ic", True, "ic_nx_max_ma", 3.4),
+    ("ic_nx2_70.spice", "tail_ic", True, "ic_nx_max_ma", 3.5),
+])
+def test_planted_limit(tmp_path, capsys, case, row, passes, figure, value):
+    print(f"check: {case} gives {figure} {value} at XQT and {'passes' if passes else 'fails'} {row} alone")
+    result = run_dcop(tmp_path, capsys, case)
+    assert result.figures[figure] == pytest.approx(value, abs=1e-4)
+    assert "at XQT:" in result.where[figure]
+    assert result.rows == {name: name != row or passes
+                           for name in ("tail_vce", "tail_vbc_forward", "tail_vbc_reverse", "tail_ic")}
+    assert result.status == (0 if passes else 1)
+
+
+def test_planted_case_over_every_point(tmp_path, capsys):
+    print("check: the 1.41 V case holds its figure over the six points and three trims, and fails")
+    result = run_dcop(tmp_path, capsys, "vce_141.spice", points=[])
+    assert "18 ngspice runs (6 points, 3 trims, 1 states)" in result.out
+    assert result.figures["vce_max_v"] == pytest.approx(1.41, abs=1e-4)
+    assert result.figures["bvceo_margin_v"] == pytest.approx(0.19, abs=1e-4)
+    assert result.rows["tail_vce"] is False and result.status == 1
+
+
+@pytest.mark.parametrize("case, first, second", [
+    ("two_devices_pq.spice", "XQP", "XQQ"), ("two_devices_qp.spice", "XQQ", "XQP"),
+])
+def test_two_devices_in_both_orders(tmp_path, capsys, case, first, second):
+    print(f"check: with {first} first in the netlist, Vce and least Vbc name XQP, greatest Vbc and Ic name XQQ")
+    result = run_dcop(tmp_path, capsys, case)
+    assert result.figures["vce_max_v"] == pytest.approx(1.30, abs=1e-4)
+    assert result.figures["vbc_max_v"] == pytest.approx(-0.25, abs=1e-4)
+    assert result.figures["vbc_min_v"] == pytest.approx(-0.70, abs=1e-4)
+    for figure, device in (("vce_max_v", "XQP"), ("vbc_min_v", "XQP"), ("bvceo_margin_v", "XQP"),
+                           ("vbc_max_v", "XQQ"), ("ic_nx_max_ma", "XQQ")):
+        assert f"at {device}:" in result.where[figure]
+
+
+@pytest.mark.parametrize("order", [BUFFER_STATES, BUFFER_STATES[2:] + BUFFER_STATES[:2]])
+def test_worst_names_the_state(tmp_path, capsys, order):
+    print(f"check: the worst Vce names XQ1 in the state with A high, states given as {order[1]} first")
+    result = run_dcop(tmp_path, capsys, "states.spice", *order, bench="dcop_buf_x1")
+    assert result.figures["vce_max_v"] == pytest.approx(1.30, abs=1e-4)
+    assert "at XQ1:" in result.where["vce_max_v"]
+    assert result.where["vce_max_v"].endswith("A at vdd, A_N at vdd-0.3")
+    assert result.figures["vbc_max_v"] == pytest.approx(-0.15, abs=1e-4)
+    assert "at XQ2:" in result.where["vbc_max_v"]
+    assert result.status == 0
+
+
+# inputs and runs that give no figure
+def test_missing_netlist_fails(tmp_path, capsys):
+    print("check: a missing netlist exits 2 with one line and no figure")
+    assert "missing netlist" in failed_run(run_dcop(tmp_path, capsys, "nothere.spice"))
+
+
+def test_missing_fixture_fails(tmp_path, capsys):
+    print("check: a missing fixture netlist exits 2 with one line and no figure")
+    result = run_dcop(tmp_path, capsys, "vce_139.spice", "--fixture", str(tmp_path / "lutra_bias.spice"))
+    assert "missing netlist" in failed_run(result)
+
+
+def test_cell_without_npn13g2_fails(tmp_path, capsys):
+    print("check: a cell with no npn13G2 exits 2 with one line")
+    assert "holds no npn13G2" in failed_run(run_dcop(tmp_path, capsys, "no_npn.spice"))
+
+
+def test_ngspice_error_fails(tmp_path, capsys):
+    print("check: a deck with an unknown model makes every run fail, and the bench exits 2 with one line")
+    error = failed_run(run_dcop(tmp_path, capsys, "unknown_model.spice", points=[]))
+    assert "18 of 18 runs failed" in error and "ngspice failed" in error
+
+
+def test_garbled_ngspice_line_fails(tmp_path, capsys, monkeypatch):
+    print("check: a stand-in ngspice that garbles one probe line makes the bench exit 2 with one line")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stand_in = tools / "ngspice"
+    stand_in.write_text("#!/bin/sh\necho 'dcop probes begin'\n"
+                        "sed -n 's/^print //p' \"$2\" | sed 's/$/ = 1.000000e+00/' | sed '1s/e+00$/e+0x/'\n"
+                        "echo 'dcop probes end'\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    assert "can't read the probe line" in failed_run(run_dcop(tmp_path, capsys, "vce_139.spice"))
+
+
+def test_header_without_temp_fails(tmp_path, capsys):
+    print("check: a header without .temp exits 2 with one line before any run")
+    header = tmp_path / "header.spice"
+    header.write_text(re.sub(r"^\.temp.*\n", "", header_text(), flags=re.M))
+    result = run_dcop(tmp_path, capsys, "vce_139.spice", "--header", str(header))
+    assert ".temp" in failed_run(result)
+
+
+def test_signoff_mode_prints_only_figures(tmp_path, capsys, monkeypatch):
+    print("check: --signoff prints the five figures and no other line with an equals sign")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "two_devices_pq.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    earlier = capsys.readouterr().out
+    status = dcop.main(["--signoff", "--fixture", str(ROOT / "cells" / "lutra_bias.spice"), *SINGLE,
+                        "--bench", "dcop_tail"])
+    out = capsys.readouterr().out
+    print(earlier + out.rstrip())
+    assert status == 0
+    assert [FIGURE_LINE.match(line).group(1) for line in out.splitlines() if FIGURE_LINE.match(line)] == \
+        list(dcop.FIGURES)
+    assert sum("=" in line for line in out.splitlines()) == len(dcop.FIGURES)
+    assert "PASS" not in out and "FAIL" not in out
+    assert (tmp_path / "signoff" / "runs").is_dir()
+
+
+def test_signoff_mode_outside_signoff_fails(monkeypatch, capsys):
+    print("check: --signoff without the SIGNOFF variables exits 2 naming them")
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    status = dcop.main(["--signoff"])
+    error = capsys.readouterr().err
+    print(f"  stderr: {error.strip()}")
+    assert status == 2 and single_line(error) and "SIGNOFF_NETLIST" in error
+
+
+def test_rows_of_an_unknown_bench_fail():
+    print("check: a bench with no row in the limits file stops")
+    fails(lambda: dcop.limit_rows(LIMITS, "dcop_nokit"))
+
+
+# hand calculation on the schematics
+def test_buffer_vbc_against_load_drop(tmp_path, capsys):
+    expected = I_TAIL * R_LOAD
+    print(f"check: lutra_buf_x1's greatest Vbc at tt, 27 C, 3.6 V, trim 0 is the load drop "
+          f"{I_TAIL * 1e3:.1f} mA x {R_LOAD:.1f} ohm = {expected:.4f} V within 15 %")
+    result = run_dcop(tmp_path, capsys, ROOT / "cells" / "lutra_buf_x1.spice", *BUFFER_STATES, bench=None)
+    assert result.status == 0
+    measured = result.figures["vbc_max_v"]
+    print(f"  measured {measured:.4f} V, {100 * (measured / expected - 1):+.1f} % from the hand calculation")
+    assert measured == pytest.approx(expected, rel=0.15)
+    assert re.search(r"at XQ[12]: hbt_typ, res_typ, 27 C, 3.60 V, trim 0 %", result.where["vbc_max_v"])
