@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# Static swing of a CML buffer
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+STATES = ("0", "1")
+VALUES = ("v(y)", "v(y_n)", "i(vsup)")
+MARKER = re.compile(r"^state\s+(\S+)\s*$")
+VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+
+
+class SwingError(Exception):
+    """A log that gives no swing."""
+
+
+# ngspice log
+def read_states(text, states=STATES, values=VALUES):
+    """Return {state: {name: value}} from the 'state N' markers and print lines of a log."""
+    found, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        marker = MARKER.match(line.strip())
+        if marker:
+            current = marker.group(1)
+            if current in found:
+                raise SwingError(f"line {number}: state {current} is printed twice")
+            found[current] = {}
+            continue
+        match = VALUE.match(line.strip())
+        if current is None or not match or match.group(1).lower() not in values:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SwingError(f"line {number}: {name} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise SwingError(f"line {number}: {name} is {match.group(2)}")
+        if name in found[current]:
+            raise SwingError(f"line {number}: {name} is printed twice in state {current}")
+        found[current][name] = value
+
+    for state in states:
+        if state not in found:
+            raise SwingError(f"the log has no state {state}")
+        missing = [name for name in values if name not in found[state]]
+        if missing:
+            raise SwingError(f"state {state} lacks {', '.join(missing)}")
+    return found
+
+
+# figures
+def figures(states):
+    """Swing of each output, least and greatest, and the larger supply current of the two states.
+
+    State 0 holds A high, so Y is high there and low in state 1. A swing is signed, so an
+    output that moves the wrong way gives a negative figure.
+    """
+    swing_y = states["0"]["v(y)"] - states["1"]["v(y)"]
+    swing_y_n = states["1"]["v(y_n)"] - states["0"]["v(y_n)"]
+    return {
+        "swing_min_mv": 1e3 * min(swing_y, swing_y_n),
+        "swing_max_mv": 1e3 * max(swing_y, swing_y_n),
+        "supply_ma": 1e3 * max(states[state]["i(vsup)"] for state in STATES),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the swing figures from the log of a swing deck.")
+    parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        if args.log:
+            path = Path(args.log)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        else:
+            raise SwingError("no log given and SIGNOFF_DIR is not set")
+        if not path.is_file():
+            raise SwingError(f"no log {path}")
+        values = figures(read_states(path.read_text()))
+    except SwingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in values.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
