@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# Mirror ratio of lutra_tail
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+# QT (Nx = 2, rppd 2 x 1.28 um) against QD of lutra_bias (Nx = 1, rppd 1 x 1.28 um)
+RATIO = 2.0
+TAIL = "i(vt)"
+REFERENCE = "@q.xbias.xqd.qnpn13g2[ic]"
+MARKER = re.compile(r"^state\s+(\S+)\s*$")
+VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+
+
+class TailError(Exception):
+    """A log that gives no ratio."""
+
+
+# ngspice log
+def read_point(text, names=(TAIL, REFERENCE)):
+    """Return {name: value} printed after the 'state op' marker of a log."""
+    found, inside = None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        marker = MARKER.match(line.strip())
+        if marker:
+            inside = marker.group(1) == "op"
+            if inside and found is not None:
+                raise TailError(f"line {number}: state op is printed twice")
+            if inside:
+                found = {}
+            continue
+        match = VALUE.match(line.strip())
+        if not inside or not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise TailError(f"line {number}: {name} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise TailError(f"line {number}: {name} is {match.group(2)}")
+        if name in found:
+            raise TailError(f"line {number}: {name} is printed twice")
+        found[name] = value
+
+    if found is None:
+        raise TailError("the log has no state op")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TailError(f"state op lacks {', '.join(missing)}")
+    return found
+
+
+# figures
+def figures(point, ratio=RATIO):
+    """Tail current, reference, and the unsigned error of the tail against ratio x reference."""
+    tail, reference = point[TAIL], point[REFERENCE]
+    if not reference > 0:
+        raise TailError(f"the reference current is {reference:g} A, so the tail has no ratio to it")
+    return {
+        "tail_ma": 1e3 * tail,
+        "reference_ma": 1e3 * reference,
+        "ratio_error_pct": 100 * abs(tail / (ratio * reference) - 1),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the mirror-ratio figures from the log of the tail deck.")
+    parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        if args.log:
+            path = Path(args.log)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        else:
+            raise TailError("no log given and SIGNOFF_DIR is not set")
+        if not path.is_file():
+            raise TailError(f"no log {path}")
+        values = figures(read_point(path.read_text()))
+    except TailError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
