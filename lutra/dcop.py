@@ -32,7 +32,9 @@ LIMITS = Path("signoff/lutra.limits.toml")
 SPICEINIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 # nets that every instance shares, by port name
-SHARED = {"VCC": "vcc", "VEE": "0", "VB": "vb", "IREF": "iref", "T": "vcc"}
+SHARED = {"VCC": "vcc", "VEE": "0", "VB": "vb", "IREF": "iref", "T": "t"}
+# a tail's collector T sits one Vbe below VCC, as under the on side of a pair
+TOP = "XQON{name} vcc vcc {node} 0 npn13G2 Nx=1"
 GROUND = ("0", "gnd")
 BEGIN, END = "dcop probes begin", "dcop probes end"
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?$", re.I)
@@ -323,8 +325,10 @@ def drive_levels(state, vdd, params):
 
 
 # deck
-def node_of(port, drives):
+def node_of(port, drives, suffix=""):
     upper = port.upper()
+    if upper == "T":
+        return f"t{suffix}"
     if upper in SHARED:
         return SHARED[upper]
     if any(upper == driven.upper() for driven in drives):
@@ -332,8 +336,12 @@ def node_of(port, drives):
     return f"open_{port.lower()}"
 
 
-def instance(name, cell, ports, drives=()):
-    return f"{name} {' '.join(node_of(port, drives) for port in ports)} {cell}"
+def instance(name, cell, ports, drives=(), suffix=""):
+    """One instance line, with the diode that feeds its T port where it has one."""
+    line = f"{name} {' '.join(node_of(port, drives, suffix) for port in ports)} {cell}"
+    if any(port.upper() == "T" for port in ports):
+        line = TOP.format(name=suffix, node=f"t{suffix}") + "\n" + line
+    return line
 
 
 def probes_of(devices):
@@ -357,7 +365,7 @@ def deck_text(setup, run, levels):
     if setup.fixture_ports is not None:
         lines.append(instance("XBIAS", BIAS, setup.fixture_ports))
     for number in range(1, setup.vb_load + 1):
-        lines.append(instance(f"XLOAD{number}", LOAD, setup.load_ports))
+        lines.append(instance(f"XLOAD{number}", LOAD, setup.load_ports, suffix=f"_load{number}"))
     for port, volts in levels.items():
         lines.append(f"VIN_{port.upper()} in_{port.lower()} 0 {volts:.6f}")
     lines.append(instance("XDUT", setup.cell, setup.ports, levels))

@@ -4,8 +4,9 @@ VCC vcc 0 dc {vdd} pwl(0 0 1u {vdd})
 ITRIM 0 iref 0
 XDUT iref vb vcc 0 lutra_bias
 
-* load VB with one tail, fed through an ammeter
-VT vcc t 0
+* load VB with one tail, fed through an ammeter and one diode as under a pair
+VT vcc top 0
+XQON top top t 0 npn13G2 Nx=1
 XTAIL t vb vcc 0 lutra_tail
 
 .control
