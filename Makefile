@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
 CONFIG := signoff/lutra.toml
 
-.PHONY: demo cells lef lef-update extract test signoff check clean pdk-root wiring
+.PHONY: demo cells lef lef-update extract characterise views views-update test signoff check clean pdk-root wiring
 
 # create the Python 3.11 environment once
 $(INSTALLED): pyproject.toml
@@ -49,6 +49,27 @@ lef-update:
 
 extract: pdk-root
 	signoff extract $(CONFIG)
+
+# Liberty of the buffers at tt and slow, from build/extracted
+characterise: $(INSTALLED) pdk-root
+	$(PYTHON) -m lutra.characterise --out build/characterise --lib build/lib
+
+# Verilog and datasheets from the Liberty and the characterisation
+views: $(INSTALLED)
+	$(PYTHON) -m lutra.views --lib build/lib/lutra_tt.lib --results build/characterise/results.json \
+	  --verilog build/verilog --datasheets build/datasheets
+
+# copy the built views over the committed ones, after a review of the diff
+views-update:
+	@for built in build/lib/lutra_tt.lib build/lib/lutra_slow.lib; do \
+	  if [ ! -f $$built ]; then echo "error: no $$built; run make characterise first" >&2; exit 1; fi; \
+	done
+	@if ! ls build/verilog/*.v build/datasheets/*.rst >/dev/null 2>&1; then \
+	  echo "error: no built Verilog or datasheets; run make views first" >&2; exit 1; fi
+	mkdir -p lib verilog doc/datasheets
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.rst doc/datasheets/
 
 # wiring report, old layout against the current build
 WIRING_CHECKOUT ?= .
@@ -103,7 +124,7 @@ signoff: pdk-root
 
 # run every stage in order, each timed
 check:
-	@for stage in test cells extract signoff; do \
+	@for stage in test cells extract characterise views signoff; do \
 	  echo "== make $$stage"; \
 	  TIMEFORMAT="== $$stage: %1R s wall, %1U s user, %1S s system"; \
 	  time $(MAKE) --no-print-directory $$stage; \

@@ -1,0 +1,227 @@
+"""Characterisation of the buffers: tables, capacitances, supply and largest rate"""
+
+import math
+import os
+from pathlib import Path
+
+from . import measure, run, setup
+from .run import FEMTO, PICO, Job
+
+SLEWS = tuple(value * PICO for value in (2, 5, 10, 20, 40))
+LOADS = tuple(value * FEMTO for value in (2, 5, 10, 20, 40))
+CAP_SLEW, CAP_LOAD = 50 * PICO, 5 * FEMTO
+RATE_SLEW, RATE_LOAD = 10 * PICO, 10 * FEMTO
+RATE_FREQUENCIES = tuple(value * 1e9 for value in range(10, 105, 5))
+RATE_SWING = 0.25
+RC_SPAN = math.log((1 - measure.LOW) / (1 - measure.HIGH))
+
+
+class CharacteriseError(Exception):
+    """A cell or a run that gives no characterisation."""
+
+
+def plan(cell, corner):
+    """Every run of one cell at one corner."""
+    jobs = [Job(cell, corner, "edge", rising, slew, load)
+            for slew in SLEWS for load in LOADS for rising in (True, False)]
+    jobs += [Job(cell, corner, "edge", rising, CAP_SLEW, CAP_LOAD) for rising in (True, False)]
+    jobs += [Job(cell, corner, "rate", frequency=frequency, load=RATE_LOAD)
+             for frequency in RATE_FREQUENCIES]
+    return list(dict.fromkeys(jobs))
+
+
+def read_edge(job, wave, pair, outputs, vdd):
+    """Figures of one edge run: each output's delay and slew, input charges, supply current."""
+    names = run.probes(pair, outputs)
+    times, columns = measure.read_columns(wave, names)
+    start, settle = run.EDGE_START, times[-1] - run.SETTLE_WINDOW
+    stimulus = columns[f"v({pair[0].lower()})"]
+    figures = {"outputs": {}, "charge": {}, "supply_before": columns["i(vdut)"][0],
+               "supply_after": columns["i(vdut)"][-1]}
+    for pin in outputs:
+        figures["outputs"][pin] = measure.arc(times, stimulus, columns[f"v({pin.lower()})"], start, settle)
+    middle = measure.level_time(times, stimulus, *measure.edge(times, stimulus, start, settle),
+                                measure.MIDDLE, start)
+    for pin in pair:
+        delivered = -measure.charge(times, columns[f"i(v{pin.lower()})"], start, middle)
+        figures["charge"][pin] = delivered
+    true, complement = (columns[f"v({pin.lower()})"] for pin in outputs)
+    difference = [a - b for a, b in zip(true, complement)]
+    crossing = measure.crossing(times, difference, 0.0, difference[-1] > difference[0], start)
+    if crossing is None:
+        raise measure.MeasureError(f"{wave}: the outputs never cross")
+    figures["crossing"] = crossing - middle
+    if figures["supply_before"] <= 0 or figures["supply_after"] <= 0:
+        raise measure.MeasureError(f"{wave}: the cell draws no supply current")
+    return figures
+
+
+def read_rate(job, wave, pair, outputs):
+    """Least single-ended output swing over the last cycles of a clock run."""
+    times, columns = measure.read_columns(wave, run.probes(pair, outputs))
+    period = 1 / job.frequency
+    start = times[-1] - run.RATE_MEASURED * period
+    swings = []
+    for pin in outputs:
+        values = [value for time, value in zip(times, columns[f"v({pin.lower()})"]) if time >= start]
+        if len(values) < 10:
+            raise measure.MeasureError(f"{wave}: too few points in the measured cycles")
+        swings.append(max(values) - min(values))
+    return min(swings)
+
+
+def largest_rate(swings):
+    """Highest clock frequency below which every point keeps RATE_SWING of single-ended swing."""
+    ordered = sorted(swings.items())
+    if not ordered or ordered[0][1] < RATE_SWING:
+        raise CharacteriseError("the output swing is below "
+                                f"{RATE_SWING * 1e3:.0f} mV at the lowest clock frequency")
+    best = ordered[0][0]
+    for frequency, swing in ordered:
+        if swing < RATE_SWING:
+            break
+        best = frequency
+    return best
+
+
+def rc_rate(slew, swing):
+    """Frequency at which a first-order output keeps RATE_SWING of its full swing under a square
+    clock (steady state swing * tanh(T / 4 tau)), with tau taken from a 20 % to 80 % slew."""
+    tau = slew / RC_SPAN
+    share = RATE_SWING / swing
+    if not 0 < share < 1:
+        raise CharacteriseError(f"full swing {swing * 1e3:.0f} mV is not above {RATE_SWING * 1e3:.0f} mV")
+    return 1 / (4 * tau * math.atanh(share))
+
+
+def table(edges, pin, rising, key):
+    rows = []
+    for slew in SLEWS:
+        row = []
+        for load in LOADS:
+            found = [figures["outputs"][pin] for job, figures in edges.items()
+                     if job.slew == slew and job.load == load
+                     and figures["outputs"][pin]["rising"] == rising]
+            if len(found) != 1:
+                raise CharacteriseError(f"{pin}: {len(found)} {'rising' if rising else 'falling'} "
+                                        f"edges at slew {slew / PICO:g} ps, load {load / FEMTO:g} fF")
+            row.append(found[0][key])
+        rows.append(row)
+    return rows
+
+
+def collect(cell, corner, logic, edges, rates, levels):
+    """Tables and figures of one cell at one corner, in ps, fF, mA and mV."""
+    pair = logic.pairs[0]
+    outputs = list(logic.outputs)
+    low, high = levels
+    result = {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "slews_ps": [s / PICO for s in SLEWS], "loads_ff": [c / FEMTO for c in LOADS],
+              "input_levels_v": [low, high], "arcs": {}, "capacitance_ff": {}, "supply_ma": {},
+              "swing_mv": {}, "crossing_ps": {}}
+    grid = {job: figures for job, figures in edges.items() if job.slew in SLEWS and job.load in LOADS}
+    for pin, (related, sense, function) in logic.outputs.items():
+        result["arcs"][pin] = {"related": related, "sense": sense, "function": function}
+        for rising, edge_name in ((True, "rise"), (False, "fall")):
+            result["arcs"][pin][edge_name] = {
+                "delay_ps": [[v / PICO for v in row] for row in table(grid, pin, rising, "delay")],
+                "slew_ps": [[v / PICO for v in row] for row in table(grid, pin, rising, "slew")]}
+
+    # input capacitance from the slow edge, as charge over swing
+    for job, figures in edges.items():
+        if job.slew != CAP_SLEW or job.load != CAP_LOAD:
+            continue
+        for index, pin in enumerate(pair):
+            pin_rises = job.rising == (index == 0)
+            value = figures["charge"][pin] / ((high - low) if pin_rises else (low - high))
+            if value <= 0:
+                raise CharacteriseError(f"{cell} {corner.name}: pin {pin} takes a negative charge")
+            result["capacitance_ff"].setdefault(pin, {})["rise" if pin_rises else "fall"] = value / FEMTO
+        for pin in outputs:
+            arc = figures["outputs"][pin]
+            result["swing_mv"][pin] = abs(arc["after"] - arc["before"]) * 1e3
+        state = "!" + pair[0] if job.rising else pair[0]
+        result["supply_ma"][state] = figures["supply_before"] * 1e3
+        result["crossing_ps"]["rise" if job.rising else "fall"] = figures["crossing"] / PICO
+    if len(result["capacitance_ff"]) != len(pair) or len(result["supply_ma"]) != 2:
+        raise CharacteriseError(f"{cell} {corner.name}: the capacitance runs are missing")
+
+    # largest clock frequency, against a first-order estimate from the slew table
+    frequency = largest_rate({job.frequency: swing for job, swing in rates.items()})
+    slew_index, load_index = SLEWS.index(RATE_SLEW), LOADS.index(RATE_LOAD)
+    slews = [result["arcs"][pin][edge]["slew_ps"][slew_index][load_index] * PICO
+             for pin in outputs for edge in ("rise", "fall")]
+    # the clocked swing at the lowest frequency, overshoot included, is the full swing of the model
+    swing = min(rates.items(), key=lambda item: item[0].frequency)[1]
+    # one time constant for both edges, from the mean of the rising and falling slews
+    estimate = rc_rate(sum(slews) / len(slews), swing)
+    result["rate"] = {"largest_ghz": frequency / 1e9, "estimate_ghz": estimate / 1e9,
+                      "step_ghz": (RATE_FREQUENCIES[1] - RATE_FREQUENCIES[0]) / 1e9,
+                      "input_slew_ps": RATE_SLEW / PICO, "load_ff": RATE_LOAD / FEMTO,
+                      "least_swing_mv": RATE_SWING * 1e3,
+                      "swings_mv": {f"{job.frequency / 1e9:g}": swing * 1e3
+                                    for job, swing in sorted(rates.items(), key=lambda x: x[0].frequency)}}
+    return result
+
+
+def characterise(cells, corner_names, limits, config, extracted, out, jobs=None):
+    """Characterise every cell at every corner, all runs in parallel."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise CharacteriseError(f"no .spiceinit at {spiceinit}")
+    all_corners = setup.corners(limits)
+    fixture = setup.fixture(config)
+    bias = Path(extracted) / "lutra_bias.spice"
+    if not bias.is_file():
+        raise CharacteriseError(f"no extracted lutra_bias at {bias}; run make extract")
+
+    work, keys, contexts = [], [], {}
+    for cell in cells:
+        if cell not in setup.LOGIC:
+            raise CharacteriseError(f"no logic is known for {cell}")
+        logic = setup.LOGIC[cell]
+        netlist = Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"no extracted netlist {netlist}; run make extract")
+        ports = run.ports_of(netlist, cell)
+        levels = setup.cell_levels(config, cell)
+        pair = logic.pairs[0]
+        for name in corner_names:
+            if name not in all_corners:
+                raise CharacteriseError(f"{limits} has no corner {name}")
+            corner = all_corners[name]
+            values = [setup.evaluate(level, corner.names()) for level in levels[pair[0]]]
+            if len(values) != 2 or values[0] >= values[1]:
+                raise CharacteriseError(f"{cell}: levels of {pair[0]} must be [low, high]")
+            header = corner.header(pdk_root)
+            contexts[(cell, name)] = (corner, logic, values)
+            for job in plan(cell, name):
+                text, _ = run.deck(job, ports, fixture, pair, values, list(logic.outputs), RATE_SLEW)
+                folder = Path(out) / cell / name / job.name
+                netlists = {"cell": netlist, "bias": bias}
+                work.append(lambda f=folder, t=text, n=netlists, h=header:
+                            run.simulate(f, t, n, h, spiceinit))
+                keys.append(job)
+    print(f"running {len(work)} ngspice runs on {jobs or os.cpu_count()} workers", flush=True)
+    waves = run.run_all(work, jobs or os.cpu_count() or 1)
+
+    results = {}
+    for (cell, name), (corner, logic, values) in contexts.items():
+        edges, rates = {}, {}
+        pair, outputs = logic.pairs[0], list(logic.outputs)
+        for job, wave in zip(keys, waves):
+            if (job.cell, job.corner) != (cell, name):
+                continue
+            try:
+                if job.kind == "edge":
+                    edges[job] = read_edge(job, wave, pair, outputs, corner.vdd)
+                else:
+                    rates[job] = read_rate(job, wave, pair, outputs)
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{wave}: {error}") from None
+        results.setdefault(cell, {})[name] = collect(cell, corner, logic, edges, rates, values)
+        print(f"characterised {cell} at {name}", flush=True)
+    return results

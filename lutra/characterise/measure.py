@@ -1,0 +1,138 @@
+"""Waveform measurements of the characteriser"""
+
+import math
+from pathlib import Path
+
+LOW, HIGH = 0.2, 0.8
+MIDDLE = 0.5
+LEAST_SWING = 0.05
+SETTLED = 0.02
+
+
+class MeasureError(Exception):
+    """A waveform that gives no figure."""
+
+
+def read_columns(path, names):
+    """Read ngspice wrdata output with wr_singlescale: time, then one column per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"ngspice wrote no waveform {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names) + 1:
+            raise MeasureError(f"{path}:{number}: expected {len(names) + 1} columns, got {len(words)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        if rows and row[0] <= rows[-1][0]:
+            raise MeasureError(f"{path}:{number}: time {row[0]:g} does not follow {rows[-1][0]:g}")
+        rows.append(row)
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    times = [row[0] for row in rows]
+    return times, {name: [row[index + 1] for row in rows] for index, name in enumerate(names)}
+
+
+def value_at(times, values, time):
+    """Linear interpolation of a waveform."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"time {time:g} lies outside the run ({times[0]:g} to {times[-1]:g})")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            before, after = times[index - 1], times[index]
+            share = (time - before) / (after - before)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def crossing(times, values, level, rising, start=None):
+    """First time after start at which the waveform crosses the level in the given direction."""
+    for index in range(1, len(times)):
+        if start is not None and times[index] < start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
+def edge(times, values, start, settle_from):
+    """Levels of one switching pin: its value at start and its settled value at the end.
+
+    The pin must have settled over the run's last part (from settle_from), within SETTLED of its
+    own swing, and must move by at least LEAST_SWING.
+    """
+    before = value_at(times, values, start)
+    tail = [value for time, value in zip(times, values) if time >= settle_from]
+    if not tail:
+        raise MeasureError("the run ends before the settling window")
+    after = tail[-1]
+    swing = after - before
+    if abs(swing) < LEAST_SWING:
+        raise MeasureError(f"the pin moves by {abs(swing) * 1e3:.1f} mV, less than "
+                           f"{LEAST_SWING * 1e3:.0f} mV: it does not switch")
+    if max(tail) - min(tail) > SETTLED * abs(swing):
+        raise MeasureError(f"the pin has not settled: it still moves by {(max(tail) - min(tail)) * 1e3:.2f} mV "
+                           f"at the end of the run")
+    return before, after
+
+
+def level_time(times, values, before, after, share, start):
+    level = before + share * (after - before)
+    found = crossing(times, values, level, after > before, start)
+    if found is None:
+        raise MeasureError(f"the pin never crosses {share:.0%} of its swing")
+    return found
+
+
+def arc(times, stimulus, response, start, settle_from):
+    """Delay and slew of one output edge, each at its own swing.
+
+    The delay runs from the input's 50 % point to the output's 50 % point; the slew is the time
+    between the 20 % and 80 % points of the output's own swing.
+    """
+    in_before, in_after = edge(times, stimulus, start, settle_from)
+    out_before, out_after = edge(times, response, start, settle_from)
+    t_in = level_time(times, stimulus, in_before, in_after, MIDDLE, start)
+    t_out = level_time(times, response, out_before, out_after, MIDDLE, start)
+    t_low = level_time(times, response, out_before, out_after, LOW, start)
+    t_high = level_time(times, response, out_before, out_after, HIGH, t_low)
+    return {"delay": t_out - t_in, "slew": t_high - t_low, "rising": out_after > out_before,
+            "before": out_before, "after": out_after}
+
+
+def charge(times, current, start, middle):
+    """Charge that a source delivers over an edge, less its static current before and after.
+
+    The static current before the edge is taken at start and after it at the end of the run; the
+    step between the two is placed at middle (the input's 50 % point).
+    """
+    if not times[0] <= start < middle < times[-1]:
+        raise MeasureError("the edge does not lie inside the run")
+    first = value_at(times, current, start)
+    last = current[-1]
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = times[index - 1], times[index]
+        if right <= start:
+            continue
+        low = max(left, start)
+        value_left = value_at(times, current, low) if low != left else current[index - 1]
+        static_left = first if low < middle else last
+        static_right = first if right <= middle else last
+        if low < middle < right:
+            # split the step so that each part takes its own static current
+            value_middle = value_at(times, current, middle)
+            total += 0.5 * ((value_left - first) + (value_middle - first)) * (middle - low)
+            total += 0.5 * ((value_middle - last) + (current[index] - last)) * (right - middle)
+            continue
+        total += 0.5 * ((value_left - static_left) + (current[index] - static_right)) * (right - low)
+    return total

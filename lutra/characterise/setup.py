@@ -1,0 +1,138 @@
+"""Corners, levels and cell logic for characterisation"""
+
+import ast
+import operator
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.USub: operator.neg}
+
+
+class SetupError(Exception):
+    """A corner, a level or a cell that can't be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    params: dict = field(default_factory=dict)
+
+    def header(self, pdk_root):
+        """Model libraries, temperature and parameters, as signoff writes them for a corner."""
+        models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+        mos = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}.get(self.process)
+        if mos is None:
+            raise SetupError(f"corner {self.name}: unknown process {self.process!r}")
+        lines = [f"* {self.name}",
+                 f".lib {models}/cornerMOSlv.lib mos_{mos}",
+                 f".lib {models}/cornerMOShv.lib mos_{mos}",
+                 f".lib {models}/cornerRES.lib res_{self.res}",
+                 f".lib {models}/cornerCAP.lib cap_{self.cap}",
+                 f".lib {models}/cornerHBT.lib hbt_{self.hbt}",
+                 f".temp {self.temp:g}",
+                 f".param vdd={self.vdd:g}"]
+        lines += [f".param {name}={value:g}" for name, value in sorted(self.params.items())]
+        return "\n".join(lines) + "\n"
+
+    def names(self):
+        return {"vdd": self.vdd, **self.params}
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SetupError(f"no file {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SetupError(f"{path}: {error}") from None
+
+
+def corners(limits):
+    """Return the corners of the limits file by name."""
+    found = {}
+    for entry in read_toml(limits).get("corner", []):
+        try:
+            corner = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                            temp=float(entry["temp"]), res=entry.get("res", "typ"),
+                            cap=entry.get("cap", "typ"), hbt=entry.get("hbt", "typ"),
+                            params={k: float(v) for k, v in entry.get("params", {}).items()})
+        except KeyError as missing:
+            raise SetupError(f"{limits}: a corner has no {missing.args[0]}") from None
+        found[corner.name] = corner
+    if not found:
+        raise SetupError(f"{limits} names no corner")
+    return found
+
+
+def evaluate(expression, names):
+    """Value of a level such as "vdd - 0.3" or "vdd - 2 * vbe_ef"."""
+    if isinstance(expression, (int, float)):
+        return float(expression)
+
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise SetupError(f"level {expression!r} names {node.id}, which the corner lacks")
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise SetupError(f"level {expression!r} is not arithmetic on numbers and corner parameters")
+
+    try:
+        tree = ast.parse(str(expression), mode="eval")
+    except SyntaxError:
+        raise SetupError(f"level {expression!r} can't be read") from None
+    return walk(tree.body)
+
+
+@dataclass(frozen=True)
+class Logic:
+    """A differential cell: its input pairs and each output's function of the true input."""
+    pairs: tuple
+    outputs: dict
+
+    def inputs(self):
+        return [pin for pair in self.pairs for pin in pair]
+
+
+# outputs: pin -> (related pin, sense, Liberty function)
+LOGIC = {
+    "lutra_buf_x1": Logic(pairs=(("A", "A_N"),),
+                          outputs={"Y": ("A", "positive_unate", "A"),
+                                   "Y_N": ("A", "negative_unate", "!A")}),
+    "lutra_buf_x2": Logic(pairs=(("A", "A_N"),),
+                          outputs={"Y": ("A", "positive_unate", "A"),
+                                   "Y_N": ("A", "negative_unate", "!A")}),
+}
+
+
+def cell_levels(config, cell):
+    """Return the levels of a cell's pins from the signoff configuration."""
+    entries = [entry for entry in read_toml(config).get("cell", []) if entry.get("name") == cell]
+    if not entries:
+        raise SetupError(f"{config} has no [[cell]] {cell}")
+    levels = entries[0].get("levels")
+    if not levels:
+        raise SetupError(f"{config}: cell {cell} has no levels")
+    return levels
+
+
+def fixture(config):
+    """The VB fixture line of the signoff configuration's library."""
+    line = read_toml(config).get("library", {}).get("fixture", "")
+    if "lutra_bias" not in line:
+        raise SetupError(f"{config}: the library's fixture is not lutra_bias")
+    return line
