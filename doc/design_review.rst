@@ -37,8 +37,11 @@ Findings
      - high
      - Every swing row has a maximum (360 mV) as well as a minimum (250 mV).
        The fault is planted in the direction that doubles the current.
-     - The bias_ratio_doubled fault, which must fail the swing_max rows.
-       Pending as ``todo:fault:bias_ratio_doubled``.
+     - The faults ``bias_ratio_doubled_buf_x1`` and
+       ``bias_ratio_doubled_buf_x2`` of signoff/lutra.toml, whose patch draws
+       RD of lutra_bias 2.83 um long (twice its resistance) in the generator
+       and the schematic. The swing benches then give 459 mV to 522 mV at
+       every point, and each fault fails its swing_max row.
    * - R3
      - A next-release cell listed under a signoff key has nothing failing
        under it, and signoff turns the row into a failure on every run.
@@ -54,8 +57,9 @@ Findings
      - ``bias = {VB = "open"}`` in the library section, lutra_bias as the
        fixture, and VB with only a direction in Liberty.
      - ``bias = {VB = "open"}`` is set in signoff/lutra.toml, with
-       lutra_bias as the fixture. The logic check covers it once Liberty
-       exists. Pending as ``lutra:logic``.
+       lutra_bias as the fixture, and the Liberty files give VB only a
+       direction. The logic check passes for lutra_buf_x1 and lutra_buf_x2
+       at tt and slow.
    * - R5
      - lutra_ch_buf at 8 mA cannot give 600 mVppd into 100 ohm differential,
        the tails run at 71 % of nominal at the slow corner, and a 12 mA
@@ -105,8 +109,10 @@ Findings
      - Each output pin is characterised single-ended at 50 % of its own
        swing, with its own rise and fall tables. The crossing is only
        reported.
-     - arcs check of lutra_ef1 and lutra_ef2. Pending as
-       ``todo:characterise``.
+     - lutra/characterise measures every output of lutra_buf_x1 and
+       lutra_buf_x2 this way, and the arcs check agrees with its tables at
+       both corners. The arcs check of lutra_ef1 and lutra_ef2 comes with
+       those cells. Pending as ``todo:lutra_ef1`` and ``todo:lutra_ef2``.
    * - R10
      - A 450 um demonstrator fed from one end drops 47 mV to 57 mV of VEE at
        the far slices, which costs about 19 % of tail current there.
@@ -136,9 +142,10 @@ Findings of the signal-core review
      - The +/-20 % trim is run at both ends in every dcop bench, a stack that
        holds less stands in the open list with its range, and the ECL latch
        takes a Vbe-referenced headroom element.
-     - The dcop benches at trim -20 %, 0 and +20 % are not written yet. The
-       sizing study finds that lutra_tail, lutra_buf_x1 and lutra_buf_x2 hold
-       -15 % to +10 % at the mixed pairings. Pending as
+     - The dcop benches run every trim at -20 %, 0 and +20 %. On the
+       extracted netlists lutra_tail, lutra_buf_x1 and lutra_buf_x2 hold
+       -15 % to +10 % at the mixed pairings (QT Vce 1.417 V at -20 %,
+       forward Vbc +0.425 V at +20 %). Pending as
        ``todo:case:iref_trim_mixed`` and the ``lutra:spec:*_vce`` and
        ``lutra:spec:*_vbc_forward`` rows.
    * - R12

@@ -27,11 +27,15 @@ make check
 
 `make demo` is the main job. It creates a Python 3.11 environment in .venv, installs the package with its pinned dependencies, generates every slice and array into build/ and writes a table of the slices to build/report.md.
 
-`make check` is the test command. It runs the unit tests, generates the cells, extracts them and runs `signoff run signoff/lutra.toml`, and it fails when signoff ends on SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through .ci/run.
+`make check` is the test command. It runs the unit tests, generates the cells, extracts them, characterises the buffers, writes their views and runs `signoff run signoff/lutra.toml`, and it fails when signoff ends on SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through .ci/run.
+
+## Views
+
+lutra_buf_x1 and lutra_buf_x2 ship with Liberty at tt and slow (lib/lutra_tt.lib, lib/lutra_slow.lib), a Verilog model (verilog/) and a datasheet (doc/datasheets/). `make characterise` runs `python -m lutra.characterise` on the netlists that `signoff extract` writes, with the extracted lutra_bias on VB, with every independent run in parallel and one ngspice thread each. Every output pin is measured single-ended at 50 % of its own swing, with its own rise and fall tables over five input slews and five loads, and the input capacitance is the charge over the swing. `make views` writes the Verilog models (specify delays from the typical Liberty) and the datasheets into build/, and `make views-update` copies the built Liberty, Verilog and datasheets over the committed ones once you have read the diff. signoff compares the committed views with the built ones on every run.
 
 ## Sign-off
 
-The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
+The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1 and dcop_buf_x2: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, tail and bias hold the swing, mirror-ratio and start-up rows, and the fault bias_ratio_doubled must fail both swing_max rows. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
 
 ## Tools
 
@@ -62,8 +66,11 @@ The Python packages are installed into .venv by make. klayout-pex is not needed 
 | lef | cells, then a diff of lef/ against build/lef (fails when they differ) |
 | lef-update | copies build/lef/*.lef to lef/ |
 | extract | `signoff extract signoff/lutra.toml`, writing build/extracted/CELL.spice |
+| characterise | Liberty of the buffers into build/lib, from build/extracted (run after extract) |
+| views | Verilog models and datasheets into build/verilog and build/datasheets (run after characterise) |
+| views-update | copies the built Liberty, Verilog and datasheets to lib/, verilog/ and doc/datasheets/ |
 | test | pytest on tests/ (no tests collected counts as a failure) |
 | signoff | `signoff run signoff/lutra.toml`, logged to build/signoff.log |
-| check | test, cells, extract and signoff in that order, each timed |
+| check | test, cells, extract, characterise, views and signoff in that order, each timed |
 | wiring | the ring bench on the schematics and on build/extracted, then doc/reports/wiring.rst (run after extract) |
 | clean | removes build/ |
