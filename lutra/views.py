@@ -5,10 +5,11 @@ import json
 import sys
 from pathlib import Path
 
-from .characterise import liberty
+from .characterise import core, liberty
+from .characterise.run import FEMTO, PICO
 
 MADE_BY = "python -m lutra.views"
-NOMINAL_SLEW_PS, NOMINAL_LOAD_FF = 10.0, 10.0
+NOMINAL_SLEW_PS, NOMINAL_LOAD_FF = core.NOMINAL_SLEW / PICO, core.NOMINAL_LOAD / FEMTO
 LARGEST_INPUT_MV = 400
 CORNER_NAMES = {"tt": "typical", "slow": "slow"}
 
@@ -172,8 +173,9 @@ def datasheet(cell, results):
               "The data rate of a non-return-to-zero signal is twice that frequency.", "",
               f"An input must not swing more than {LARGEST_INPUT_MV} mV single-ended, because a larger "
               "amplitude starves the off branch of a pair and lifts its transistor's Vce toward the "
-              "1.40 V limit (\"lutra-slice architecture\", section \"Stacks and headroom\"). The characterisation "
-              "drives 300 mV.", ""]
+              "1.40 V limit (\"lutra-slice architecture\", section \"Stacks and headroom\"). The DC "
+              "operating-point benches hold every npn13G2 of the cell to its limits with inputs of 300 mV "
+              "and of 400 mV; the characterisation drives 300 mV.", ""]
     return "\n".join(lines)
 
 

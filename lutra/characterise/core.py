@@ -10,7 +10,9 @@ from .run import FEMTO, PICO, Job
 SLEWS = tuple(value * PICO for value in (2, 5, 10, 20, 40))
 LOADS = tuple(value * FEMTO for value in (2, 5, 10, 20, 40))
 CAP_SLEW, CAP_LOAD = 50 * PICO, 5 * FEMTO
-RATE_SLEW, RATE_LOAD = 10 * PICO, 10 * FEMTO
+NOMINAL_SLEW, NOMINAL_LOAD = 10 * PICO, 10 * FEMTO
+RATE_SLEW, RATE_LOAD = NOMINAL_SLEW, NOMINAL_LOAD
+CROSSING_SLACK = 0.2 * PICO
 RATE_FREQUENCIES = tuple(value * 1e9 for value in range(10, 105, 5))
 RATE_SWING = 0.25
 RC_SPAN = math.log((1 - measure.LOW) / (1 - measure.HIGH))
@@ -51,6 +53,13 @@ def read_edge(job, wave, pair, outputs, vdd):
     if crossing is None:
         raise measure.MeasureError(f"{wave}: the outputs never cross")
     figures["crossing"] = crossing - middle
+
+    # outputs of equal swing cross between their own 50 % points
+    halves = [figures["outputs"][pin]["delay"] for pin in outputs]
+    if not min(halves) - CROSSING_SLACK <= figures["crossing"] <= max(halves) + CROSSING_SLACK:
+        raise measure.MeasureError(f"{wave}: the outputs cross at {figures['crossing'] / PICO:.2f} ps, "
+                                   f"outside their 50 % points ({min(halves) / PICO:.2f} to "
+                                   f"{max(halves) / PICO:.2f} ps)")
     if figures["supply_before"] <= 0 or figures["supply_after"] <= 0:
         raise measure.MeasureError(f"{wave}: the cell draws no supply current")
     return figures
@@ -142,7 +151,13 @@ def collect(cell, corner, logic, edges, rates, levels):
             result["swing_mv"][pin] = abs(arc["after"] - arc["before"]) * 1e3
         state = "!" + pair[0] if job.rising else pair[0]
         result["supply_ma"][state] = figures["supply_before"] * 1e3
-        result["crossing_ps"]["rise" if job.rising else "fall"] = figures["crossing"] / PICO
+
+    # differential crossing at the nominal slew and load
+    for job, figures in grid.items():
+        if job.slew == NOMINAL_SLEW and job.load == NOMINAL_LOAD:
+            result["crossing_ps"]["rise" if job.rising else "fall"] = figures["crossing"] / PICO
+    if len(result["crossing_ps"]) != 2:
+        raise CharacteriseError(f"{cell} {corner.name}: the nominal runs are missing")
     if len(result["capacitance_ff"]) != len(pair) or len(result["supply_ma"]) != 2:
         raise CharacteriseError(f"{cell} {corner.name}: the capacitance runs are missing")
 
@@ -155,6 +170,7 @@ def collect(cell, corner, logic, edges, rates, levels):
     swing = min(rates.items(), key=lambda item: item[0].frequency)[1]
     # one time constant for both edges, from the mean of the rising and falling slews
     estimate = rc_rate(sum(slews) / len(slews), swing)
+    result["nominal"] = {"slew_ps": NOMINAL_SLEW / PICO, "load_ff": NOMINAL_LOAD / FEMTO}
     result["rate"] = {"largest_ghz": frequency / 1e9, "estimate_ghz": estimate / 1e9,
                       "step_ghz": (RATE_FREQUENCIES[1] - RATE_FREQUENCIES[0]) / 1e9,
                       "input_slew_ps": RATE_SLEW / PICO, "load_ff": RATE_LOAD / FEMTO,
