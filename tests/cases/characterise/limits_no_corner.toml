@@ -1,0 +1,3 @@
+# Case of the corner reader: a limits file with no [[corner]]
+kind = "cells"
+kit = "nokit"
