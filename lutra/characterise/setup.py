@@ -75,11 +75,15 @@ def corners(limits):
 
 def evaluate(expression, names):
     """Value of a level such as "vdd - 0.3" or "vdd - 2 * vbe_ef"."""
+    # TOML and Python both take true as the number 1, which no level means
+    if isinstance(expression, bool):
+        raise SetupError(f"level {expression!r} is not arithmetic on numbers and corner parameters")
     if isinstance(expression, (int, float)):
         return float(expression)
 
     def walk(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        if (isinstance(node, ast.Constant) and isinstance(node.value, (int, float))
+                and not isinstance(node.value, bool)):
             return float(node.value)
         if isinstance(node, ast.Name):
             if node.id not in names:
