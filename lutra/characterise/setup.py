@@ -1,6 +1,7 @@
 """Corners, levels and cell logic for characterisation"""
 
 import ast
+import math
 import operator
 import tomllib
 from dataclasses import dataclass, field
@@ -79,6 +80,8 @@ def evaluate(expression, names):
     if isinstance(expression, bool):
         raise SetupError(f"level {expression!r} is not arithmetic on numbers and corner parameters")
     if isinstance(expression, (int, float)):
+        if not math.isfinite(expression):
+            raise SetupError(f"level {expression!r} is not a finite number")
         return float(expression)
 
     def walk(node):
@@ -99,7 +102,13 @@ def evaluate(expression, names):
         tree = ast.parse(str(expression), mode="eval")
     except SyntaxError:
         raise SetupError(f"level {expression!r} can't be read") from None
-    return walk(tree.body)
+    try:
+        value = walk(tree.body)
+    except ZeroDivisionError:
+        value = math.inf
+    if not math.isfinite(value):
+        raise SetupError(f"level {expression!r} is not a finite number")
+    return value
 
 
 @dataclass(frozen=True)
