@@ -501,6 +501,7 @@ def test_evaluate(expression, value):
     ("vdd -", "can't be read"),
     ("vdd / 0", "not a finite number"),
     ("vdd - 1e999", "not a finite number"),
+    (math.inf, "not a finite number"),
 ])
 def test_evaluate_garbled(expression, words):
     print(f"check: level {expression!r} fails with '{words}'")
