@@ -57,15 +57,31 @@ def read_toml(path):
         raise SetupError(f"{path}: {error}") from None
 
 
+def finite(value):
+    """A finite float from a TOML value, or None."""
+    if isinstance(value, bool):
+        return None
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
 def corners(limits):
     """Return the corners of the limits file by name."""
     found = {}
     for entry in read_toml(limits).get("corner", []):
+        # check the numbers first, so that a garbled value is named
+        numbers = {key: entry[key] for key in ("vdd", "temp") if key in entry}
+        for key, value in {**numbers, **entry.get("params", {})}.items():
+            if finite(value) is None:
+                raise SetupError(f"{limits}: {key} of corner {entry.get('name')} is not a number")
         try:
-            corner = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                            temp=float(entry["temp"]), res=entry.get("res", "typ"),
+            corner = Corner(name=entry["name"], process=entry["process"], vdd=finite(entry["vdd"]),
+                            temp=finite(entry["temp"]), res=entry.get("res", "typ"),
                             cap=entry.get("cap", "typ"), hbt=entry.get("hbt", "typ"),
-                            params={k: float(v) for k, v in entry.get("params", {}).items()})
+                            params={k: finite(v) for k, v in entry.get("params", {}).items()})
         except KeyError as missing:
             raise SetupError(f"{limits}: a corner has no {missing.args[0]}") from None
         found[corner.name] = corner
