@@ -186,6 +186,13 @@ def read(path):
     library = parse(path.read_text())
     if library[2].get("time_unit") != "1ps":
         raise LibertyError(f"{path}: the time unit is not 1ps")
+    shapes = {}
+    for template in children(library, "lu_table_template"):
+        try:
+            shapes[template[1]] = tuple(len(template[2][index][0][0].split(","))
+                                        for index in ("index_1", "index_2"))
+        except (KeyError, IndexError):
+            raise LibertyError(f"{path}: table template {template[1]} lacks index_1 or index_2") from None
     cells = {}
     for cell in children(library, "cell"):
         pins = {}
@@ -201,6 +208,17 @@ def read(path):
                           for group in children(timing, kind)}
                 if set(tables) != {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}:
                     raise LibertyError(f"{path}: {cell[1]}/{pin[1]} lacks a delay or slew table")
+
+                # check each table against its template, so that no lookup reads a shifted point
+                for group in (group for kind in tables for group in children(timing, kind)):
+                    where = f"{path}: {cell[1]}/{pin[1]} {group[0]}"
+                    if group[1] not in shapes:
+                        raise LibertyError(f"{where} names template {group[1]!r}, which the library lacks")
+                    rows, columns = shapes[group[1]]
+                    found = values_of(group)
+                    if len(found) != rows or any(len(row) != columns for row in found):
+                        raise LibertyError(f"{where} does not have the shape {rows} x {columns} "
+                                           f"of its template {group[1]}")
                 pins.setdefault(pin[1], []).append({
                     "related": timing[2].get("related_pin"), "sense": timing[2].get("timing_sense"),
                     "function": pin[2].get("function"), "tables": tables})
