@@ -29,9 +29,10 @@ def area_of(lef):
     path = Path(lef)
     if not path.is_file():
         raise LibertyError(f"no LEF {path}")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    size = r"(\d+(?:\.\d*)?|\.\d+)"
+    match = re.search(rf"^\s*SIZE\s+{size}\s+BY\s+{size}\s*;", path.read_text(), re.M)
     if not match:
-        raise LibertyError(f"{path} has no SIZE line")
+        raise LibertyError(f"{path} has no SIZE line that reads as SIZE width BY height ;")
     return float(match.group(1)) * float(match.group(2))
 
 
