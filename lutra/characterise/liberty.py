@@ -204,6 +204,8 @@ def read(path):
             if not timings:
                 raise LibertyError(f"{path}: output {cell[1]}/{pin[1]} has no timing group")
             for timing in timings:
+                if not timing[2].get("related_pin"):
+                    raise LibertyError(f"{path}: a timing group of {cell[1]}/{pin[1]} has no related_pin")
                 tables = {kind: values_of(group) for kind in ("cell_rise", "cell_fall",
                                                               "rise_transition", "fall_transition")
                           for group in children(timing, kind)}
