@@ -634,6 +634,7 @@ def garbled(tmp_path, old, new, count=1):
     ("library (lutra_case)", "cell (lutra_case)", "does not begin with a library group"),
     ("cell_fall (delay_3x2)", "cell_fall (delay_4x2)", "template"),
     ("timing_sense : negative_unate;", "timing_sense negative_unate;", "unexpected"),
+    ('related_pin : "A";', "", "no related_pin"),
 ])
 def test_liberty_garbled(tmp_path, old, new, words):
     print(f"check: the case with {old!r} changed to {new!r} fails with '{words}'")
