@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, stops
+from conftest import ROOT, single_line, stops
 from lutra.characterise import __main__ as command
 from lutra.characterise import core, liberty, measure, run, setup
 from lutra.characterise.run import FEMTO, PICO, Job
@@ -40,14 +40,10 @@ def first_order(times, begin, first, last, tau):
 
 
 def write_wave(path, times, columns):
-    """Write columns as ngspice wrdata with wr_singlescale does."""
+    """Write columns as ngspice wrdata does with wr_singlescale."""
     lines = [" ".join(f"{value:.12e}" for value in (time, *row)) for time, *row in zip(times, *columns)]
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def fails(kind, call):
-    return stops(kind, call)
 
 
 # waveform reader
@@ -67,13 +63,13 @@ def test_read_columns_good():
 ])
 def test_read_columns_garbled(case, words):
     print(f"check: {case} fails with '{words}'")
-    message = fails(measure.MeasureError, lambda: measure.read_columns(CASES / case, NAMES))
+    message = stops(measure.MeasureError, lambda: measure.read_columns(CASES / case, NAMES))
     assert words in message
 
 
 def test_read_columns_missing(tmp_path):
     print("check: a waveform that ngspice did not write fails")
-    message = fails(measure.MeasureError, lambda: measure.read_columns(tmp_path / "wave.txt", NAMES))
+    message = stops(measure.MeasureError, lambda: measure.read_columns(tmp_path / "wave.txt", NAMES))
     assert "no waveform" in message
 
 
@@ -81,7 +77,7 @@ def test_read_columns_infinite(tmp_path):
     print("check: an infinite value fails as well as a NaN")
     path = tmp_path / "wave.txt"
     path.write_text("0 3.3 3.6\n1e-12 3.3 inf\n2e-12 3.3 3.6\n")
-    assert "not finite" in fails(measure.MeasureError, lambda: measure.read_columns(path, NAMES))
+    assert "not finite" in stops(measure.MeasureError, lambda: measure.read_columns(path, NAMES))
 
 
 # pin levels
@@ -102,7 +98,7 @@ def settling(swing, drift):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_edge_least_swing(sign):
     print(f"check: a pin moving {sign * 49} mV does not switch, one moving {sign * 51} mV does")
-    message = fails(measure.MeasureError,
+    message = stops(measure.MeasureError,
                     lambda: measure.edge(TIMES, settling(sign * 0.049, 0), START, SETTLE_FROM))
     assert "49.0 mV" in message
     before, after = measure.edge(TIMES, settling(sign * 0.051, 0), START, SETTLE_FROM)
@@ -114,7 +110,7 @@ def test_edge_settled(sign):
     swing = sign * 0.3
     print(f"check: a {swing * 1e3:.0f} mV pin drifting 2.1 % over the last window fails, 1.9 % passes")
     moving = settling(swing, swing * 0.021)
-    message = fails(measure.MeasureError, lambda: measure.edge(TIMES, moving, START, SETTLE_FROM))
+    message = stops(measure.MeasureError, lambda: measure.edge(TIMES, moving, START, SETTLE_FROM))
     assert "has not settled" in message
     before, after = measure.edge(TIMES, settling(swing, swing * 0.019), START, SETTLE_FROM)
     assert after - before == pytest.approx(swing)
@@ -122,14 +118,14 @@ def test_edge_settled(sign):
 
 def test_edge_window_after_run():
     print("check: a settling window past the end of the run fails")
-    message = fails(measure.MeasureError,
+    message = stops(measure.MeasureError,
                     lambda: measure.edge(TIMES, settling(0.3, 0), START, TIMES[-1] + PICO))
     assert "ends before the settling window" in message
 
 
 def test_edge_start_outside_run():
     print("check: an edge that starts after the run fails")
-    fails(measure.MeasureError, lambda: measure.edge(TIMES, settling(0.3, 0), TIMES[-1] + PICO, SETTLE_FROM))
+    stops(measure.MeasureError, lambda: measure.edge(TIMES, settling(0.3, 0), TIMES[-1] + PICO, SETTLE_FROM))
 
 
 # delay and slew against a first-order response
@@ -191,8 +187,8 @@ def test_charge_pulse(static_before, static_after, peak):
 def test_charge_outside_run():
     print("check: an edge whose start or middle lies outside the run fails")
     current = [0.0] * len(TIMES)
-    fails(measure.MeasureError, lambda: measure.charge(TIMES, current, 60 * PICO, 50 * PICO))
-    fails(measure.MeasureError, lambda: measure.charge(TIMES, current, START, TIMES[-1] + PICO))
+    stops(measure.MeasureError, lambda: measure.charge(TIMES, current, 60 * PICO, 50 * PICO))
+    stops(measure.MeasureError, lambda: measure.charge(TIMES, current, START, TIMES[-1] + PICO))
 
 
 # one edge run read from its waveform
@@ -245,7 +241,7 @@ def test_read_edge_no_supply(tmp_path):
     rows = [line.split() for line in wave.read_text().splitlines()]
     wave.write_text("\n".join(" ".join(row[:-1] + ["0"]) for row in rows) + "\n")
     job = Job("lutra_buf_x1", "tt", "edge", True, INPUT_SLEW, 10 * FEMTO)
-    assert "no supply current" in fails(measure.MeasureError,
+    assert "no supply current" in stops(measure.MeasureError,
                                         lambda: core.read_edge(job, wave, PAIR, OUTPUTS, 3.6))
 
 
@@ -274,12 +270,25 @@ def test_read_rate_least(tmp_path, swing_y, swing_y_n):
     assert found == pytest.approx(0.26, abs=1e-9)
 
 
-def test_read_rate_few_points(tmp_path):
-    print("check: a clock run with too few points in its last four cycles fails")
+@pytest.mark.parametrize("count", [9, 10])
+def test_read_rate_point_count(tmp_path, count):
+    print(f"check: a clock run with {count} points in its last four cycles "
+          f"{'fails' if count < 10 else 'gives its swing'}")
     job = Job("lutra_buf_x1", "tt", "rate", frequency=20e9, load=10 * FEMTO)
-    wave = rate_wave(tmp_path, 0.3, 0.3, step=25 * PICO)
-    assert "too few points" in fails(measure.MeasureError,
-                                     lambda: core.read_rate(job, wave, PAIR, OUTPUTS))
+    window = run.RATE_MEASURED / job.frequency
+    # every point of the window lies clear of its start, and the run before it is far coarser
+    end = 600 * PICO
+    times = [index * 10 * PICO for index in range(39)]
+    times += [end - window * index / count for index in reversed(range(count))]
+    high = [3.7 if index % 2 else 3.4 for index in range(len(times))]
+    low = [3.4 if index % 2 else 3.7 for index in range(len(times))]
+    zeros, supply = [0.0] * len(times), [1e-3] * len(times)
+    wave = write_wave(tmp_path / "wave.txt", times, [high, low, high, low, zeros, zeros, supply])
+    if count < 10:
+        assert "too few points" in stops(measure.MeasureError,
+                                         lambda: core.read_rate(job, wave, PAIR, OUTPUTS))
+    else:
+        assert core.read_rate(job, wave, PAIR, OUTPUTS) == pytest.approx(0.3)
 
 
 # largest rate
@@ -307,11 +316,13 @@ def test_largest_rate_whole_sweep(descending):
 
 @pytest.mark.parametrize("descending", [False, True])
 def test_largest_rate_lowest_point(descending):
-    print("check: a sweep whose lowest point is below 250 mV fails, an empty sweep fails")
-    sweep = {10e9: 0.249, 15e9: 0.30}
-    assert "lowest clock frequency" in fails(core.CharacteriseError,
+    print("check: a sweep whose lowest point is 249 mV fails, 251 mV gives that point; an empty sweep fails")
+    sweep = {10e9: 0.249, 15e9: 0.20}
+    assert "lowest clock frequency" in stops(core.CharacteriseError,
                                              lambda: core.largest_rate(in_order(sweep, descending)))
-    fails(core.CharacteriseError, lambda: core.largest_rate({}))
+    sweep[10e9] = 0.251
+    assert core.largest_rate(in_order(sweep, descending)) == 10e9
+    stops(core.CharacteriseError, lambda: core.largest_rate({}))
 
 
 def test_rc_rate_hand():
@@ -326,7 +337,7 @@ def test_rc_rate_hand():
 
 def test_rc_rate_swing_limit():
     print("check: a full swing of 250 mV gives no estimate, 251 mV does")
-    assert "is not above 250 mV" in fails(core.CharacteriseError, lambda: core.rc_rate(10 * PICO, 0.250))
+    assert "is not above 250 mV" in stops(core.CharacteriseError, lambda: core.rc_rate(10 * PICO, 0.250))
     assert core.rc_rate(10 * PICO, 0.251) > 0
 
 
@@ -341,7 +352,7 @@ def test_check_rate_band(largest, inside):
     if inside:
         command.check_rate(rate_results(largest, 10.0))
     else:
-        assert "outside 0.6 to 1.6" in fails(core.CharacteriseError,
+        assert "outside 0.6 to 1.6" in stops(core.CharacteriseError,
                                              lambda: command.check_rate(rate_results(largest, 10.0)))
 
 
@@ -418,7 +429,7 @@ def test_collect_negative_capacitance():
     for job, figures in edges.items():
         if job.slew == core.CAP_SLEW and job.rising:
             figures["charge"]["A"] = -figures["charge"]["A"]
-    message = fails(core.CharacteriseError, lambda: core.collect(
+    message = stops(core.CharacteriseError, lambda: core.collect(
         "lutra_buf_x1", CORNER, setup.LOGIC["lutra_buf_x1"], edges, rates, (3.3, 3.6)))
     assert "negative charge" in message
 
@@ -427,9 +438,40 @@ def test_collect_missing_edge():
     print("check: a table point without its run fails")
     edges, rates = synthetic_runs()
     edges.pop(Job("lutra_buf_x1", "tt", "edge", True, 5 * PICO, 20 * FEMTO))
-    message = fails(core.CharacteriseError, lambda: core.collect(
+    message = stops(core.CharacteriseError, lambda: core.collect(
         "lutra_buf_x1", CORNER, setup.LOGIC["lutra_buf_x1"], edges, rates, (3.3, 3.6)))
     assert "0 rising edges at slew 5 ps, load 20 fF" in message
+
+
+# runs that stop before ngspice
+def test_characterise_no_kit(monkeypatch, tmp_path):
+    print("check: characterisation without PDK_ROOT, or with a kit folder that lacks .spiceinit, fails")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    arguments = (["lutra_buf_x1"], ["tt"], LIMITS, CONFIG, tmp_path, tmp_path / "out")
+    assert "PDK_ROOT is not set" in stops(core.CharacteriseError, lambda: core.characterise(*arguments))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert "no .spiceinit" in stops(core.CharacteriseError, lambda: core.characterise(*arguments))
+
+
+def test_characterise_missing_netlists(tmp_path):
+    print("check: characterisation without the extracted lutra_bias or cell netlist fails")
+    arguments = (["lutra_buf_x1"], ["tt"], LIMITS, CONFIG, tmp_path, tmp_path / "out")
+    assert "no extracted lutra_bias" in stops(core.CharacteriseError, lambda: core.characterise(*arguments))
+    (tmp_path / "lutra_bias.spice").write_text(".subckt lutra_bias IREF VB VCC VEE\n.ends\n")
+    assert "no extracted netlist" in stops(core.CharacteriseError, lambda: core.characterise(*arguments))
+    unknown = (["lutra_nocell"], *arguments[1:])
+    assert "no logic is known for lutra_nocell" in stops(core.CharacteriseError,
+                                                         lambda: core.characterise(*unknown))
+
+
+def test_command_missing_lef(tmp_path, capsys):
+    print("check: the command stops with a one-line error when a cell has no LEF")
+    status = command.main(["--lef", str(tmp_path), "--out", str(tmp_path / "out"),
+                           "--lib", str(tmp_path / "lib")])
+    error = capsys.readouterr().err
+    print(f"  exit {status}: {error.strip()}")
+    assert status == 2 and error.startswith("error: no LEF") and single_line(error)
+    assert not (tmp_path / "out").exists() and not (tmp_path / "lib").exists()
 
 
 # input ramps of the decks
@@ -473,13 +515,13 @@ def test_corners_of_limits():
 ])
 def test_corners_garbled(case, words):
     print(f"check: corners of {case} fail with '{words}'")
-    assert words in fails(setup.SetupError, lambda: setup.corners(CASES / case))
+    assert words in stops(setup.SetupError, lambda: setup.corners(CASES / case))
 
 
 def test_header_unknown_process():
     print("check: a corner of an unknown process has no header")
     corner = setup.Corner("odd", "xx", 3.6, 27)
-    assert "unknown process" in fails(setup.SetupError, lambda: corner.header("/opt/pdk"))
+    assert "unknown process" in stops(setup.SetupError, lambda: corner.header("/opt/pdk"))
 
 
 @pytest.mark.parametrize("expression, value", [
@@ -505,14 +547,14 @@ def test_evaluate(expression, value):
 ])
 def test_evaluate_garbled(expression, words):
     print(f"check: level {expression!r} fails with '{words}'")
-    assert words in fails(setup.SetupError, lambda: setup.evaluate(expression, CORNER.names()))
+    assert words in stops(setup.SetupError, lambda: setup.evaluate(expression, CORNER.names()))
 
 
 def test_cell_levels_and_fixture():
     print("check: the configuration gives A of lutra_buf_x1 at vdd - 0.3 to vdd and lutra_bias as fixture")
     assert setup.cell_levels(CONFIG, "lutra_buf_x1")["A"] == ["vdd - 0.3", "vdd"]
     assert "lutra_bias" in setup.fixture(CONFIG)
-    assert "has no [[cell]] lutra_nocell" in fails(setup.SetupError,
+    assert "has no [[cell]] lutra_nocell" in stops(setup.SetupError,
                                                    lambda: setup.cell_levels(CONFIG, "lutra_nocell"))
 
 
@@ -520,8 +562,8 @@ def test_cell_levels_missing(tmp_path):
     print("check: a cell without levels and a library without the lutra_bias fixture fail")
     config = tmp_path / "config.toml"
     config.write_text('[library]\nfixture = ""\n\n[[cell]]\nname = "lutra_buf_x1"\n')
-    assert "has no levels" in fails(setup.SetupError, lambda: setup.cell_levels(config, "lutra_buf_x1"))
-    assert "not lutra_bias" in fails(setup.SetupError, lambda: setup.fixture(config))
+    assert "has no levels" in stops(setup.SetupError, lambda: setup.cell_levels(config, "lutra_buf_x1"))
+    assert "not lutra_bias" in stops(setup.SetupError, lambda: setup.fixture(config))
 
 
 def test_logic_senses():
@@ -599,7 +641,7 @@ def test_liberty_grid_mismatch():
     print("check: two cells characterised on different grids can't share a library")
     other = result_of()
     other["loads_ff"] = [10.0, 40.0]
-    message = fails(liberty.LibertyError, lambda: liberty.write(
+    message = stops(liberty.LibertyError, lambda: liberty.write(
         CORNER, {"lutra_buf_x1": result_of(), "lutra_buf_x2": other},
         {"lutra_buf_x1": 504.0, "lutra_buf_x2": 800.0}, "the characteriser tests"))
     assert "lutra_buf_x2 was characterised on another grid" in message
@@ -638,28 +680,28 @@ def garbled(tmp_path, old, new, count=1):
 ])
 def test_liberty_garbled(tmp_path, old, new, words):
     print(f"check: the case with {old!r} changed to {new!r} fails with '{words}'")
-    assert words in fails(liberty.LibertyError, lambda: liberty.read(garbled(tmp_path, old, new)))
+    assert words in stops(liberty.LibertyError, lambda: liberty.read(garbled(tmp_path, old, new)))
 
 
 def test_liberty_missing_parts(tmp_path):
     print("check: a missing file, a library with no cell and an output without timing fail")
-    assert "no Liberty file" in fails(liberty.LibertyError, lambda: liberty.read(tmp_path / "none.lib"))
+    assert "no Liberty file" in stops(liberty.LibertyError, lambda: liberty.read(tmp_path / "none.lib"))
     text = (CASES / "small.lib").read_text()
     head = text[:text.index("  cell (lutra_buf_x1)")]
     (tmp_path / "empty.lib").write_text(head + "}\n")
-    assert "holds no cell" in fails(liberty.LibertyError, lambda: liberty.read(tmp_path / "empty.lib"))
+    assert "holds no cell" in stops(liberty.LibertyError, lambda: liberty.read(tmp_path / "empty.lib"))
     (tmp_path / "cut.lib").write_text(text[:text.index("cell_rise")])
-    fails(liberty.LibertyError, lambda: liberty.read(tmp_path / "cut.lib"))
+    stops(liberty.LibertyError, lambda: liberty.read(tmp_path / "cut.lib"))
     no_timing = re.sub(r"      timing \(\) \{.*?\n      \}\n", "", text, count=1, flags=re.S)
     (tmp_path / "no_timing.lib").write_text(no_timing)
-    assert "has no timing group" in fails(liberty.LibertyError,
+    assert "has no timing group" in stops(liberty.LibertyError,
                                           lambda: liberty.read(tmp_path / "no_timing.lib"))
 
 
 def test_liberty_missing_table(tmp_path):
     print("check: an output without its fall transition table fails")
     path = garbled(tmp_path, "fall_transition (delay_3x2)", "fall_power (delay_3x2)")
-    assert "lacks a delay or slew table" in fails(liberty.LibertyError, lambda: liberty.read(path))
+    assert "lacks a delay or slew table" in stops(liberty.LibertyError, lambda: liberty.read(path))
 
 
 def test_area_of():
@@ -671,7 +713,7 @@ def test_area_of():
                                          ("garbled_size.lef", "no SIZE line")])
 def test_area_of_garbled(case, words):
     print(f"check: {case} fails with '{words}'")
-    assert words in fails(liberty.LibertyError, lambda: liberty.area_of(CASES / case))
+    assert words in stops(liberty.LibertyError, lambda: liberty.area_of(CASES / case))
 
 
 def test_committed_libraries():

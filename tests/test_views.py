@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT, single_line, stops
 from lutra import views
 from lutra.characterise import liberty
-from test_characterise import CASES, CORNER, result_of, written
+from test_characterise import CASES, result_of, written
 
 CELL = "lutra_buf_x1"
 PORTS = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
