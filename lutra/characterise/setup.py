@@ -1,6 +1,7 @@
 """Corners, levels and cell logic for characterisation"""
 
 import ast
+import math
 import operator
 import tomllib
 from dataclasses import dataclass, field
@@ -56,15 +57,31 @@ def read_toml(path):
         raise SetupError(f"{path}: {error}") from None
 
 
+def finite(value):
+    """A finite float from a TOML value, or None."""
+    if isinstance(value, bool):
+        return None
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
 def corners(limits):
     """Return the corners of the limits file by name."""
     found = {}
     for entry in read_toml(limits).get("corner", []):
+        # check the numbers first, so that a garbled value is named
+        numbers = {key: entry[key] for key in ("vdd", "temp") if key in entry}
+        for key, value in {**numbers, **entry.get("params", {})}.items():
+            if finite(value) is None:
+                raise SetupError(f"{limits}: {key} of corner {entry.get('name')} is not a number")
         try:
-            corner = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                            temp=float(entry["temp"]), res=entry.get("res", "typ"),
+            corner = Corner(name=entry["name"], process=entry["process"], vdd=finite(entry["vdd"]),
+                            temp=finite(entry["temp"]), res=entry.get("res", "typ"),
                             cap=entry.get("cap", "typ"), hbt=entry.get("hbt", "typ"),
-                            params={k: float(v) for k, v in entry.get("params", {}).items()})
+                            params={k: finite(v) for k, v in entry.get("params", {}).items()})
         except KeyError as missing:
             raise SetupError(f"{limits}: a corner has no {missing.args[0]}") from None
         found[corner.name] = corner
@@ -75,11 +92,17 @@ def corners(limits):
 
 def evaluate(expression, names):
     """Value of a level such as "vdd - 0.3" or "vdd - 2 * vbe_ef"."""
+    # TOML and Python both take true as the number 1, which no level means
+    if isinstance(expression, bool):
+        raise SetupError(f"level {expression!r} is not arithmetic on numbers and corner parameters")
     if isinstance(expression, (int, float)):
+        if not math.isfinite(expression):
+            raise SetupError(f"level {expression!r} is not a finite number")
         return float(expression)
 
     def walk(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        if (isinstance(node, ast.Constant) and isinstance(node.value, (int, float))
+                and not isinstance(node.value, bool)):
             return float(node.value)
         if isinstance(node, ast.Name):
             if node.id not in names:
@@ -95,7 +118,13 @@ def evaluate(expression, names):
         tree = ast.parse(str(expression), mode="eval")
     except SyntaxError:
         raise SetupError(f"level {expression!r} can't be read") from None
-    return walk(tree.body)
+    try:
+        value = walk(tree.body)
+    except ZeroDivisionError:
+        value = math.inf
+    if not math.isfinite(value):
+        raise SetupError(f"level {expression!r} is not a finite number")
+    return value
 
 
 @dataclass(frozen=True)
