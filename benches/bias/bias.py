@@ -4,9 +4,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import printed  # noqa: E402
 
 # run length of bias.cir and its settling window
 STOP = 6e-6
@@ -18,8 +21,6 @@ SETTLED = 0.1
 LIVE_A = 0.3e-3
 
 VB, TAIL = "v(vb)", "i(vt)"
-MARKER = re.compile(r"^state\s+(\S+)\s*$")
-VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
 
 class BiasError(Exception):
@@ -39,30 +40,7 @@ def number(text, where):
 # ngspice log and waveform
 def read_point(text, names=(VB, TAIL)):
     """Return {name: value} printed after the 'state op' marker of a log."""
-    found, inside = None, False
-    for index, line in enumerate(text.splitlines(), 1):
-        marker = MARKER.match(line.strip())
-        if marker:
-            inside = marker.group(1) == "op"
-            if inside and found is not None:
-                raise BiasError(f"line {index}: state op is printed twice")
-            if inside:
-                found = {}
-            continue
-        match = VALUE.match(line.strip())
-        if not inside or not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in found:
-            raise BiasError(f"line {index}: {name} is printed twice")
-        found[name] = number(match.group(2), f"line {index}, {name}")
-
-    if found is None:
-        raise BiasError("the log has no state op")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BiasError(f"state op lacks {', '.join(missing)}")
-    return found
+    return printed.read_states(text, ("op",), names, BiasError)["op"]
 
 
 def read_wave(path, names=(VB, TAIL)):

@@ -2,16 +2,16 @@
 # Static swing of a CML buffer
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import printed  # noqa: E402
+
 STATES = ("0", "1")
 VALUES = ("v(y)", "v(y_n)", "i(vsup)")
-MARKER = re.compile(r"^state\s+(\S+)\s*$")
-VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
 
 class SwingError(Exception):
@@ -21,36 +21,7 @@ class SwingError(Exception):
 # ngspice log
 def read_states(text, states=STATES, values=VALUES):
     """Return {state: {name: value}} from the 'state N' markers and print lines of a log."""
-    found, current = {}, None
-    for number, line in enumerate(text.splitlines(), 1):
-        marker = MARKER.match(line.strip())
-        if marker:
-            current = marker.group(1)
-            if current in found:
-                raise SwingError(f"line {number}: state {current} is printed twice")
-            found[current] = {}
-            continue
-        match = VALUE.match(line.strip())
-        if current is None or not match or match.group(1).lower() not in values:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SwingError(f"line {number}: {name} is not a number: {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise SwingError(f"line {number}: {name} is {match.group(2)}")
-        if name in found[current]:
-            raise SwingError(f"line {number}: {name} is printed twice in state {current}")
-        found[current][name] = value
-
-    for state in states:
-        if state not in found:
-            raise SwingError(f"the log has no state {state}")
-        missing = [name for name in values if name not in found[state]]
-        if missing:
-            raise SwingError(f"state {state} lacks {', '.join(missing)}")
-    return found
+    return printed.read_states(text, states, values, SwingError)
 
 
 # figures

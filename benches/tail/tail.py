@@ -2,18 +2,18 @@
 # Mirror ratio of lutra_tail
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import printed  # noqa: E402
 
 # QT (Nx = 2, rppd 2 x 1.28 um) against QD of lutra_bias (Nx = 1, rppd 1 x 1.28 um)
 RATIO = 2.0
 TAIL = "i(vt)"
 REFERENCE = "@q.xbias.xqd.qnpn13g2[ic]"
-MARKER = re.compile(r"^state\s+(\S+)\s*$")
-VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
 
 class TailError(Exception):
@@ -23,36 +23,7 @@ class TailError(Exception):
 # ngspice log
 def read_point(text, names=(TAIL, REFERENCE)):
     """Return {name: value} printed after the 'state op' marker of a log."""
-    found, inside = None, False
-    for number, line in enumerate(text.splitlines(), 1):
-        marker = MARKER.match(line.strip())
-        if marker:
-            inside = marker.group(1) == "op"
-            if inside and found is not None:
-                raise TailError(f"line {number}: state op is printed twice")
-            if inside:
-                found = {}
-            continue
-        match = VALUE.match(line.strip())
-        if not inside or not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TailError(f"line {number}: {name} is not a number: {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise TailError(f"line {number}: {name} is {match.group(2)}")
-        if name in found:
-            raise TailError(f"line {number}: {name} is printed twice")
-        found[name] = value
-
-    if found is None:
-        raise TailError("the log has no state op")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise TailError(f"state op lacks {', '.join(missing)}")
-    return found
+    return printed.read_states(text, ("op",), names, TailError)["op"]
 
 
 # figures
