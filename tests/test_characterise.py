@@ -500,7 +500,7 @@ def test_corners_of_limits():
     assert set(corners) == {"tt", "slow"}
     slow = corners["slow"]
     assert (slow.vdd, slow.temp, slow.params) == (3.42, 85.0, {"vbe_ef": 0.808})
-    header = slow.header("/opt/pdk")
+    header = slow.header("pdk")
     for line in ("cornerHBT.lib hbt_wcs", "cornerRES.lib res_wcs", "cornerCAP.lib cap_wcs",
                  "cornerMOSlv.lib mos_ss", ".temp 85", ".param vdd=3.42", ".param vbe_ef=0.808"):
         assert line in header
@@ -521,7 +521,7 @@ def test_corners_garbled(case, words):
 def test_header_unknown_process():
     print("check: a corner of an unknown process has no header")
     corner = setup.Corner("odd", "xx", 3.6, 27)
-    assert "unknown process" in stops(setup.SetupError, lambda: corner.header("/opt/pdk"))
+    assert "unknown process" in stops(setup.SetupError, lambda: corner.header("pdk"))
 
 
 @pytest.mark.parametrize("expression, value", [
