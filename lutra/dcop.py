@@ -15,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import cores
+
 REFERENCE_A = 0.5e-3
 TRIMS_PCT = (-20, 0, 20)
 RANGE = ((0, 3.42), (0, 3.78), (85, 3.42), (85, 3.78))
@@ -663,7 +665,7 @@ def arguments(argv):
                         help="run only these points, such as typ,typ,27,3.6 (default: the corner's six)")
     parser.add_argument("--trim", action="append", type=int, default=[], metavar="PCT",
                         help="run only these IREF trims in percent (default: -20, 0 and 20)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores())
     return parser.parse_args(argv)
 
 

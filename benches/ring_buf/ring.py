@@ -245,7 +245,7 @@ def main(argv=None):
                                                  "schematic against extracted, at tt.")
     parser.add_argument("--checkout", default=".", help="checkout that holds cells/ and build/extracted/")
     parser.add_argument("--out", default="build/ring_buf", help="folder for the run folders and ring.json")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--signoff", action="store_true",
                         help="run as signoff's bench ring_buf and print its figures")
     args = parser.parse_args(argv)

@@ -327,7 +327,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("studies", nargs="*", default=list(STUDIES))
     parser.add_argument("--out", default="sizing_runs")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
 
     # check the inputs

@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+from .. import cores
 from . import core, liberty, measure, run, setup
 
 MADE_BY = "python -m lutra.characterise from the netlists of signoff extract"
@@ -38,7 +39,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--out", default="build/characterise")
     parser.add_argument("--lib", default="build/lib")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores())
     args = parser.parse_args(argv)
 
     try:

@@ -4,6 +4,7 @@ import math
 import os
 from pathlib import Path
 
+from .. import cores
 from . import measure, run, setup
 from .run import FEMTO, PICO, Job
 
@@ -221,8 +222,9 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
                 work.append(lambda f=folder, t=text, n=netlists, h=header:
                             run.simulate(f, t, n, h, spiceinit))
                 keys.append(job)
-    print(f"running {len(work)} ngspice runs on {jobs or os.cpu_count()} workers", flush=True)
-    waves = run.run_all(work, jobs or os.cpu_count() or 1)
+    jobs = jobs or cores()
+    print(f"running {len(work)} ngspice runs on {jobs} workers", flush=True)
+    waves = run.run_all(work, jobs)
 
     results = {}
     for (cell, name), (corner, logic, values) in contexts.items():
