@@ -1,6 +1,6 @@
 """Slice generators"""
 
-from . import bias, buf, gap, tail
+from . import bias, buf, ef, gap, tail
 
 SLICES = {
     "lutra_bias": bias.lutra_bias,
@@ -8,4 +8,6 @@ SLICES = {
     "lutra_gap": gap.lutra_gap,
     "lutra_buf_x1": buf.lutra_buf_x1,
     "lutra_buf_x2": buf.lutra_buf_x2,
+    "lutra_ef1": ef.lutra_ef1,
+    "lutra_ef2": ef.lutra_ef2,
 }

@@ -1,0 +1,6 @@
+* lutra_ef2 between two mirror images of itself
+.subckt lutra_ef2_array A1 A1_N Y0 Y0_N VB VCC VEE
+XLEFT A A_N Y0 Y0_N VB VCC VEE lutra_ef2
+XMIDDLE A A_N Y1 Y1_N VB VCC VEE lutra_ef2
+XRIGHT A1 A1_N Y1 Y1_N VB VCC VEE lutra_ef2
+.ends lutra_ef2_array
