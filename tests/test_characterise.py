@@ -723,3 +723,35 @@ def test_committed_libraries():
         assert set(cells) == {"lutra_buf_x1", "lutra_buf_x2"}
         for pins in cells.values():
             assert set(pins) == {"Y", "Y_N"}
+
+
+# follower model of the largest rate
+def test_follower_rate_with_sharp_edges_is_the_square_wave_formula():
+    print("check: a square clock through one 5 ps pole keeps 250 mV of 300 mV at 1 / (4 tau atanh(0.833))")
+    tau = 5 * PICO
+    by_hand = 1 / (4 * tau * math.atanh(0.25 / 0.3))
+    model = core.follower_rate(tau, 1.0, 0.01 * PICO, 0.3)
+    assert model == pytest.approx(by_hand, rel=0.01)
+    assert model == pytest.approx(core.rc_rate(tau * core.RC_SPAN, 0.3), rel=0.01)
+
+
+def test_follower_rate_falls_with_a_slower_pole_and_input():
+    # a clock whose ramps fill the half period is a triangle, whatever its slew
+    fast = core.follower_rate(4 * PICO, 1.0, 2 * PICO, 0.3)
+    assert core.follower_rate(8 * PICO, 1.0, 2 * PICO, 0.3) < fast
+    assert core.follower_rate(4 * PICO, 1.0, 10 * PICO, 0.3) < fast
+
+
+@pytest.mark.parametrize("amplitude, keeps", [(0.249, False), (0.251, True)])
+def test_follower_rate_needs_the_least_swing_at_low_frequency(amplitude, keeps):
+    call = lambda: core.follower_rate(5 * PICO, 1.0, 10 * PICO, amplitude)  # noqa: E731
+    if keeps:
+        assert call() > 1e9
+    else:
+        assert "at 1 GHz" in stops(core.CharacteriseError, call)
+
+
+@pytest.mark.parametrize("tau, gain", [(0.0, 1.0), (-1 * PICO, 1.0), (5 * PICO, 0.0)])
+def test_follower_rate_refuses_a_model_with_no_pole_or_gain(tau, gain):
+    assert "no follower model" in stops(core.CharacteriseError,
+                                        lambda: core.follower_rate(tau, gain, 10 * PICO, 0.3))

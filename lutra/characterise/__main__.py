@@ -10,7 +10,7 @@ from .. import cores
 from . import core, liberty, measure, run, setup
 
 MADE_BY = "python -m lutra.characterise from the netlists of signoff extract"
-CELLS = ("lutra_buf_x1", "lutra_buf_x2")
+CELLS = ("lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2")
 CORNERS = ("tt", "slow")
 RATE_BAND = (0.6, 1.6)
 

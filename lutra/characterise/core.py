@@ -14,9 +14,11 @@ CAP_SLEW, CAP_LOAD = 50 * PICO, 5 * FEMTO
 NOMINAL_SLEW, NOMINAL_LOAD = 10 * PICO, 10 * FEMTO
 RATE_SLEW, RATE_LOAD = NOMINAL_SLEW, NOMINAL_LOAD
 CROSSING_SLACK = 0.2 * PICO
+CROSSING_SHARE = 0.02
 RATE_FREQUENCIES = tuple(value * 1e9 for value in range(10, 105, 5))
 RATE_SWING = 0.25
 RC_SPAN = math.log((1 - measure.LOW) / (1 - measure.HIGH))
+RUN_MEASURED = run.RATE_MEASURED
 
 
 class CharacteriseError(Exception):
@@ -55,9 +57,11 @@ def read_edge(job, wave, pair, outputs, vdd):
         raise measure.MeasureError(f"{wave}: the outputs never cross")
     figures["crossing"] = crossing - middle
 
-    # outputs of equal swing cross between their own 50 % points
+    # outputs of equal swing cross between their own 50 % points; a slow edge moves its 50 % point
+    # by a share of its slew when the two settled levels differ by a fraction of a millivolt
     halves = [figures["outputs"][pin]["delay"] for pin in outputs]
-    if not min(halves) - CROSSING_SLACK <= figures["crossing"] <= max(halves) + CROSSING_SLACK:
+    slack = max(CROSSING_SLACK, CROSSING_SHARE * max(figures["outputs"][pin]["slew"] for pin in outputs))
+    if not min(halves) - slack <= figures["crossing"] <= max(halves) + slack:
         raise measure.MeasureError(f"{wave}: the outputs cross at {figures['crossing'] / PICO:.2f} ps, "
                                    f"outside their 50 % points ({min(halves) / PICO:.2f} to "
                                    f"{max(halves) / PICO:.2f} ps)")
@@ -102,6 +106,48 @@ def rc_rate(slew, swing):
     if not 0 < share < 1:
         raise CharacteriseError(f"full swing {swing * 1e3:.0f} mV is not above {RATE_SWING * 1e3:.0f} mV")
     return 1 / (4 * tau * math.atanh(share))
+
+
+def follower_rate(tau, gain, slew, amplitude, steps=1000, cycles=12, halvings=40):
+    """Frequency at which the input clock (straight ramps of the given 20 % to 80 % slew and the
+    given amplitude), through one pole of time constant tau and a gain, keeps RATE_SWING of swing.
+
+    The pole is stepped exactly over a fixed count of points per period, and the frequency is found
+    by a fixed count of halvings between 1 GHz and 1 THz.
+    """
+    if not tau > 0 or not gain > 0:
+        raise CharacteriseError(f"no follower model for tau {tau:g} s and gain {gain:g}")
+
+    def swing(frequency):
+        period = 1 / frequency
+        ramp = min(slew / (measure.HIGH - measure.LOW), period / 2)
+        width = max(period / 2 - ramp, 0.0)
+        step = period / steps
+        decay = math.exp(-step / tau)
+        value, low, high = 0.0, math.inf, -math.inf
+        for index in range(cycles * steps):
+            time = (index * step) % period
+            if time < ramp:
+                drive = time / ramp
+            elif time < ramp + width:
+                drive = 1.0
+            elif time < 2 * ramp + width:
+                drive = 1.0 - (time - ramp - width) / ramp
+            else:
+                drive = 0.0
+            value = drive + (value - drive) * decay
+            if index >= (cycles - RUN_MEASURED) * steps:
+                low, high = min(low, value), max(high, value)
+        return gain * amplitude * (high - low)
+
+    low, high = 1e9, 1e12
+    if swing(low) < RATE_SWING:
+        raise CharacteriseError("the follower model keeps less than "
+                                f"{RATE_SWING * 1e3:.0f} mV at 1 GHz")
+    for _ in range(halvings):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if swing(middle) >= RATE_SWING else (low, middle)
+    return low
 
 
 def table(edges, pin, rising, key):
@@ -169,8 +215,15 @@ def collect(cell, corner, logic, edges, rates, levels):
              for pin in outputs for edge in ("rise", "fall")]
     # the clocked swing at the lowest frequency, overshoot included, is the full swing of the model
     swing = min(rates.items(), key=lambda item: item[0].frequency)[1]
-    # one time constant for both edges, from the mean of the rising and falling slews
-    estimate = rc_rate(sum(slews) / len(slews), swing)
+    if logic.follower:
+        # a follower's own pole, from its slews at the fastest input less that input's slew
+        fastest = [result["arcs"][pin][edge]["slew_ps"][0][load_index] * PICO
+                   for pin in outputs for edge in ("rise", "fall")]
+        own = math.sqrt(max((sum(fastest) / len(fastest)) ** 2 - SLEWS[0] ** 2, 0.0))
+        estimate = follower_rate(own / RC_SPAN, swing / (high - low), RATE_SLEW, high - low)
+    else:
+        # one time constant for both edges, from the mean of the rising and falling slews
+        estimate = rc_rate(sum(slews) / len(slews), swing)
     result["nominal"] = {"slew_ps": NOMINAL_SLEW / PICO, "load_ff": NOMINAL_LOAD / FEMTO}
     result["rate"] = {"largest_ghz": frequency / 1e9, "estimate_ghz": estimate / 1e9,
                       "step_ghz": (RATE_FREQUENCIES[1] - RATE_FREQUENCIES[0]) / 1e9,
@@ -216,7 +269,8 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             header = corner.header(pdk_root)
             contexts[(cell, name)] = (corner, logic, values)
             for job in plan(cell, name):
-                text, _ = run.deck(job, ports, fixture, pair, values, list(logic.outputs), RATE_SLEW)
+                text, _ = run.deck(job, ports, fixture, pair, values, list(logic.outputs), RATE_SLEW,
+                                   logic.settle)
                 folder = Path(out) / cell / name / job.name
                 netlists = {"cell": netlist, "bias": bias}
                 work.append(lambda f=folder, t=text, n=netlists, h=header:

@@ -64,7 +64,7 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")\n"
 
 
-def edge_sources(pair, low, high, job):
+def edge_sources(pair, low, high, job, settle=SETTLE):
     """A straight ramp on the true input and the opposite ramp on its complement."""
     ramp = job.slew / SLEW_SPAN
     start, end = EDGE_START, EDGE_START + ramp
@@ -73,7 +73,7 @@ def edge_sources(pair, low, high, job):
     text = pwl(f"v{true.lower()}", true.lower(), [(0, first), (start, first), (end, last), (1, last)])
     text += pwl(f"v{complement.lower()}", complement.lower(),
                 [(0, last), (start, last), (end, first), (1, first)])
-    return text, end + SETTLE
+    return text, end + settle
 
 
 def clock_sources(pair, low, high, job, slew):
@@ -89,11 +89,11 @@ def clock_sources(pair, low, high, job, slew):
     return text, RATE_CYCLES * period
 
 
-def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None):
+def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle=SETTLE):
     """Text of one deck, with the probes in the order of probes(job)."""
     low, high = levels
     if job.kind == "edge":
-        sources, stop = edge_sources(pair, low, high, job)
+        sources, stop = edge_sources(pair, low, high, job, settle)
         step = MAX_STEP
     else:
         sources, stop = clock_sources(pair, low, high, job, rate_slew)

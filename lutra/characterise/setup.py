@@ -129,9 +129,13 @@ def evaluate(expression, names):
 
 @dataclass(frozen=True)
 class Logic:
-    """A differential cell: its input pairs and each output's function of the true input."""
+    """A differential cell: its input pairs, each output's function of the true input, how long an
+    edge run lasts after the input ramp, and whether its outputs follow the input (an emitter
+    follower) rather than switch between two levels (a current switch)."""
     pairs: tuple
     outputs: dict
+    settle: float = 300e-12
+    follower: bool = False
 
     def inputs(self):
         return [pin for pair in self.pairs for pin in pair]
@@ -145,6 +149,12 @@ LOGIC = {
     "lutra_buf_x2": Logic(pairs=(("A", "A_N"),),
                           outputs={"Y": ("A", "positive_unate", "A"),
                                    "Y_N": ("A", "negative_unate", "!A")}),
+    "lutra_ef1": Logic(pairs=(("A", "A_N"),),
+                       outputs={"Y": ("A", "positive_unate", "A"),
+                                "Y_N": ("A", "negative_unate", "!A")}, follower=True),
+    "lutra_ef2": Logic(pairs=(("A", "A_N"),),
+                       outputs={"Y": ("A", "positive_unate", "A"),
+                                "Y_N": ("A", "negative_unate", "!A")}, follower=True),
 }
 
 
