@@ -109,10 +109,10 @@ Findings
      - Each output pin is characterised single-ended at 50 % of its own
        swing, with its own rise and fall tables. The crossing is only
        reported.
-     - lutra/characterise measures every output of lutra_buf_x1 and
-       lutra_buf_x2 this way, and the arcs check agrees with its tables at
-       both corners. The arcs check of lutra_ef1 and lutra_ef2 comes with
-       those cells. Pending as ``todo:lutra_ef1`` and ``todo:lutra_ef2``.
+     - lutra/characterise measures every output of lutra_buf_x1,
+       lutra_buf_x2, lutra_ef1 and lutra_ef2 this way, and the arcs check
+       agrees with every delay and slew table of the four cells at both
+       corners.
    * - R10
      - A 450 um demonstrator fed from one end drops 47 mV to 57 mV of VEE at
        the far slices, which costs about 19 % of tail current there.
