@@ -12,7 +12,7 @@ import klayout.db as db
 from . import lef, rules, template
 from .place import FloorplanError, place
 from .route import route
-from .slice import Drawing, draw_frame, wire_width
+from .slice import SUPPLIES, Drawing, draw_frame, wire_width
 from .slices import SLICES
 from .solve import SolverError
 from .template import snap
@@ -151,14 +151,53 @@ def write_gds(layout, gds, options):
         partial.unlink(missing_ok=True)
 
 
+def describe(spec):
+    """The generator's own account of a slice, for the layout checker.
+
+    It holds what the Slice object says and nothing that placement or routing chose, so that
+    the checker judges their result against the generator's intent alone.
+    """
+    currents = {}
+    parts = []
+    for device in spec.devices:
+        part = device.part
+        terminals = {}
+        for terminal, net in part.pins.items():
+            current = spec.terminal_current(device, terminal)
+            terminals[terminal] = {"net": net, "current_ma": current}
+            currents[net] = round(currents.get(net, 0.0) + current, 4)
+        parts.append({"name": part.name, "kind": part.kind, "size": dict(part.size),
+                      "current_ma": part.current, "terminals": terminals})
+
+    # A supply or VB pin carries what the slice itself draws on that net; a signal pin carries
+    # the port current that the lane is sized for.
+    ports = {}
+    for port in spec.ports:
+        if port in SUPPLIES or port == "VB":
+            ports[port] = {"current_ma": currents.get(port, 0.0)}
+        else:
+            ports[port] = {"current_ma": spec.port_current(port), "edge": spec.lane_edge(port),
+                           "lane_um": spec.lane_y(port)}
+    return {
+        "cell": spec.name,
+        "ports": ports,
+        "parts": parts,
+        "stacks": [[list(row) for row in stack] for stack in spec.stacks],
+        "pairs": [list(pair) for pair in spec.pairs],
+        "mirrored": [list(pair) for pair in spec.mirrored],
+    }
+
+
 def write(name, out, seed=1, limit=20.0, table=None):
-    """Write build/gds/NAME.gds and build/lef/NAME.lef; nothing is left behind on failure."""
+    """Write build/gds/NAME.gds, build/lef/NAME.lef and build/nets/NAME.json; nothing is left behind on failure."""
     start = time.process_time()
     layout, cell, width, pins, spec, report = generate(name, seed, limit, table)
     report["generation_cpu_s"] = round(time.process_time() - start, 3)
     out = Path(out)
     write_gds(canonical(layout, cell), out / "gds" / f"{name}.gds", save_options())
     (out / "lef" / f"{name}.lef").write_text(lef.write(name, width, pins, spec.ports))
+    (out / "nets").mkdir(parents=True, exist_ok=True)
+    (out / "nets" / f"{name}.json").write_text(json.dumps(describe(spec), indent=1) + "\n")
     return report
 
 
