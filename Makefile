@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
 CONFIG := signoff/lutra.toml
 
-.PHONY: demo cells lef lef-update extract characterise views views-update test signoff check clean pdk-root wiring
+.PHONY: demo cells lef lef-update check-layout extract characterise views views-update test signoff check clean pdk-root wiring
 
 # create the Python 3.11 environment once
 $(INSTALLED): pyproject.toml
@@ -34,6 +34,10 @@ pdk-root:
 cells: $(INSTALLED) pdk-root
 	$(PYTHON) -m lutra.build --out build
 	$(PYTHON) -m lutra.arrays --out build
+
+# check the slices of build/ against the template and the kit (run after cells)
+check-layout: $(INSTALLED) pdk-root
+	$(PYTHON) -m lutra.check build
 
 # compare committed LEF with the generated one
 lef: cells
@@ -124,7 +128,7 @@ signoff: pdk-root
 
 # run every stage in order, each timed
 check:
-	@for stage in test cells extract characterise views signoff; do \
+	@for stage in test cells check-layout extract characterise views signoff; do \
 	  echo "== make $$stage"; \
 	  TIMEFORMAT="== $$stage: %1R s wall, %1U s user, %1S s system"; \
 	  time $(MAKE) --no-print-directory $$stage; \
