@@ -26,13 +26,24 @@ class Net:
         self.edges = [edge for edge in drawn.edges if edge[0] in members]
         self.pairs = {(first, second) for first, second, _ in self.edges}
 
-        # cuts grouped by the metal they join below and above, where metal that touches counts as one
+        # arrays: cuts that join the same metal below and above and stand within two cut widths of
+        # each other, where metal that touches counts as one
         metal = self.groups(skip=range(len(drawn.cuts)))
-        self.arrays = {}
+        found = {}
         for number, cut in enumerate(drawn.cuts):
             if cut.below and cut.above and cut.below[0] in members:
-                key = (metal[cut.below[0]], metal[cut.above[0]])
-                self.arrays.setdefault(key, []).append(number)
+                found.setdefault((metal[cut.below[0]], metal[cut.above[0]]), []).append(number)
+        self.arrays = []
+        for numbers in found.values():
+            reach = 2 * max(drawn.cuts[number].box.width() for number in numbers)
+            clusters = []
+            for number in numbers:
+                box = drawn.cuts[number].box.enlarged(reach, reach)
+                near = [cluster for cluster in clusters if any(box.overlaps(drawn.cuts[other].box)
+                                                               for other in cluster)]
+                merged = [number] + [other for cluster in near for other in cluster]
+                clusters = [cluster for cluster in clusters if cluster not in near] + [merged]
+            self.arrays += clusters
 
         # where each item meets each piece: cuts, pins and terminal metal, one region per item
         shapes = {}
@@ -120,7 +131,7 @@ def _vias(model, figures):
     """Each array of cuts between the same items against its cut count times the via JMAX."""
     drawn = model.drawn
     found = []
-    for (below, above), numbers in model.arrays.items():
+    for numbers in model.arrays:
         cuts = [drawn.cuts[number] for number in numbers]
         layer = cuts[0].layer
         roots = model.groups(skip=set(numbers))
@@ -134,7 +145,8 @@ def _vias(model, figures):
             box += cut.box
         place = drawn.place(box)
         found.append((current / capacity, layer, place,
-                      f"{current:.3f} mA through {len(cuts)} cut{'s' if len(cuts) > 1 else ''}, "
+                      f"{current:.3f} mA through {len(cuts)} cut{'s' if len(cuts) > 1 else ''}"
+                      f"{'' if sides else ' in a loop, taken as half the net'}, "
                       f"JMAX {figures.jmax[layer]:.2f} mA per cut allows {capacity:.3f} mA"))
     return found
 

@@ -74,24 +74,23 @@ def _tree(points):
 
 
 def _runs(polygon, points):
-    """Runs of a wire past its outermost joints, each to half the wire's width from its end."""
+    """Runs of a wire past its outermost joints, each to half the wire's width from its end (doubled)."""
     if not points:
         return 0
     box = polygon.bbox()
-    left, right = min(x for x, _ in points), max(x for x, _ in points)
-    bottom, top = min(y for _, y in points), max(y for _, y in points)
     region = db.Region(polygon)
+    xs, ys = [x for x, _ in points], [y for _, y in points]
+    ends = (
+        (db.Box(box.left, box.bottom, box.left + 1, box.top), min(xs) - 2 * box.left, True),
+        (db.Box(box.right - 1, box.bottom, box.right, box.top), 2 * box.right - max(xs), True),
+        (db.Box(box.left, box.bottom, box.right, box.bottom + 1), min(ys) - 2 * box.bottom, False),
+        (db.Box(box.left, box.top - 1, box.right, box.top), 2 * box.top - max(ys), False),
+    )
     total = 0
-    for edge, inner, horizontal in ((2 * box.left, left, True), (2 * box.right, right, True),
-                                    (2 * box.bottom, bottom, False), (2 * box.top, top, False)):
-        strip = (db.Box(box.left, box.bottom, box.left + 1, box.top) if horizontal and edge == 2 * box.left else
-                 db.Box(box.right - 1, box.bottom, box.right, box.top) if horizontal else
-                 db.Box(box.left, box.bottom, box.right, box.bottom + 1) if edge == 2 * box.bottom else
-                 db.Box(box.left, box.top - 1, box.right, box.top))
+    for strip, reach, horizontal in ends:
         end = (region & db.Region(strip)).bbox()
-        width = 2 * (end.height() if horizontal else end.width())
-        run = (inner - (edge + width // 2)) if edge in (2 * box.left, 2 * box.bottom) else (edge - width // 2 - inner)
-        total += max(0, run)
+        width = end.height() if horizontal else end.width()
+        total += max(0, reach - width)
     return total
 
 
