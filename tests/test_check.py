@@ -255,7 +255,9 @@ def test_edge_band_lanes(tmp_path, table, figures):
 # symmetry
 def pair(sketch, first, second, axis, y, nx=1, shift=0.0, rise=0.0, mirror=True):
     """Two stand-ins side by side, mirror images about axis; shift moves the second right, rise up."""
-    nets = lambda name: {"B": f"{name}_b", "C": f"{name}_c", "E": f"{name}_e"}  # noqa: E731
+    def nets(name):
+        return {"B": f"{name}_b", "C": f"{name}_c", "E": f"{name}_e"}
+
     sketch.device(first, axis - 2.2, y, nets(first), {}, nx=nx)
     sketch.device(second, axis + 2.2 + shift, y + rise, nets(second), {}, mirror=mirror, nx=nx)
     sketch.mirrored.append([first, second])

@@ -3,7 +3,6 @@
 import klayout.db as db
 
 from .findings import Finding
-from .layout import METALS
 
 
 class Net:

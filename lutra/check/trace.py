@@ -12,10 +12,6 @@ class Trace:
         self.problems = []
         self.terminal_current = {}
 
-    @property
-    def complete(self):
-        return not self.problems
-
     def net_name(self, net):
         return next((name for name, number in self.nets.items() if number == net), "unnamed")
 
