@@ -594,3 +594,65 @@ def test_fault_caught(fault_builds, table, figures):
         print(f"  {line}")
         found += [finding for finding in findings if finding.check == "symmetry"]
     assert found
+
+
+# findings held open by the open list
+def edge_finding(tmp_path):
+    sketch = Sketch("lutra_gap", width=3.84)
+    sketch.box("Metal2", 1.0, 20.0, 1.4, 24.0)
+    sketch.write(tmp_path)
+
+
+def open_list(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text("# open items\ntodo:other  a row of the project's own\n" + text)
+    return str(path)
+
+
+@pytest.mark.parametrize("row, code", [
+    ("check:lutra_gap:edge  the column is known to stand in the band\n", 0),
+    ("check:lutra_*:edge:unnamed  the column is known to stand in the band\n", 0),
+    ("check:lutra_gap:current  another check\n", 1),
+    ("check:lutra_tail:edge  another cell\n", 1),
+    ("check:lutra_gap:edge:VCC  another net\n", 1),
+])
+def test_open_row_holds_a_finding(tmp_path, capsys, row, code):
+    print(f"check: with the row {row.split()[0]} the command exits {code}")
+    edge_finding(tmp_path)
+    assert main([str(tmp_path), "lutra_gap", "--pending", open_list(tmp_path, row)]) == code
+    output = capsys.readouterr().out
+    assert ("[open: " in output) == (code == 0)
+
+
+def test_open_rows_in_both_orders(tmp_path, capsys):
+    print("check: the first row that holds a finding is named, whichever order the rows stand in")
+    edge_finding(tmp_path)
+    rows = ["check:lutra_gap:edge  first reason\n", "check:lutra_gap:edge:unnamed  second reason\n"]
+    for order in (rows, rows[::-1]):
+        assert main([str(tmp_path), "lutra_gap", "--pending", open_list(tmp_path, "".join(order))]) == 1
+        output = capsys.readouterr()
+        assert f"[open: {order[0].split(None, 1)[1].strip()}]" in output.out
+        assert "nothing fails under the open row" in output.err
+
+
+def test_open_row_with_nothing_under_it_fails(tmp_path, capsys):
+    print("check: a row naming a clean slice must be removed, and the command exits 1")
+    Sketch("lutra_gap", width=3.84).write(tmp_path)
+    pending_path = open_list(tmp_path, "check:lutra_gap:edge  no longer true\n")
+    assert main([str(tmp_path), "lutra_gap", "--pending", pending_path]) == 1
+    assert "nothing fails under the open row check:lutra_gap:edge" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no open list"),
+    ("check:lutra_gap  one part\n", "is not check:CELL:CHECK"),
+    ("check:lutra_gap:edge:A:B  five parts\n", "is not check:CELL:CHECK"),
+    ("check::edge  empty cell\n", "is not check:CELL:CHECK"),
+    ("check:lutra_gap:edge\n", "gives no reason"),
+])
+def test_open_list_garbled_or_missing(tmp_path, capsys, text, words):
+    print(f"check: an open list with {words!r} stops the command with exit 2")
+    Sketch("lutra_gap", width=3.84).write(tmp_path)
+    pending_path = str(tmp_path / "missing") if text is None else open_list(tmp_path, text)
+    assert main([str(tmp_path), "lutra_gap", "--pending", pending_path]) == 2
+    assert words in capsys.readouterr().err
