@@ -69,8 +69,11 @@ Findings
        50 ohm back-termination, an 11 mA output stage at Nx = 4, the wide-pair
        track class and TopMetal1 straps. The layout checker compares every
        net's DC current with JMAX.
-     - ch bench rows and the checker's current-density tests. Pending as
-       ``todo:lutra_ch_buf`` and ``todo:check-layout``.
+     - ch bench rows, and ``make check-layout`` with its current-density
+       tests. The checker finds single Via1 cuts and 0.29 um Metal1 pads on
+       0.5 mA to 2 mA terminals in every slice, and 0.80 um wires carrying
+       2.0 mA in lutra_buf_x2, held open as ``check:lutra_*:current``.
+       lutra_ch_buf is pending as ``todo:lutra_ch_buf``.
    * - R6
      - In the demonstrator row a ring beside lutra_ch_buf's output lane joins
        OUT to the ring's feedback net. No abutment outside the demonstrator
@@ -80,8 +83,10 @@ Findings
        chains, the abutted arrays listed as cells, and an edge band that keeps
        all but template metal away from the side edges.
      - drc and lvs of the array cells (``lutra_*_array``) in
-       signoff/lutra.toml. The edge band is pending as
-       ``todo:check-layout``.
+       signoff/lutra.toml, and the edge band in ``make check-layout`` with
+       its tests. lutra_bias and lutra_ef1 break the band by 0.02 um to
+       0.07 um, held open as ``check:lutra_bias:edge`` and
+       ``check:lutra_ef1:edge:A``.
    * - R7
      - On a 2-core machine the 34-minute estimate for 8 cores becomes 64 to
        124 minutes, against the 60 minutes allowed.
@@ -158,10 +163,12 @@ Findings of the signal-core review
      - With the slot floorplan the two halves of a pair abut with mirrored
        orientations, so they are mirror images about their shared edge
        whatever the constraint does. Dropping the constraint from
-       lutra/place.py moves the pair of lutra_buf_x1 0.02 um off its slot's
-       centre line, so its GDS differs, but a check of the pair's own symmetry
-       can't see that. The fault waits for the latches and the checker.
-       Pending as ``todo:fault:mirror_symmetry_dropped``.
+       lutra/place.py moves the pairs of lutra_buf_x1 0.02 um and of
+       lutra_buf_x2 1.53 um off their slot's centre line, so their GDS
+       differs (tests/test_check.py, test_fault_moves_the_pairs), but both
+       stay mirror-symmetric about one axis and ``make check-layout`` can't
+       see it (the listed miss test_fault_caught). The fault waits for the
+       latches. Pending as ``todo:fault:mirror_symmetry_dropped``.
    * - R13
      - With 6 fF of wiring per node the ring runs at 1.34 to 1.52 times the
        schematic ring, depending on how much of the wiring is P-to-N

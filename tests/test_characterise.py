@@ -717,10 +717,10 @@ def test_area_of_garbled(case, words):
 
 
 def test_committed_libraries():
-    print("check: the committed libraries read, each with both buffers and both outputs")
+    print("check: the committed libraries read, each with every characterised cell and both outputs")
     for name in ("tt", "slow"):
         cells = liberty.read(ROOT / "lib" / f"lutra_{name}.lib")
-        assert set(cells) == {"lutra_buf_x1", "lutra_buf_x2"}
+        assert set(cells) == set(command.CELLS)
         for pins in cells.values():
             assert set(pins) == {"Y", "Y_N"}
 

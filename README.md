@@ -29,7 +29,7 @@ make check
 
 `make demo` is the main job. It creates a Python 3.11 environment in .venv, installs the package with its pinned dependencies, generates every slice and array into build/ and writes a table of the slices to build/report.md.
 
-`make check` is the test command. It runs the unit tests, generates the cells, extracts them, characterises the buffers and followers, writes their views and runs `signoff run signoff/lutra.toml`, and it fails when signoff ends on SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through .ci/run.
+`make check` is the test command. It runs the unit tests, generates the cells, checks their layout, extracts them, characterises the buffers and followers, writes their views and runs `signoff run signoff/lutra.toml`, and it fails when signoff ends on SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through .ci/run.
 
 ## Views
 
@@ -38,6 +38,8 @@ lutra_buf_x1, lutra_buf_x2, lutra_ef1 and lutra_ef2 ship with Liberty at tt and 
 ## Sign-off
 
 The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1, dcop_buf_x2, dcop_ef1 and dcop_ef2: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, swing_ef1, swing_ef2, tail and bias hold the swing, mirror-ratio and start-up rows. The faults bias_ratio_doubled (both swing_max rows) and ef_output_cut (lvs, and the swing rows when the schematic is cut too) must be caught. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
+
+The project's own layout checker, `make check-layout`, judges what signoff does not: the template's wire and via rules, the mirror symmetry of every matched pair of devices, equal drawn length of the two nets of every differential pair, the current in every wire and via against the kit's JMAX (SG13G2 Process Specification, section "Maximum Current Densities"), and the 1.44 um edge band. It reads only the GDS and the generator's description of parts, nets, currents and pairs, never the solvers. A finding fails it unless a row `check:CELL:CHECK[:NET]` of signoff/pending holds it open, and a row that holds nothing open fails it too.
 
 ## Tools
 
@@ -67,12 +69,13 @@ The Python packages are installed into .venv by make. klayout-pex is not needed 
 | cells | every slice and array into build/ |
 | lef | cells, then a diff of lef/ against build/lef (fails when they differ) |
 | lef-update | copies build/lef/*.lef to lef/ |
+| check-layout | `python -m lutra.check build`: template rules, mirror symmetry, pair lengths, current density and the edge band of every slice, from its GDS and build/nets/CELL.json (run after cells) |
 | extract | `signoff extract signoff/lutra.toml`, writing build/extracted/CELL.spice |
 | characterise | Liberty of the buffers and followers into build/lib, from build/extracted (run after extract) |
 | views | Verilog models and datasheets into build/verilog and build/datasheets (run after characterise) |
 | views-update | copies the built Liberty, Verilog and datasheets to lib/, verilog/ and doc/datasheets/ |
 | test | pytest on tests/ (no tests collected counts as a failure) |
 | signoff | `signoff run signoff/lutra.toml`, logged to build/signoff.log |
-| check | test, cells, extract, characterise, views and signoff in that order, each timed |
+| check | test, cells, check-layout, extract, characterise, views and signoff in that order, each timed |
 | wiring | the ring bench on the schematics and on build/extracted, then doc/reports/wiring.rst (run after extract) |
 | clean | removes build/ |
