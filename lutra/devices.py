@@ -2,7 +2,9 @@
 
 import contextlib
 import io
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -23,9 +25,22 @@ def load_library():
         for folder in (python / "pycell4klayout-api" / "source" / "python", python):
             if str(folder) not in sys.path:
                 sys.path.insert(0, str(folder))
-        # The library prints a warning per PCell when psutil is missing; keep it quiet.
-        with contextlib.redirect_stdout(io.StringIO()):
-            import sg13g2_pycell_lib  # noqa: F401
+        # The library preprocesses its modules into fixed file names in the temp folder, so two
+        # builds at once (the fault copies of a sign-off run) clobber each other's files; load it
+        # with a temp folder of this process's own. Its per-PCell warnings are kept quiet, and
+        # kept for the message should it stop.
+        output = io.StringIO()
+        private = tempfile.mkdtemp(prefix="lutra-pcells-")
+        saved, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            with contextlib.redirect_stdout(output):
+                import sg13g2_pycell_lib  # noqa: F401
+        except SystemExit:
+            told = " ".join(output.getvalue().split()[-40:])
+            raise rules.RuleError(f"the kit's PCell library stopped while loading: {told}") from None
+        finally:
+            tempfile.tempdir = saved
+            shutil.rmtree(private, ignore_errors=True)
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise rules.RuleError(f"the kit's PCell library {LIBRARY} did not load")

@@ -95,3 +95,16 @@ def test_lef_outline(name, built):
     steps = float(width) / WIDTH_STEP
     assert steps >= 1 and abs(steps - round(steps)) < 1e-6
     assert float(width) == pytest.approx(built.generated[name][-1]["width_um"])
+
+
+def test_builds_side_by_side(tmp_path):
+    print("check: six builds at once, as the fault copies of a sign-off run start them, all succeed")
+    command = [sys.executable, "-m", "lutra.build", "lutra_bias"]
+    runs = [subprocess.Popen(command + ["--out", str(tmp_path / f"run{index}")], cwd=ROOT,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for index in range(6)]
+    outputs = [run.communicate()[0] for run in runs]
+    for index, (run, output) in enumerate(zip(runs, outputs)):
+        print(f"  run {index}: exit {run.returncode}")
+        assert run.returncode == 0, output
+    assert len({(tmp_path / f"run{index}" / "gds" / "lutra_bias.gds").read_bytes() for index in range(6)}) == 1
