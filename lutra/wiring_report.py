@@ -10,7 +10,9 @@ from pathlib import Path
 
 from . import wiring
 
-SLICES = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2")
+SLICES = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2")
+# the cells that every recorded run must hold; slices drawn later are absent from older runs
+RECORDED = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2")
 BUFFERS = ("lutra_buf_x1", "lutra_buf_x2")
 RING_CELLS = ("lutra_bias", "lutra_buf_x1")
 BUDGETS = {"ratio": 1.5, "effective_ff": 8.5, "area_um2": 1000.0}
@@ -142,8 +144,9 @@ def check_record(record, name):
     """Fail on a recorded run that lacks a figure the document prints."""
     for key in ("commit", "command", "made_by", "cells", "output_load", "ring", "hand_check"):
         field(record, key, name)
-    for cell in SLICES:
-        entry = field(record["cells"], cell, f"{name} cells")
+    cells = field(record, "cells", name)
+    for cell in RECORDED + tuple(cell for cell in SLICES if cell in cells and cell not in RECORDED):
+        entry = field(cells, cell, f"{name} cells")
         for key in ("width_um", "area_um2", "nets"):
             field(entry, key, f"{name} {cell}")
     for cell in BUFFERS:
@@ -174,7 +177,7 @@ def number(value, digits=2):
 
 def net_table(record):
     rows = []
-    for cell in SLICES:
+    for cell in (cell for cell in SLICES if cell in record["cells"]):
         for net, figures in record["cells"][cell]["nets"].items():
             rows.append((cell, net, *(number(figures[key]) for key in ("total", "ground", "p_to_n", "effective"))))
     return grid(("slice", "net", "total (fF)", "to ground (fF)", "P-to-N (fF)", "effective (fF)"), rows)
@@ -230,14 +233,20 @@ def write(before, after):
 
     # slices
     lines += ["Slices", "------", ""]
-    lines += paragraph("Width and area come from build/report.json, which ``make cells`` writes.")
+    lines += paragraph("Width and area come from build/report.json, which ``make cells`` writes. A slice "
+                       "that a run did not draw yet is marked so.")
+
+    def size(record, cell, key):
+        return number(record["cells"][cell][key]) if cell in record["cells"] else "not drawn"
+
     lines += grid(("slice", "width before (um)", "width after (um)", "area before (um2)", "area after (um2)"),
-                  [(cell, *(number(record["cells"][cell]["width_um"]) for _, record in runs),
-                    *(number(record["cells"][cell]["area_um2"]) for _, record in runs)) for cell in SLICES])
+                  [(cell, *(size(record, cell, "width_um") for _, record in runs),
+                    *(size(record, cell, "area_um2") for _, record in runs)) for cell in SLICES])
 
     # signal nets
     lines += ["Signal nets", "-----------", ""]
-    silent = [cell for cell in SLICES if not any(record["cells"][cell]["nets"] for _, record in runs)]
+    silent = [cell for cell in SLICES
+              if not any(record["cells"].get(cell, {}).get("nets") for _, record in runs)]
     lines += paragraph(
         "Signal nets are the ports other than VCC, VEE and VB. "
         + (f"{' and '.join(silent)} {'has' if len(silent) == 1 else 'have'} none. " if silent else "")

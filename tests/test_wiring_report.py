@@ -12,7 +12,8 @@ from conftest import single_line, stops
 from lutra import wiring_report as report
 
 NETLISTS = {"lutra_bias": "wiring_bias.spice", "lutra_tail": "wiring_tail.spice", "lutra_gap": "wiring_gap.spice",
-            "lutra_buf_x1": "wiring_buffer.spice", "lutra_buf_x2": "wiring_buffer.spice"}
+            "lutra_buf_x1": "wiring_buffer.spice", "lutra_buf_x2": "wiring_buffer.spice",
+            "lutra_ef1": "wiring_buffer.spice", "lutra_ef2": "wiring_buffer.spice"}
 R_LOAD = 300.0
 C_EFF = 15.5
 
@@ -175,6 +176,29 @@ def test_incomplete_before_record_fails(checkout):
     record = report.measure(folder, ring)
     del record["ring"]["extracted_ps"]
     assert "extracted_ps" in fails(lambda: report.check_record(record, "before"))
+
+
+def test_before_record_without_later_slices(checkout):
+    print("check: a run recorded before the followers were drawn reads, and the report marks them not drawn")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    before = json.loads(json.dumps(record))
+    for cell in ("lutra_ef1", "lutra_ef2"):
+        del before["cells"][cell]
+    report.check_record(before, "before")
+    text = report.write(before, record)
+    assert "| lutra_ef1" not in text
+    row = next(line for line in text.splitlines() if line.startswith("lutra_ef1 "))
+    assert "not drawn" in row
+
+
+@pytest.mark.parametrize("cell", ["lutra_gap", "lutra_buf_x1"])
+def test_before_record_without_a_first_slice_fails(checkout, cell):
+    print(f"check: a recorded run without {cell}, which every run holds, stops")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    del record["cells"][cell]
+    assert cell in fails(lambda: report.check_record(record, "before"))
 
 
 def test_cli_without_before_record(checkout, tmp_path, capsys):
