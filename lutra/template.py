@@ -28,6 +28,13 @@ RING_ACTIV_INSET = 0.12
 RING_RAIL_GAP = 0.48
 RING_TOP = (VCC_RAIL[0] - RING_RAIL_GAP - RING_WIDTH, VCC_RAIL[0] - RING_RAIL_GAP)
 
+# Maximum DC current densities from the SG13G2 Process Specification, section "Maximum
+# Current Densities" (11 years at 105 C): mA per um of width on a metal, mA per cut on a via
+# or contact. The kit's tech LEF gives the same DCCURRENTDENSITY figures, and the layout
+# checker stops when it reads any other. Metal1 narrower than 0.36 um may carry 0.36 mA, but
+# width times JMAX is used at every width.
+JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Via1": 0.4, "Via2": 0.4, "Cont": 0.3}
+
 # signal wiring
 PAIR_PITCH = 1.44
 PAIR_TO_PAIR = 2.88
@@ -36,9 +43,13 @@ BASE_WIRE = 0.40
 BASE_CURRENT_MA = 0.05
 # least npn13G2 current gain assumed when a base wire is sized
 BETA_MIN = 50
+# Wires above BIAS_WIRE grow with their current in these steps, up to the widest that keeps
+# the wide-metal space on the pair pitch.
+WIRE_STEP = 0.04
+BIAS_WIRE_MAX = 1.20
 WIDE_WIRE = 3.0
 WIDE_PITCH = 4.32
-WIDE_CURRENT_MA = 2.4
+WIDE_CURRENT_MA = round(BIAS_WIRE_MAX * min(JMAX["Metal2"], JMAX["Metal3"]), 3)
 EDGE_BAND = 1.44
 
 # device zone: every npn13G2 and resistor stands between the VB track and the ring's top segment
@@ -99,7 +110,7 @@ LAYERS = {
 MARGINS = {
     "RING_RAIL_GAP": (RING_RAIL_GAP, "M1_e", "VEE ring Metal1 to the wide VCC rail Metal1"),
     "RING_ACTIV_INSET": (RING_ACTIV_INSET, "pSD_c1", "pSD enclosure of the ring's Activ"),
-    "PAIR_GAP": (round(PAIR_PITCH - BIAS_WIRE, 3), "Mn_e", "space between the two bias wires of a pair"),
+    "PAIR_GAP": (round(PAIR_PITCH - BIAS_WIRE_MAX, 3), "Mn_e", "space between the two widest bias wires of a pair"),
     "EDGE_GAP": (round(EDGE_BAND - RING_WIDTH, 3), "pSD_b", "the ring's pSD to a device at the edge band"),
 }
 
@@ -113,3 +124,18 @@ def slice_width(width):
     """Round a width up to the slice width step."""
     steps = -(-round(width / GRID) // round(WIDTH_STEP / GRID))
     return round(steps * WIDTH_STEP, 3)
+
+
+def up(value, step=GRID):
+    """Round a length up to a step."""
+    return round(-(-round(value * 1e6) // round(step * 1e6)) * step, 3)
+
+
+def cuts(current, layer):
+    """Least number of cuts of a via layer that carries a DC current in mA."""
+    return max(1, -(-round(current * 1e6) // round(JMAX[layer] * 1e6)))
+
+
+def metal_width(current, layer):
+    """Least width of a metal that carries a DC current in mA, on the drawing grid."""
+    return up(current / JMAX[layer])

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -490,6 +491,26 @@ def test_kit_figure_missing(tmp_path, text):
         kit.load(path)
     print(f"  stopped with: {caught.value}")
     assert "DCCURRENTDENSITY" in str(caught.value) or "RPERSQ" in str(caught.value)
+
+
+@pytest.mark.parametrize("layer, value", [("Metal2", "2.5"), ("Via1", "0.39")])
+def test_kit_figure_differs(tmp_path, layer, value):
+    print(f"check: a tech LEF that gives {layer} a JMAX of {value}, not the template's, stops the checker")
+    text = rules.kit_root().joinpath(kit.TECH_LEF).read_text()
+    block = re.search(rf"^LAYER {layer}\s*$.*?^END {layer}\s*$", text, re.M | re.S)
+    changed = re.sub(r"DCCURRENTDENSITY AVERAGE [0-9.]+", f"DCCURRENTDENSITY AVERAGE {value}", block.group(0))
+    path = tmp_path / "tech.lef"
+    path.write_text(text.replace(block.group(0), changed))
+    with pytest.raises(CheckError) as caught:
+        kit.load(path)
+    print(f"  stopped with: {caught.value}")
+    assert f"DCCURRENTDENSITY {value} for {layer}" in str(caught.value)
+    assert f"template's JMAX {template.JMAX[layer]:g}" in str(caught.value)
+
+
+def test_kit_figures_match_template():
+    print("check: the checker's JMAX figures are the template's, which the generator sizes by")
+    assert kit.load().jmax == {layer: template.JMAX[layer] for layer in kit.LAYERS}
 
 
 # inputs

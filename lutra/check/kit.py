@@ -2,7 +2,7 @@
 
 import re
 
-from .. import rules
+from .. import rules, template
 from .inputs import CheckError
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -20,10 +20,11 @@ class Figures:
 def load(path=None):
     """Read the figures from the kit's tech LEF, and stop on any that is missing.
 
-    The LEF's DCCURRENTDENSITY values are those of the SG13G2 Process Specification, section
-    "Maximum Current Densities" (11 years at 105 C): JMAXM1 1 mA/um, JMAXM2 and JMAXM3 2 mA/um,
-    JMAXVIA1 and JMAXVIA2 0.4 mA per via. For a cut layer the LEF value is read as mA per cut,
-    as that section gives it. The same section allows a fixed IMAX on wires narrower than
+    The JMAX figures are those of the template, which the generator sizes every wire and via by,
+    and each must equal the LEF's DCCURRENTDENSITY, so that the two can never disagree unseen.
+    Both follow the SG13G2 Process Specification, section "Maximum Current Densities" (11 years
+    at 105 C): JMAXM1 1 mA/um, JMAXM2 and JMAXM3 2 mA/um, JMAXVIA1 and JMAXVIA2 0.4 mA per via.
+    For a cut layer the LEF value is read as mA per cut, as that section gives it. The same section allows a fixed IMAX on wires narrower than
     0.36 um (Metal1) or 0.3 um (Metal2, Metal3); width times JMAX stays below it there, so it
     is the bound used for every width. Sheet resistance (RPERSQ) follows the section
     "Resistances, Line Width Deltas, Temperature Coefficients" and only shares a current among
@@ -47,7 +48,10 @@ def load(path=None):
         value = _number(found.group(1)) if found else None
         if value is None or value <= 0:
             raise CheckError(f"the kit's tech LEF {path} gives no DCCURRENTDENSITY for {layer}")
-        jmax[layer] = value
+        if abs(value - template.JMAX[layer]) > 1e-9:
+            raise CheckError(f"the kit's tech LEF {path} gives DCCURRENTDENSITY {value:g} for {layer}, "
+                             f"the template's JMAX {template.JMAX[layer]:g}")
+        jmax[layer] = template.JMAX[layer]
         if layer in METALS:
             found = re.search(r"^\s*RESISTANCE\s+RPERSQ\s+([0-9.eE+-]+)\s*;", body, re.M)
             value = _number(found.group(1)) if found else None
