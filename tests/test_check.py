@@ -360,6 +360,69 @@ def test_length_by_hand(tmp_path, table, figures):
     assert f"A {by_hand:.3f} um, A_N {other:.3f} um" in findings[0].text
 
 
+def straight(sketch, total, y=26.56):
+    """A_N on its lane, down a column at x 2.0 to a track at height y that runs on to make the total."""
+    top = template.LANE_N
+    sketch.lane("A_N", "left", top, 2.2)
+    sketch.box("Metal2", 1.8, y - 0.2, 2.2, top + 0.2)
+    for height in (top, y):
+        sketch.box("Via2", 1.905, height - 0.095, 2.095, height + 0.095)
+    run = total - 2.0 - (top - y)
+    sketch.box("Metal3", 1.8, y - 0.2, 2.0 + run + 0.2, y + 0.2)
+
+
+@pytest.mark.parametrize("short, fails", [(0.0, False), (0.005, False), (0.006, True)])
+def test_length_loop(tmp_path, table, figures, short, fails):
+    print(f"check: a net whose two columns meet on a plate below and each reach the track through their own "
+          f"cut, against a straight net {short} um shorter, {'fails' if fails else 'passes'}")
+    sketch = Sketch()
+    sketch.lane("A", "left", template.LANE_P, 4.0)
+    sketch.pairs.append(["A", "A_N"])
+
+    # A: lane to x 3.8, 3.0 um down to a track at 30.12, and from it two columns 2.0 um down to a plate
+    track, plate = template.LANE_P - 3.0, template.LANE_P - 5.0
+    sketch.box("Metal2", 3.6, track - 0.2, 4.0, template.LANE_P + 0.2)
+    sketch.box("Metal3", 3.6, track - 0.2, 7.4, track + 0.2)
+    for x in (5.0, 7.0):
+        sketch.box("Metal2", x - 0.2, plate - 0.2, x + 0.2, track + 0.2)
+    sketch.box("Metal2", 4.8, plate - 0.2, 7.2, plate + 0.2)
+    for x, y in ((3.8, template.LANE_P), (3.8, track), (5.0, track), (7.0, track)):
+        sketch.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # lane, column, track to the far column and on to half its width from its end, both columns, plate
+    by_hand = 3.8 + 3.0 + (7.0 - 3.8) + (7.4 - 0.2 - 7.0) + 2.0 + 2.0 + 2.0
+    straight(sketch, by_hand - short)
+    print(f"  by hand: A {by_hand:.3f} um, A_N {by_hand - short:.3f} um")
+    findings, line = run(sketch, tmp_path, table, figures, {"length"})
+    assert bool(findings) == fails
+    if fails:
+        assert f"A {by_hand:.3f} um, A_N {by_hand - short:.3f} um" in findings[0].text
+    else:
+        assert f"largest length mismatch {short:+.3f} um on A/A_N" in line
+
+
+def test_length_touching_columns(tmp_path, table, figures):
+    print("check: two columns of one net that touch side by side join at no length")
+    sketch = Sketch()
+    sketch.lane("A", "left", template.LANE_P, 4.0)
+    sketch.pairs.append(["A", "A_N"])
+
+    # A: lane to x 3.8 and 3.0 um down; a second column 0.39 um to the right overlaps its foot and
+    # runs 2.0 um further down to a track that runs on 5.0 um
+    middle, bottom = template.LANE_P - 3.0, template.LANE_P - 5.0
+    sketch.box("Metal2", 3.6, middle - 0.2, 4.0, template.LANE_P + 0.2)
+    sketch.box("Metal2", 3.99, bottom - 0.2, 4.39, middle + 0.2)
+    sketch.box("Metal3", 3.99, bottom - 0.2, 4.19 + 5.0 + 0.2, bottom + 0.2)
+    for x, y in ((3.8, template.LANE_P), (4.19, bottom)):
+        sketch.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    by_hand = 3.8 + 3.0 + 2.0 + 5.0
+    straight(sketch, by_hand)
+    print(f"  by hand: A and A_N {by_hand:.3f} um")
+    findings, line = run(sketch, tmp_path, table, figures, {"length"})
+    assert findings == []
+    assert "largest length mismatch +0.000 um on A/A_N" in line
+
+
 @pytest.mark.parametrize("order", [(0.01, 0.02), (0.02, 0.01)])
 def test_length_largest_mismatch(tmp_path, table, figures, order):
     print(f"check: the summary names the larger mismatch of two pairs, given as {order}")
