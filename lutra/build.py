@@ -77,8 +77,8 @@ def _draw(drawing, spec, origins, routing, table):
     for layer, _, left, bottom, right, top, _ in routing.shapes:
         drawing.box(layer, left * unit, bottom * unit, right * unit, top * unit)
     placed = {}
-    for net, x, y, column, track in routing.crossings:
-        _via2(drawing, table, placed.setdefault(net, []), x * unit, y * unit, column * unit, track * unit)
+    for net, box in _crossing_boxes(routing.crossings):
+        _via2(drawing, table, placed.setdefault(net, []), *(value * unit for value in box))
 
     # lane pins in the edge band
     for net in spec.inputs + spec.outputs:
@@ -91,17 +91,35 @@ def _draw(drawing, spec, origins, routing, table):
     return pins
 
 
-def _via2(drawing, table, placed, x, y, column, track):
-    """Fill the square where a column crosses its track with Via2, keeping the endcap on every side.
+def _crossing_boxes(crossings):
+    """The box of every crossing, in grid units, with the crossings of one net on one track that
+    touch joined into one box, so that their cuts form one array."""
+    boxes = []
+    for net, x, y, column, track in crossings:
+        box = [x - column // 2, y - track // 2, x + column // 2, y + track // 2]
+        for other_net, other in boxes:
+            if other_net == net and other[1] + other[3] == box[1] + box[3] and \
+                    other[0] <= box[2] and box[0] <= other[2]:
+                low, high = max(other[1], box[1]), min(other[3], box[3])
+                other[:] = [min(other[0], box[0]), low, max(other[2], box[2]), high]
+                break
+        else:
+            boxes.append((net, box))
+    return boxes
 
-    Two columns of one net can cross the track closer than a via pitch; a via that would crowd one
-    already placed on the net is left out, since their metal merges there.
+
+def _via2(drawing, table, placed, left, bottom, right, top):
+    """Fill a crossing box with Via2, keeping the endcap on every side.
+
+    Two columns of one net can cross the track closer than a via pitch without touching; a via
+    that would crowd one already placed on the net is left out, since their metal merges there.
     """
     size, space, enclosure = table["Vn_a"], table["Vn_b"], table["Vn_c1"]
     counts = []
-    for extent in (column, track):
+    for extent in (right - left, top - bottom):
         counts.append(max(1, int((extent - 2 * enclosure + space + 1e-9) // (size + space))))
     pitch = size + space
+    x, y = (left + right) / 2, (bottom + top) / 2
     for row in range(counts[1]):
         for col in range(counts[0]):
             centre_x = snap(x + (col - (counts[0] - 1) / 2) * pitch)

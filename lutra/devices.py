@@ -7,13 +7,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import rules
+from . import rules, template
 from .template import snap
 
 LIBRARY = "SG13_dev"
 VIA = 0.19
-VIA_END = 0.05
-PAD = round(VIA + 2 * VIA_END, 3)
 
 
 def load_library():
@@ -34,10 +32,15 @@ def load_library():
 
 @dataclass
 class Access:
-    """Where a terminal meets its Metal2 column, in device coordinates (um)."""
+    """Where a terminal meets its Metal2 column, in device coordinates (um).
+
+    x and y are the centre of the terminal's Via1 array, or of its plate for a terminal on
+    Metal2, and landing is the Metal2 that the column must cover there.
+    """
     terminal: str
     x: float
     y: float
+    landing: db.DBox
 
 
 @dataclass
@@ -56,6 +59,11 @@ class Device:
     local: object = None
     inner_metal2: list = field(default_factory=list)
 
+    def grow(self):
+        """Take the access metal into the outline, so that placement keeps it clear of other devices."""
+        for shape in self.metal1 + self.metal2 + [access.landing for access in self.access.values()]:
+            self.box += shape
+
 
 def _pcell(layout, kind, params):
     load_library()
@@ -72,13 +80,47 @@ def _pins(layout, cell, layer):
     return sorted((shape.dbbox() for shape in cell.shapes(index).each()), key=lambda box: box.center().y)
 
 
-def _via_pad(x, y):
-    half = PAD / 2
-    return db.DBox(x - half, y - half, x + half, y + half), db.DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+def _centred(box, width, height):
+    """A box grown about its centre to at least the width and height given."""
+    grow_x = max(0.0, snap(width - box.width()) / 2)
+    grow_y = max(0.0, snap(height - box.height()) / 2)
+    return db.DBox(snap(box.left - grow_x), snap(box.bottom - grow_y), snap(box.right + grow_x), snap(box.top + grow_y))
 
 
-def npn13g2(layout, name, nx=1):
-    """An npn13G2 with nx emitters; B leaves on the left, E on the right and C up the middle."""
+def _vias(device, table, terminal, current, x, y, direction=0):
+    """Via1 cuts for a terminal's current, two abreast, and the Metal1 and Metal2 that enclose them.
+
+    The first row is centred on (x, y) and further rows stack up (direction 1), down (-1) or
+    about it (0). Two abreast never make an array that needs the wider V1.b1 space. Returns the
+    cuts' Metal1 box, already as wide as the current needs, for the caller to join to the device.
+    """
+    count = template.cuts(current, "Via1")
+    columns = 1 if count == 1 else 2
+    rows = -(-count // columns)
+    size, pitch = table["V1_a"], round(table["V1_a"] + table["V1_b"], 3)
+    first = y - (rows - 1) * pitch / 2 if direction == 0 else y
+    step = -pitch if direction < 0 else pitch
+    cuts = db.DBox()
+    for row in range(rows):
+        for column in range(columns):
+            centre_x = snap(x + (column - (columns - 1) / 2) * pitch)
+            centre_y = snap(first + row * step)
+            cut = db.DBox(centre_x - size / 2, centre_y - size / 2, centre_x + size / 2, centre_y + size / 2)
+            device.via1.append(cut)
+            cuts += cut
+    below, above = max(table["V1_c"], table["V1_c1"]), max(table["Vn_c"], table["Vn_c1"])
+    metal1 = cuts.enlarged(below, below)
+    metal1 = _centred(metal1, template.metal_width(current, "Metal1"), metal1.height())
+    centre = cuts.center()
+    device.access[terminal] = Access(terminal, snap(centre.x), snap(centre.y), cuts.enlarged(above, above))
+    return metal1
+
+
+def npn13g2(layout, name, nx, table, currents):
+    """An npn13G2 with nx emitters; B leaves on the left, E on the right and C up the middle.
+
+    The access metal of each terminal is sized for the current given for it (mA).
+    """
     cell = _pcell(layout, "npn13G2", {"Nx": nx})
     box = cell.dbbox()
     bars = _pins(layout, cell, (8, 2))
@@ -91,34 +133,33 @@ def npn13g2(layout, name, nx=1):
         device.inner_metal2 = [polygon.bbox().to_dtype(layout.dbu)
                                for polygon in db.Region(cell.begin_shapes_rec(metal2)).each()]
 
-    # base: bar stretched left to its column
+    # base: bar stretched left to its cuts
     base_x = snap(box.left + 1.05)
     base_y = snap(base_bar.center().y)
-    pad, via = _via_pad(base_x, base_y)
-    device.metal1 += [db.DBox(pad.left, base_bar.bottom, base_bar.left + 0.1, base_bar.top), pad]
-    device.via1.append(via)
-    device.access["B"] = Access("B", base_x, base_y)
+    pad = _vias(device, table, "B", currents["B"], base_x, base_y)
+    height = max(base_bar.height(), template.metal_width(currents["B"], "Metal1"))
+    device.metal1 += [db.DBox(pad.left, snap(base_y - height / 2), base_bar.left + 0.1, snap(base_y + height / 2)), pad]
 
-    # collector: pad on top of the bar
+    # collector: a plate over the bar, with its cuts stacked upwards clear of the emitter's Metal2
     collector_x = snap(collector_bar.center().x)
-    collector_y = snap(collector_bar.top + 0.1)
-    pad, via = _via_pad(collector_x, collector_y)
+    pad = _vias(device, table, "C", currents["C"], collector_x, snap(collector_bar.top + 0.1), direction=1)
     device.metal1.append(db.DBox(pad.left, collector_bar.bottom, pad.right, pad.top))
-    device.via1.append(via)
-    device.access["C"] = Access("C", collector_x, collector_y)
 
-    # emitter: plate stretched right to its column
+    # emitter: plate stretched right to its column, as tall as the current needs
     emitter_x = snap(box.right - 1.05)
-    device.metal2.append(db.DBox(emitter.right - 0.1, -0.3, emitter_x + 0.2, 0.3))
-    device.access["E"] = Access("E", emitter_x, 0.0)
+    half = max(0.6, template.metal_width(currents["E"], "Metal2")) / 2
+    device.metal2.append(db.DBox(emitter.right - 0.1, -half, emitter_x + 0.2, half))
+    device.access["E"] = Access("E", emitter_x, 0.0, db.DBox(emitter_x - 0.145, -half, emitter_x + 0.145, half))
+    device.grow()
     return device
 
 
-def resistor(layout, name, kind, w, l, segments=1, horizontal=False):
+def resistor(layout, name, kind, w, l, segments=1, horizontal=False, table=None, current=0.0):
     """An rsil or rppd strip, or a serpentine of strips joined on Metal1.
 
-    Upright, the top end leaves up its middle and the bottom end 1.44 um to the right. Lying (R90),
-    both ends leave from their own pads, on the left (PLUS) and the right (MINUS).
+    Upright, PLUS leaves from the top end and MINUS from the bottom end, each with its cuts
+    stacked away from the strip. Lying (R90), both ends leave from their own plates, on the
+    left (PLUS) and the right (MINUS).
     """
     params = {"w": f"{w}u", "l": f"{l}u"}
     if segments % 2 == 0:
@@ -136,41 +177,45 @@ def resistor(layout, name, kind, w, l, segments=1, horizontal=False):
     if not horizontal:
         if segments > 1:
             raise ValueError(f"{name}: a serpentine is drawn lying down")
-
-        # top end
-        top_x, top_y = snap(last.center().x), snap(last.center().y)
-        pad, via = _via_pad(top_x, top_y)
-        device.metal1.append(pad)
-        device.via1.append(via)
-        device.access["PLUS"] = Access("PLUS", top_x, top_y)
-
-        # bottom end, moved aside so both columns can run past the strip
-        bottom_x, bottom_y = snap(top_x + 1.44), snap(first.center().y)
-        pad, via = _via_pad(bottom_x, bottom_y)
-        device.metal1 += [db.DBox(first.left, first.bottom, pad.left + 0.1, first.top), pad]
-        device.via1.append(via)
-        device.access["MINUS"] = Access("MINUS", bottom_x, bottom_y)
-        device.box = db.DBox(box.left, box.bottom, max(box.right, pad.right + 0.3), box.top)
+        for terminal, end, direction in (("PLUS", last, 1), ("MINUS", first, -1)):
+            device.metal1.append(_vias(device, table, terminal, current, snap(end.center().x), snap(end.center().y),
+                                       direction))
+        device.grow()
         return device
 
-    # lying down: rotate the strip and its end pads by 90 degrees
-    device.local = db.DCplxTrans(1, 90, False, 0, 0)
+    # Widen the kit's own joins between strips for the current, away from the strips, because
+    # they are drawn at the end's height whatever the current.
+    need = template.metal_width(current, "Metal1")
+    local = db.DCplxTrans(1, 90, False, 0, 0)
+    middle = box.center().y
+    metal = layout.find_layer(8, 0)
+    for polygon in db.Region(cell.begin_shapes_rec(metal)).merged().each():
+        join = polygon.bbox().to_dtype(layout.dbu)
+        if sum(join.overlaps(pad) for pad in pads) != 2 or join.height() >= need:
+            continue
+        if join.center().y > middle:
+            join = db.DBox(join.left, join.bottom, join.right, snap(join.bottom + need))
+        else:
+            join = db.DBox(join.left, snap(join.top - need), join.right, join.top)
+        device.metal1.append(join.transformed(local))
+
+    # lying down: rotate the strip and its end plates by 90 degrees
+    device.local = local
+    device.box = box.transformed(local)
     for terminal, end in (("PLUS", last), ("MINUS", first)):
-        centre = device.local * end.center()
-        x, y = snap(centre.x), snap(centre.y)
-        pad, via = _via_pad(x, y)
-        device.metal1.append(pad)
-        device.via1.append(via)
-        device.access[terminal] = Access(terminal, x, y)
-    device.box = box.transformed(device.local)
+        centre = local * end.center()
+        plate = _vias(device, table, terminal, current, snap(centre.x), snap(centre.y))
+        device.metal1.append(_centred(plate, plate.width(), need))
+    device.grow()
     return device
 
 
-def folded(layout, name, kind, w, l, strips, gap):
+def folded(layout, name, kind, w, l, strips, gap, table=None, current=0.0):
     """Strips of rsil or rppd side by side, joined in series on Metal1 at alternate ends.
 
     MINUS leaves from the bottom of the first strip and PLUS from the free end of the last one,
-    which is its top for an odd count and its bottom for an even one.
+    which is its top for an odd count and its bottom for an even one. The joins and the end
+    plates reach over the strips, not past their ends, so that the load keeps its height.
     """
     strip = _pcell(layout, kind, {"w": f"{w}u", "l": f"{l}u"})
     outline = strip.dbbox()
@@ -180,21 +225,24 @@ def folded(layout, name, kind, w, l, strips, gap):
     cell = layout.create_cell(f"{name}_strips")
     for index in range(strips):
         cell.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(index * pitch, 0)))
+
+    # joins, each as tall as the current needs
     metal1 = layout.layer(8, 0)
+    need = template.metal_width(current, "Metal1")
     for index in range(strips - 1):
         pad = top if index % 2 == 0 else bottom
-        cell.shapes(metal1).insert(db.DBox(pad.left + index * pitch, pad.bottom, pad.right + (index + 1) * pitch, pad.top))
+        low, high = (snap(pad.top - max(pad.height(), need)), pad.top) if index % 2 == 0 else \
+            (pad.bottom, snap(pad.bottom + max(pad.height(), need)))
+        cell.shapes(metal1).insert(db.DBox(pad.left + index * pitch, low, pad.right + (index + 1) * pitch, high))
     box = db.DBox(outline.left, outline.bottom, outline.right + (strips - 1) * pitch, outline.top)
     size = {"w": w, "l": l, "strips": strips}
     device = Device(name, kind, size, cell, box, {}, spice=f"{kind} w={w}e-6 l={l}e-6")
     last = top if strips % 2 else bottom
-    for terminal, x, y in (("MINUS", bottom.center().x, bottom.center().y),
-                           ("PLUS", last.center().x + (strips - 1) * pitch, last.center().y)):
-        x, y = snap(x), snap(y)
-        pad, via = _via_pad(x, y)
-        device.metal1.append(pad)
-        device.via1.append(via)
-        device.access[terminal] = Access(terminal, x, y)
+    for terminal, x, end in (("MINUS", bottom.center().x, bottom),
+                             ("PLUS", last.center().x + (strips - 1) * pitch, last)):
+        inward = -1 if end is top else 1
+        device.metal1.append(_vias(device, table, terminal, current, snap(x), snap(end.center().y), inward))
+    device.grow()
     return device
 
 

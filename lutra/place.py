@@ -3,7 +3,7 @@
 from ortools.sat.python import cp_model
 
 from . import template
-from .slice import SUPPLIES
+from .slice import SUPPLIES, wire_width
 from .solve import solve
 
 UNIT = template.GRID
@@ -62,6 +62,18 @@ def heights(spec, table):
     return found
 
 
+def reach(spec, device):
+    """Left and right ends of a device's terminal columns, in grid units from its origin."""
+    ends = []
+    for terminal in device.access:
+        landing = spec.landing(device, terminal, (0.0, 0.0))
+        centre = spec.column_x(device, terminal)
+        half = max(wire_width(spec.terminal_current(device, terminal)) / 2, centre - landing.left,
+                   landing.right - centre)
+        ends += [units(centre) - up(half), units(centre) + up(half)]
+    return min(ends), max(ends)
+
+
 def place(spec, table, seed=1, limit=20.0):
     """Order the slots and set the parts' x in one dimension; rows and heights come from the stacks.
 
@@ -87,6 +99,11 @@ def place(spec, table, seed=1, limit=20.0):
             box = spec.box(device)
             x[device.name] = model.NewIntVar(-span, span, f"x_{device.name}")
             left[device.name], right[device.name] = units(box.left), units(box.right)
+
+            # columns of the terminals stay out of the edge band too
+            low, high = reach(spec, device)
+            model.Add(x[device.name] + low >= band)
+            model.Add(x[device.name] + high <= width - band)
 
         # slots in a row across the slice, each holding its parts
         low, high, intervals = [], [], []

@@ -19,11 +19,13 @@ def units(value):
 
 @dataclass
 class Terminal:
+    """A terminal's column position, current and the Metal2 landing its column must cover."""
     net: str
     name: str
     x: int
     y: int
     current: float
+    landing: tuple = (0, 0, 0, 0)
 
 
 @dataclass
@@ -36,6 +38,8 @@ class Option:
     track: dict = field(default_factory=dict)
     stub: dict = field(default_factory=dict)
     cost: int = 0
+    ends: dict = field(default_factory=dict)
+    current: dict = field(default_factory=dict)
 
 
 class Router:
@@ -44,24 +48,31 @@ class Router:
     def __init__(self, spec, table, width, origins):
         self.spec, self.table = spec, table
         self.width = units(width)
-        self.end = units(table["Vn_a"] / 2 + table["Vn_c1"])
         self.area = table["Mn_d"] / UNIT ** 2
         self.terminals = {}
         self.fixed = []
+        self.plates = {}
+        self.paired = {net for pair in spec.pairs for net in pair}
         self.index = {net: number for number, net in enumerate(["VCC", "VEE", "VB"] + spec.nets())}
         for device, terminal, net in spec.connections():
             origin = origins[device.name]
+            landing = spec.landing(device, terminal, origin)
             point = Terminal(net, f"{device.name}.{terminal}", units(origin[0] + spec.column_x(device, terminal)),
-                             units(spec.terminal_y(device, terminal, origin)), spec.terminal_current(device, terminal))
+                             units(spec.terminal_y(device, terminal, origin)), spec.terminal_current(device, terminal),
+                             tuple(units(value) for value in (landing.left, landing.bottom, landing.right, landing.top)))
             self.terminals.setdefault(net, []).append(point)
 
-            # the terminal's own Metal2 pad
-            half = self.end
-            self.fixed.append(("Metal2", net, point.x - half, point.y - half, point.x + half, point.y + half, 2 * half))
+            # the terminal's own Metal2 landing
+            left, bottom, right, top = point.landing
+            self.fixed.append(("Metal2", net, left, bottom, right, top, min(right - left, top - bottom)))
 
             # metal inside the device and its access metal belong to the emitter
             if device.kind == "npn13G2" and terminal == "E":
                 trans = spec.transform(device, origin)
+                for box in device.metal2:
+                    box = box.transformed(trans)
+                    self.plates.setdefault(net, []).append(tuple(units(value) for value in (
+                        box.left, box.bottom, box.right, box.top)))
                 for box in device.metal2 + device.inner_metal2:
                     box = box.transformed(trans)
                     self.fixed.append(("Metal2", net, units(box.left), units(box.bottom), units(box.right),
@@ -109,14 +120,33 @@ class Router:
         merged = (gap_x <= 0) & (gap_y <= 0)
         return near & ((a[..., 0] != b[..., 0]) | ~merged)
 
-    def column(self, net, x, y, track, width, track_width):
-        """Metal2 from a terminal at height y to a track, with the crossing square at the track end."""
-        half = width // 2
-        low = min(y - self.end, track - track_width // 2)
-        high = max(y + self.end, track + track_width // 2)
-        if (high - low) * width < self.area:
-            high = low + int(np.ceil(self.area / width))
-        return ("Metal2", net, x - half, low, x + half, high, width)
+    def column(self, net, point, track, width, track_width):
+        """Metal2 from a terminal's landing to a track, with the crossing square at the track end."""
+        left, bottom, right, top = point.landing
+        half = max(width // 2, point.x - left, right - point.x)
+        low = min(bottom, track - track_width // 2)
+        high = max(top, track + track_width // 2)
+        if (high - low) * 2 * half < self.area:
+            high = low + int(np.ceil(self.area / (2 * half)))
+        return ("Metal2", net, point.x - half, low, point.x + half, high, 2 * half)
+
+    def crossing(self, net, x, track, current, width, track_width):
+        """The Via2 crossing of a column and its track as (net, x, y, width, height).
+
+        Where the square of column and track holds too few cuts for the current, the crossing
+        grows to a square pad on both metals that holds them.
+        """
+        size, space, enclosure = (units(self.table[name]) for name in ("Vn_a", "Vn_b", "Vn_c1"))
+        fits = [max(1, (extent - 2 * enclosure + space) // (size + space)) for extent in (width, track_width)]
+        count = template.cuts(current, "Via2")
+        if fits[0] * fits[1] >= count:
+            return (net, x, track, width, track_width)
+        across = 1
+        while across * across < count:
+            across += 1
+        side = across * (size + space) - space + 2 * enclosure
+        side = max(side + side % 2, width, track_width)
+        return (net, x, track, side, side)
 
     def jog_choices(self, net, rank=0):
         """Where a port may leave its lane: on the routing grid just inside the edge band, nearest first.
@@ -143,46 +173,125 @@ class Router:
 
         # track segments sized by the current that can cross them
         total = sum(current for _, current in points)
-        shapes, crossings, passed = [], [], 0.0
+        shapes, passed = [], 0.0
         widths = {}
         xs = sorted({x for x, _ in points})
         segments = []
+        largest = max(current for _, current in points)
         for index, x in enumerate(xs[:-1]):
             passed += sum(current for at, current in points if at == x)
             segments.append((x, xs[index + 1], units(wire_width(min(passed, total - passed)))))
-        column_half = {}
-        for x, current in points:
-            column_half[x] = max(column_half.get(x, 0), units(wire_width(current)) // 2)
+            largest = max(largest, min(passed, total - passed))
         for left, right, width in segments:
             widths[left] = max(widths.get(left, 0), width)
             widths[right] = max(widths.get(right, 0), width)
-            shapes.append(("Metal3", net, left - column_half[left], track - width // 2, right + column_half[right],
-                           track + width // 2, width))
         if len(xs) == 1:
             widths[xs[0]] = units(template.BASE_WIRE)
 
-        # columns from every terminal; a net whose columns share one x joins on Metal2 alone
-        length = xs[-1] - xs[0]
+        # columns from every terminal, with their crossings; a net whose columns share one x
+        # joins on Metal2 alone
+        column_half, pads, spans = {}, [], {}
+        if len(xs) > 1:
+            spans[("Metal3", 2 * track)] = [(xs[0], xs[-1])]
         for point in self.terminals.get(net, []):
-            width = units(wire_width(point.current))
-            shapes.append(self.column(net, point.x, point.y, track, width, widths[point.x]))
+            column = self.column(net, point, track, units(wire_width(point.current)), widths[point.x])
+            shapes.append(column)
+            column_half[point.x] = max(column_half.get(point.x, 0), column[6] // 2)
             if len(xs) > 1:
-                crossings.append((net, point.x, track, width, widths[point.x]))
-            length += abs(point.y - track)
-        # jog from the lane, and the lane piece to the edge
+                pads.append(self.crossing(net, point.x, track, point.current, column[6], widths[point.x]))
+            spans.setdefault(("Metal2", 2 * point.x), []).append(self.column_span(net, point, column, track))
         if jog:
             x, lane, edge = jog
-            width = units(wire_width(spec.port_current(net)))
+            current = spec.port_current(net)
+            width = units(wire_width(current))
+            column_half[x] = max(column_half.get(x, 0), width // 2)
+            if lane != track:
+                pads.append(self.crossing(net, x, track, current, width, widths[x]))
+                pads.append(self.crossing(net, x, lane, current, width, width))
+                spans.setdefault(("Metal2", 2 * x), []).append((min(lane, track), max(lane, track)))
+            spans.setdefault(("Metal3", 2 * lane), []).append((0, x) if edge == "left" else (x, self.width))
+
+        # crossing pads on both metals, and the track ends over the outer ones
+        crossings = self.joined(pads)
+        if len(crossings) < len({(x, y) for _, x, y, _, _ in pads}) and net in self.paired:
+            return None
+        for _, at, y, extent, height in crossings:
+            shapes += [(layer, net, at - extent // 2, y - height // 2, at + extent // 2, y + height // 2,
+                        min(extent, height)) for layer in LAYERS]
+            if y == track:
+                for x in column_half:
+                    if abs(at - x) * 2 <= extent:
+                        column_half[x] = max(column_half[x], at + extent // 2 - x, x - at + extent // 2)
+        for left, right, width in segments:
+            shapes.append(("Metal3", net, left - column_half[left], track - width // 2, right + column_half[right],
+                           track + width // 2, width))
+
+        # jog from the lane, and the lane piece to the edge
+        if jog:
             if lane != track:
                 shapes.append(("Metal2", net, x - width // 2, min(lane, track) - width // 2, x + width // 2,
                                max(lane, track) + width // 2, width))
-                crossings.append((net, x, track, width, widths[x]))
-                crossings.append((net, x, lane, width, width))
-                length += abs(lane - track)
             left, right = (0, x + width // 2) if edge == "left" else (x - width // 2, self.width)
             shapes.append(("Metal3", net, left, lane - width // 2, right, lane + width // 2, width))
-            length += x if edge == "left" else self.width - x
-        return Option((net,), shapes, crossings, {net: length}, {net: track}, {net: 0})
+        option = Option((net,), shapes, crossings, {net: self.measure(net, shapes, spans)}, {net: track}, {net: 0})
+        option.ends = {net: (xs[0], xs[-1])}
+        option.current = {net: round(largest, 4)}
+        return option
+
+    def column_span(self, net, point, column, track):
+        """Heights a column counts between its joints: its terminal, its track, and the centre line
+        of any emitter plate of its own net that it runs into."""
+        low, high = sorted((point.y, track))
+        for left, bottom, right, top in self.plates.get(net, []):
+            if column[2] <= right and left <= column[4] and column[3] <= top and bottom <= column[5]:
+                middle = (bottom + top) // 2
+                low, high = min(low, middle), max(high, middle)
+        return low, high
+
+    def measure(self, net, shapes, spans):
+        """A net's drawn length as the layout checker counts it: on each centre line, the spans
+        between joints, and the runs past them to half the width from the end.
+
+        spans maps a layer and a doubled centre coordinate to the spans of its wires there, in
+        grid units. Metal2 centre lines are vertical and Metal3 ones horizontal.
+        """
+        total = 0
+        for (layer, centre), found in spans.items():
+            vertical = layer == "Metal2"
+            boxes = [shape for shape in shapes if shape[0] == layer and shape[1] == net and
+                     (shape[2] + shape[4] if vertical else shape[3] + shape[5]) == centre]
+            low, high = min(start for start, _ in found), max(end for _, end in found)
+            covered, reach = 0, low
+            for start, end in sorted(found):
+                covered += max(0, end - max(start, reach))
+                reach = max(reach, end)
+            total += covered
+            if not boxes:
+                continue
+            along = [(shape[3], shape[5]) if vertical else (shape[2], shape[4]) for shape in boxes]
+            across = [shape[4] - shape[2] if vertical else shape[5] - shape[3] for shape in boxes]
+            first, last = min(start for start, _ in along), max(end for _, end in along)
+            wide_first = max(size for (start, _), size in zip(along, across) if start == first)
+            wide_last = max(size for (_, end), size in zip(along, across) if end == last)
+            total += max(0, 2 * (low - first) - wide_first) / 2 + max(0, 2 * (last - high) - wide_last) / 2
+        return total
+
+    def joined(self, crossings):
+        """Crossings of one track whose pads would stand closer than the space rule, joined into one
+        pad with one Via2 array, so that their metal merges and their cuts stay one array."""
+        space = units(self.table["Mn_e"])
+        found = []
+        for net, x, y, extent, height in sorted(crossings, key=lambda crossing: (crossing[2], crossing[1])):
+            if found and found[-1][2] == y and found[-1][1] + found[-1][3] // 2 + space > x - extent // 2:
+                _, at, _, other, tall = found[-1]
+                left, right = min(at - other // 2, x - extent // 2), max(at + other // 2, x + extent // 2)
+                low = min(tall, height)
+                if left + right & 1:
+                    right += 1
+                found[-1] = (net, (left + right) // 2, y, right - left, low)
+            else:
+                found.append((net, x, y, extent, height))
+        return found
 
     def fixed_track(self, net):
         """Supplies run to their rail and VB to its own track."""
@@ -198,10 +307,10 @@ class Router:
         track, track_width = self.fixed_track(net)
         option = Option((net,))
         for point in self.terminals[net]:
-            width = units(wire_width(point.current))
-            option.shapes.append(self.column(net, point.x, point.y, track, width, track_width))
+            column = self.column(net, point, track, units(wire_width(point.current)), track_width)
+            option.shapes.append(column)
             if net == "VB":
-                option.crossings.append((net, point.x, track, width, track_width))
+                option.crossings.append(self.crossing(net, point.x, track, point.current, column[6], track_width))
             option.length[net] = option.length.get(net, 0) + abs(point.y - track)
         option.track[net], option.stub[net] = track, 0
         return option
@@ -234,31 +343,70 @@ class Router:
             found.append(self.lanes[net][0])
         return sorted(found)
 
+    def merged_jog(self, option):
+        """True when a jog's column runs into a terminal column of its own net at another x.
+
+        The two would merge on Metal2 and share their crossing, which the length of the option
+        does not count, so a pair takes another jog.
+        """
+        columns = [shape for shape in option.shapes if shape[0] == "Metal2"]
+        for net in option.nets:
+            if net not in self.lanes:
+                continue
+            xs = {point.x for point in self.terminals.get(net, [])}
+            own = [shape for shape in columns if shape[1] == net and (shape[2] + shape[4]) // 2 in xs]
+            jogs = [shape for shape in columns if shape[1] == net and (shape[2] + shape[4]) // 2 not in xs]
+            space = units(self.table["Mn_b"])
+            for jog in jogs:
+                for shape in own:
+                    if jog[2] < shape[4] + space and shape[2] < jog[4] + space and \
+                            jog[3] < shape[5] + space and shape[3] < jog[5] + space:
+                        return True
+        return False
+
     # a pair on neighbouring tracks with equal drawn length
     def pair_option(self, positive, negative, track, jogs=(None, None)):
         first = self.option(positive, track, jogs[0])
         second = self.option(negative, track + units(template.PAIR_PITCH), jogs[1])
+        if first is None or second is None or self.merged_jog(first) or self.merged_jog(second):
+            return None
         joined = Option((positive, negative), first.shapes + second.shapes, first.crossings + second.crossings,
                         {**first.length, **second.length}, {**first.track, **second.track},
-                        {positive: 0, negative: 0})
+                        {positive: 0, negative: 0}, ends={**first.ends, **second.ends},
+                        current={**first.current, **second.current})
         short = positive if first.length[positive] < second.length[negative] else negative
         missing = abs(first.length[positive] - second.length[negative])
         if missing:
-            # lengthen the shorter net's track at its far end, away from its lane
+            # Lengthen the shorter net's track at its far end, away from its lane. The stub takes
+            # the height of the track there, not of a crossing pad, and adds to the run that the
+            # end already makes past the last crossing.
+            y = joined.track[short]
             tracks = [shape for shape in joined.shapes if shape[0] == "Metal3" and shape[1] == short
-                      and shape[2] != 0 and shape[4] != self.width]
+                      and shape[3] + shape[5] == 2 * y and shape[2] != 0 and shape[4] != self.width]
             if not tracks:
                 return None
             toward_left = self.spec.lane_edge(short) == "right"
-            end = min(tracks, key=lambda shape: shape[2]) if toward_left else max(tracks, key=lambda shape: shape[4])
-            width = end[6]
-            y = joined.track[short]
+            ends = joined.ends[short]
             if toward_left:
-                stub = ("Metal3", short, end[2] - missing, y - width // 2, end[2], y + width // 2, width)
+                edge = min(shape[2] for shape in tracks)
+                over = ends[0] - edge
             else:
-                stub = ("Metal3", short, end[4], y - width // 2, end[4] + missing, y + width // 2, width)
+                edge = max(shape[4] for shape in tracks)
+                over = edge - ends[1]
+            heights = [shape[5] - shape[3] for shape in tracks if (shape[2] if toward_left else shape[4]) == edge]
+            height = min(heights)
+            size = round(missing + max(0, 2 * over - max(heights)) / 2 - over + height / 2)
+            if toward_left:
+                stub = ("Metal3", short, edge - size, y - height // 2, edge, y + height // 2, height)
+            else:
+                stub = ("Metal3", short, edge, y - height // 2, edge + size, y + height // 2, height)
+
+            # only lane metal may stand in the edge band
+            band = units(template.EDGE_BAND)
+            if stub[2] < band or stub[4] > self.width - band:
+                return None
             joined.shapes.append(stub)
-            joined.stub[short] = missing
+            joined.stub[short] = size
             joined.length[short] += missing
         return joined
 
@@ -335,16 +483,20 @@ class Routing:
         self.shapes = [shape for option in picked for shape in option.shapes]
         self.crossings = [crossing for option in picked for crossing in option.crossings]
         self.nets = {}
+        pads = {(net, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+                for net, x, y, width, height in self.crossings}
         for option in picked:
             for net in option.nets:
                 currents = [point.current for point in router.terminals.get(net, [])]
                 if net in router.lanes:
                     currents.append(router.spec.port_current(net))
+                currents.append(option.current.get(net, 0.0))
                 self.nets[net] = {
                     "track": round(option.track[net] * UNIT, 3),
                     "length_um": round(option.length[net] * UNIT, 3),
                     "stub_um": round(option.stub[net] * UNIT, 3),
                     "current_ma": max(currents),
                     "width_um": round(max(shape[6] for shape in option.shapes
-                                          if shape[1] == net and shape[0] in LAYERS) * UNIT, 3),
+                                          if shape[1] == net and shape[0] in LAYERS and shape[1:6] not in pads)
+                                      * UNIT, 3),
                 }

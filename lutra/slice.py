@@ -46,17 +46,19 @@ class Slice:
     min_width: float = 0.0
 
     def build(self, layout, table):
-        """Make the kit devices of every part."""
+        """Make the kit devices of every part, with access metal sized for each terminal's current."""
         self.devices = []
         for part in self.parts:
             if part.kind == "npn13G2":
-                device = devices.npn13g2(layout, part.name, part.size.get("Nx", 1))
+                currents = {terminal: part_terminal_current(part, terminal) for terminal in ("B", "C", "E")}
+                device = devices.npn13g2(layout, part.name, part.size.get("Nx", 1), table, currents)
             elif part.size.get("strips", 1) > 1:
                 device = devices.folded(layout, part.name, part.kind, part.size["w"], part.size["l"],
-                                        part.size["strips"], table.gap(part.kind, part.kind))
+                                        part.size["strips"], table.gap(part.kind, part.kind), table, part.current)
             else:
                 device = devices.resistor(layout, part.name, part.kind, part.size["w"], part.size["l"],
-                                          part.size.get("segments", 1), part.size.get("horizontal", False))
+                                          part.size.get("segments", 1), part.size.get("horizontal", False),
+                                          table, part.current)
             device.part = part
             device.mirror, device.pins = part.mirror, part.pins
             self.devices.append(device)
@@ -77,6 +79,13 @@ class Slice:
     def terminal_y(self, device, terminal, origin):
         return round(origin[1] + device.access[terminal].y, 3)
 
+    def landing(self, device, terminal, origin):
+        """The Metal2 that a terminal's column must cover, in slice coordinates."""
+        box = device.access[terminal].landing
+        if device.mirror:
+            box = db.DBox(-box.right, box.bottom, -box.left, box.top)
+        return box.moved(origin[0], origin[1])
+
     def transform(self, device, origin):
         return db.DCplxTrans(1, 180 if device.mirror else 0, device.mirror, origin[0], origin[1])
 
@@ -87,11 +96,7 @@ class Slice:
                 yield device, terminal, net
 
     def terminal_current(self, device, terminal):
-        """Largest DC current into one terminal: a base carries the collector current over the least gain."""
-        current = device.part.current
-        if device.kind == "npn13G2" and terminal == "B":
-            return round(current / template.BETA_MIN, 4)
-        return current
+        return part_terminal_current(device.part, terminal)
 
     def nets(self):
         found = []
@@ -126,13 +131,26 @@ class Slice:
         return self.port_currents.get(net, template.BASE_CURRENT_MA)
 
 
+def part_terminal_current(part, terminal):
+    """Largest DC current into one terminal: a base carries the collector current over the least gain."""
+    if part.kind == "npn13G2" and terminal == "B":
+        return round(part.current / template.BETA_MIN, 4)
+    return part.current
+
+
 def wire_width(current):
-    """Wire width for a DC current in mA."""
-    if current > template.WIDE_CURRENT_MA:
-        return template.WIDE_WIRE
-    if current > template.BASE_CURRENT_MA:
-        return template.BIAS_WIRE
-    return template.BASE_WIRE
+    """Width of a Metal2 or Metal3 wire for a DC current in mA.
+
+    A base-current wire is BASE_WIRE wide. Above that a wire is BIAS_WIRE wide, or as wide as the
+    kit's JMAX needs in steps of WIRE_STEP, up to BIAS_WIRE_MAX on the pair pitch; a wider one is a
+    wide-pair wire.
+    """
+    if current <= template.BASE_CURRENT_MA:
+        return template.BASE_WIRE
+    need = current / min(template.JMAX["Metal2"], template.JMAX["Metal3"])
+    if need <= template.BIAS_WIRE_MAX + 1e-9:
+        return max(template.BIAS_WIRE, template.up(need, template.WIRE_STEP))
+    return max(template.WIDE_WIRE, template.up(need, template.WIRE_STEP))
 
 
 class Drawing:

@@ -665,9 +665,6 @@ def test_fault_moves_the_pairs(fault_builds, name):
     assert area > 0
 
 
-@pytest.mark.xfail(strict=True, reason="the objective alone keeps each buffer pair mirrored about one axis shared "
-                                       "with its loads (lutra_buf_x1 moves 0.02 um, lutra_buf_x2 1.53 um), so no "
-                                       "existing slice shows the dropped constraint; a latch or divider must")
 def test_fault_caught(fault_builds, table, figures):
     print("check: make check-layout reports symmetry on the buffers built with the fault")
     _, patched = fault_builds

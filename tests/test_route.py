@@ -1,5 +1,7 @@
 """Routing, symmetry and wire width tests"""
 
+import math
+
 import pytest
 
 from lutra import template
@@ -9,11 +11,14 @@ BUFFERS = ["lutra_buf_x1", "lutra_buf_x2"]
 
 
 def expected_width(current):
-    if current > 2.4:
-        return 3.0
-    if current > 0.05:
-        return 0.80
-    return 0.40
+    """The width by hand: 0.40 um for base current, else 0.80 um or current over 2 mA/um in 0.04 um
+    steps up to 1.20 um, and a wide-pair wire above that."""
+    if current <= 0.05:
+        return 0.40
+    need = math.ceil(round(current / 2.0 / 0.04, 6)) * 0.04
+    if need <= 1.20 + 1e-9:
+        return round(max(0.80, need), 3)
+    return round(max(3.0, need), 3)
 
 
 # differential pairs
@@ -99,11 +104,20 @@ def test_report_widths(name, built):
 
 @pytest.mark.parametrize("current, width", [
     (0.049, 0.40), (0.05, 0.40), (0.051, 0.80),
-    (2.399, 0.80), (2.4, 0.80), (2.401, 3.0),
+    (1.6, 0.80), (1.601, 0.84), (2.0, 1.00), (2.04, 1.04),
+    (2.4, 1.20), (2.401, 3.0), (6.08, 3.04),
 ])
 def test_wire_width_limits(current, width):
     print(f"check: a net of {current} mA gets a {width:.2f} um wire")
     assert wire_width(current) == width
+    assert wire_width(current) == expected_width(current)
+
+
+@pytest.mark.parametrize("current", [0.06, 1.0, 1.61, 2.0, 2.39, 3.5])
+def test_wire_width_carries_current(current):
+    print(f"check: the wire for {current} mA carries it at the kit's 2 mA/um on Metal2 and Metal3")
+    for layer in ("Metal2", "Metal3"):
+        assert wire_width(current) * template.JMAX[layer] >= current - 1e-9
 
 
 def test_wire_width_without_current():
