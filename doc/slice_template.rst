@@ -66,7 +66,8 @@ terminals and lane. VCC and VEE columns end in their rail, and VB columns
 end on the VB track. The solver keeps the kit's space rules between every
 two shapes, the wide-metal rule included, and minimises the weighted wire
 length with the same class weights as the placement. Via2 arrays fill the
-square where a column meets its track.
+square where a column meets its track, or a pad where the current needs more
+cuts (see Current density).
 
 Rails, VB and ring
 ------------------
@@ -89,13 +90,49 @@ Signal wiring
 
 The two nets of a differential pair run on tracks one pair pitch apart
 (1.44 um), N above P, and have equal drawn length. Where the geometry leaves
-one net shorter, its track goes on past its last column by the difference.
-Pairs are 2.88 um apart. The width of each piece of wire follows the DC
-current that can flow through it. A column carries its terminal's current,
-so a base column carries the collector current over a current gain of 50. A
-track segment carries the smaller of the currents on its two sides, so the
-branch from a collector to its lane, which feeds only the next slice's base,
-is a base-current wire.
+one net shorter, its track goes on past its last column by the difference,
+never into the edge band. Pairs are 2.88 um apart.
+
+The drawn length of a net is the centre line of its Metal2 and Metal3 wires
+between joints (Via2 arrays, terminals and pins), and past the last joint up
+to half the wire's width from its end. Columns of one net on one x count
+once, and a column counts up to an emitter plate of its own net that it runs
+into. The router and the layout checker both measure it this way, the checker
+from the GDS alone. A pair's emitter plates are mirror images, so the router
+leaves them out.
+
+Current density
+---------------
+
+Every wire and via is sized from the largest DC current that can flow
+through it, against the maximum current densities of the SG13G2 Process
+Specification, section "Maximum Current Densities". ``lutra/template.py``
+holds them, and the layout checker stops when the kit's tech LEF gives any
+other figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - JMAX
+   * - Metal1
+     - 1 mA per um of width
+   * - Metal2, Metal3
+     - 2 mA per um of width
+   * - Via1, Via2
+     - 0.4 mA per cut
+   * - Cont
+     - 0.3 mA per contact
+
+The contacts are the kit's own, drawn as bars by its PCells, and the
+generator does not size them.
+
+You give every part the largest DC current through it in the slice
+generator. A column carries its terminal's current, so a base column carries
+the collector current over a current gain of 50. A track segment carries the
+smaller of the currents on its two sides, so the branch from a collector to
+its lane, which feeds only the next slice's base, is a base-current wire.
+Widths above 0.80 um grow in 0.04 um steps.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +143,57 @@ is a base-current wire.
    * - up to 0.05 mA (base current only)
      - 0.40
      - 1.44
-   * - above 0.05 mA up to 2.4 mA (bias current)
+   * - above 0.05 mA up to 1.6 mA
      - 0.80
      - 1.44
+   * - above 1.6 mA up to 2.4 mA
+     - current over 2 mA/um, up to 1.20
+     - 1.44
    * - above 2.4 mA (wide pair)
-     - 3.0
+     - 3.0, or current over 2 mA/um
      - 4.32
 
-You give every part the largest DC current through it in the slice
-generator, and the widths are chosen from this table.
+Where a column crosses its track, the square of the two holds a Via2 array.
+When that square holds fewer cuts than the current needs, the crossing grows
+to a square pad on Metal2 and Metal3 that holds them (1.11 um for 2 mA).
+Crossings of one net that would stand closer than the wide-metal space share
+one pad and one array.
+
+Device access
+-------------
+
+Each terminal reaches its column through as many Via1 cuts as its current
+needs, two abreast, on a Metal1 plate at least as wide as the current needs.
+The Metal2 over the cuts is covered by the column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - terminal
+     - access
+   * - npn13G2 collector
+     - plate over the collector bar, cuts stacked upwards from just above it
+   * - npn13G2 base
+     - base bar stretched left to its cuts
+   * - npn13G2 emitter
+     - Metal2 plate from the emitter to its column, at least 0.60 um and as
+       tall as the current needs
+   * - upright rsil or rppd
+     - cuts centred on each end, stacked away from the strip, and both
+       columns on the strip's centre line
+   * - lying rsil or rppd
+     - cuts centred on each end, with the kit's joins of a serpentine widened
+       away from the strips
+   * - folded load
+     - cuts centred on each free end and stacked over its strip, and joins
+       as tall as the current needs, over the strips, so the load keeps its
+       height
 
 Edge band
 ---------
 
 Within 1.44 um of either side edge, only the rails, the ring, VB and lane
-metal may be drawn. Placement and routing keep every device and every track
+metal may be drawn. Placement and routing keep every device, column and track
 out of this band. Because of it, two slices that each abut the empty slice
 (lutra_gap) cleanly also abut each other cleanly.
 
@@ -243,9 +316,10 @@ one stops the build with a message naming the rule.
      - the ring's Activ sits inside its pSD, so that a lone slice meets
        pSD.c1 and the Activ of two abutted slices keeps Act.b apart
    * - PAIR_GAP
-     - 0.64
+     - 0.24
      - M2.e and M3.e (0.24)
-     - the space that the 1.44 um pair pitch leaves between two 0.80 um wires
+     - the space that the 1.44 um pair pitch leaves between two 1.20 um wires,
+       the widest bias wire
    * - EDGE_GAP
      - 0.48
      - pSD.b (0.31)
