@@ -70,10 +70,11 @@ Findings
        track class and TopMetal1 straps. The layout checker compares every
        net's DC current with JMAX.
      - ch bench rows, and ``make check-layout`` with its current-density
-       tests. The checker finds single Via1 cuts and 0.29 um Metal1 pads on
-       0.5 mA to 2 mA terminals in every slice, and 0.80 um wires carrying
-       2.0 mA in lutra_buf_x2, held open as ``check:lutra_*:current``.
-       lutra_ch_buf is pending as ``todo:lutra_ch_buf``.
+       tests. Device access, wires and via arrays are sized from each
+       terminal's current and the kit's JMAX, and the checker finds every
+       slice within it. The widest wire on the 1.44 um pitch is 1.20 um, so
+       2.4 mA stays the limit of a pair track. lutra_ch_buf is pending as
+       ``todo:lutra_ch_buf``.
    * - R6
      - In the demonstrator row a ring beside lutra_ch_buf's output lane joins
        OUT to the ring's feedback net. No abutment outside the demonstrator
@@ -84,9 +85,7 @@ Findings
        all but template metal away from the side edges.
      - drc and lvs of the array cells (``lutra_*_array``) in
        signoff/lutra.toml, and the edge band in ``make check-layout`` with
-       its tests. lutra_bias and lutra_ef1 break the band by 0.02 um to
-       0.07 um, held open as ``check:lutra_bias:edge`` and
-       ``check:lutra_ef1:edge:A``.
+       its tests, which every slice meets.
    * - R7
      - On a 2-core machine the 34-minute estimate for 8 cores becomes 64 to
        124 minutes, against the 60 minutes allowed.
@@ -162,13 +161,14 @@ Findings of the signal-core review
        where the constraint binds, and the fault is a listed miss until then.
      - With the slot floorplan the two halves of a pair abut with mirrored
        orientations, so they are mirror images about their shared edge
-       whatever the constraint does. Dropping the constraint from
-       lutra/place.py moves the pairs of lutra_buf_x1 0.02 um and of
-       lutra_buf_x2 1.53 um off their slot's centre line, so their GDS
-       differs (tests/test_check.py, test_fault_moves_the_pairs), but both
-       stay mirror-symmetric about one axis and ``make check-layout`` can't
-       see it (the listed miss test_fault_caught). The fault waits for the
-       latches. Pending as ``todo:fault:mirror_symmetry_dropped``.
+       whatever the constraint does, and the fault was a listed miss while
+       the checker compared only the halves. Dropping the constraint from
+       lutra/place.py now leaves the loads of lutra_buf_x1 0.0025 um off
+       the axis of their pair, which ``make check-layout`` reports as a
+       symmetry finding (tolerance 0.001 um, one grid step moves an axis by
+       0.0025 um). The ``[[fault]]`` mirror_symmetry_dropped of
+       signoff/lutra.toml runs it. The catch rests on that one half-step, so
+       the latches, where the constraint binds, should catch it by more.
    * - R13
      - With 6 fF of wiring per node the ring runs at 1.34 to 1.52 times the
        schematic ring, depending on how much of the wiring is P-to-N
@@ -178,7 +178,10 @@ Findings of the signal-core review
        node, with the ring ratio of 1.5 as the gate.
      - The spec rows ``ring_buf_ratio`` and ``buf_x1_output_load`` of
        signoff/lutra.toml, measured at tt by the bench ``ring_buf``, and the
-       report "Wiring capacitance and ring delay" (``make wiring``).
+       report "Wiring capacitance and ring delay" (``make wiring``). With
+       wires sized by current lutra_buf_x1 holds 6.75 fF and the ring 1.48,
+       but lutra_buf_x2's output takes 9.98 fF, pending as
+       ``todo:speed:buf_x2_output_load``.
    * - R14
      - A capacitance objective over free two-dimensional placement is
        unlikely to be proved OPTIMAL for a 30-device divider, and anything
