@@ -12,6 +12,6 @@ module lutra_ef1 (A, A_N, Y, Y_N, VB, VCC, VEE);
 
   specify
     (A => Y) = (0.77, 0.91);
-    (A => Y_N) = (0.72, 0.84);
+    (A => Y_N) = (0.74, 0.86);
   endspecify
 endmodule

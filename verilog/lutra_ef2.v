@@ -11,7 +11,7 @@ module lutra_ef2 (A, A_N, Y, Y_N, VB, VCC, VEE);
   assign Y_N = (A ^ A_N) ? ~A : 1'bx;
 
   specify
-    (A => Y) = (1.29, 1.48);
-    (A => Y_N) = (1.32, 1.50);
+    (A => Y) = (1.28, 1.45);
+    (A => Y_N) = (1.30, 1.48);
   endspecify
 endmodule
