@@ -316,7 +316,7 @@ def test_symmetry_largest_offset(tmp_path, table, figures, rises):
     sketch.stacks = [[["Q1", "Q2"]], [["Q3", "Q4"]]]
     findings, line = run(sketch, tmp_path, table, figures, {"symmetry"})
     assert len(findings) == 1
-    assert "largest symmetry offset 0.0030 um" in line
+    assert "largest mirror offset 0.0030 um" in line
 
 
 # length matching
@@ -737,3 +737,12 @@ def test_open_list_garbled_or_missing(tmp_path, capsys, text, words):
     pending_path = str(tmp_path / "missing") if text is None else open_list(tmp_path, text)
     assert main([str(tmp_path), "lutra_gap", "--pending", pending_path]) == 2
     assert words in capsys.readouterr().err
+
+
+def test_clean_run_never_names_a_check(tmp_path, capsys):
+    print("check: a clean slice's output holds no check's name, so a fault's says can name one")
+    Sketch("lutra_gap", width=3.84).write(tmp_path)
+    assert main([str(tmp_path), "lutra_gap", "--pending", open_list(tmp_path, "")]) == 0
+    output = capsys.readouterr()
+    for check in ("symmetry", "length", "current", "edge", "width", "space", "via", "trace"):
+        assert check not in output.out + output.err

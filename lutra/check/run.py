@@ -36,9 +36,10 @@ def check_slice(name, gds, description, table, figures):
 
 
 def summary(name, findings, worst):
+    # name a check only where it found something, so a clean run never prints a check's name
     counts = Counter(finding.check for finding in findings)
-    parts = [f"{name}: {len(findings)} finding{'' if len(findings) == 1 else 's'} "
-             f"({', '.join(f'{check} {counts[check]}' for check in CHECKS)})"]
+    found = ", ".join(f"{check} {counts[check]}" for check in CHECKS if counts[check])
+    parts = [f"{name}: {len(findings)} finding{'' if len(findings) == 1 else 's'}" + (f" ({found})" if found else "")]
     if worst.get("current"):
         ratio, subject, place = worst["current"]
         parts.append(f"highest current {ratio:.2f} x JMAX on {subject} at ({place[0]:.3f}, {place[1]:.3f})")
@@ -46,5 +47,5 @@ def summary(name, findings, worst):
         mismatch, pair = worst["length"]
         parts.append(f"largest length mismatch {mismatch:+.3f} um on {pair}")
     if worst.get("symmetry") is not None:
-        parts.append(f"largest symmetry offset {worst['symmetry']:.4f} um")
+        parts.append(f"largest mirror offset {worst['symmetry']:.4f} um")
     return "; ".join(parts)
