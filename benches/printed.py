@@ -1,7 +1,9 @@
 # Values that a bench deck prints after its state markers
 
 import math
+import os
 import re
+from pathlib import Path
 
 MARKER = re.compile(r"^state\s+(\S+)\s*$")
 VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
@@ -43,3 +45,16 @@ def read_states(text, states, names, error):
         if missing:
             raise error(f"state {state} lacks {', '.join(missing)}")
     return found
+
+
+def log_of(given, error):
+    """The ngspice log a post script reads: the one given, else run.log in $SIGNOFF_DIR."""
+    if given:
+        path = Path(given)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        raise error("no log given and SIGNOFF_DIR is not set")
+    if not path.is_file():
+        raise error(f"no log {path}")
+    return path

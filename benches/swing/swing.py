@@ -2,7 +2,6 @@
 # Static swing of a CML buffer
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -45,14 +44,7 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
-        if args.log:
-            path = Path(args.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise SwingError("no log given and SIGNOFF_DIR is not set")
-        if not path.is_file():
-            raise SwingError(f"no log {path}")
+        path = printed.log_of(args.log, SwingError)
         values = figures(read_states(path.read_text()))
     except SwingError as error:
         print(f"error: {error}", file=sys.stderr)

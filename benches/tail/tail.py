@@ -2,7 +2,6 @@
 # Mirror ratio of lutra_tail
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -44,14 +43,7 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
-        if args.log:
-            path = Path(args.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise TailError("no log given and SIGNOFF_DIR is not set")
-        if not path.is_file():
-            raise TailError(f"no log {path}")
+        path = printed.log_of(args.log, TailError)
         values = figures(read_point(path.read_text()))
     except TailError as error:
         print(f"error: {error}", file=sys.stderr)
