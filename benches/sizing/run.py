@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -45,9 +46,42 @@ STUDIES = {
     "trim_x1_rh": ("buf_x1_rh.cir", "lutra_buf_x1_rh",
                    [(c, 85, 3.78) for c in CORNERS] + [(c, 0, 3.42) for c in CORNERS],
                    [-0.20, -0.10, -0.05, 0.05, 0.10, 0.20]),
-    "startup": ("startup.cir", None, [("tt", 0, 3.6), ("tt", 85, 3.6),
-                                      ("slow", 0, 3.6), ("slow", 85, 3.6)], [0.0]),
 }
+
+# bias cell and number of lutra_tail on VB for the studies whose deck includes load.inc
+LOADED = {}
+CIRCUITS = {
+    "load": "lutra_bias",
+    "before": "lutra_bias_before",
+    "tap": "lutra_bias_tap",
+    "diode": "lutra_bias_diode",
+    "before_rch": "lutra_bias_before_rch",
+}
+TAILS = (1, 30)
+RAMP_POINTS = [(c, t, v) for c in CORNERS for t in (0, 85) for v in (3.42, 3.78)]
+for circuit, cell in CIRCUITS.items():
+    trims = TRIMS if circuit in ("load", "before") else REPORT_TRIMS
+    for count in TAILS:
+        STUDIES[f"{circuit}_{count}"] = ("vb_load.cir", cell, ALL_POINTS, trims)
+        LOADED[f"{circuit}_{count}"] = (cell, count)
+for count in TAILS:
+    STUDIES[f"startup_{count}"] = ("startup.cir", "lutra_bias", RAMP_POINTS, [0.0])
+    LOADED[f"startup_{count}"] = ("lutra_bias", count)
+    STUDIES[f"startup_before_{count}"] = ("startup_before.cir", "lutra_bias_before", RAMP_POINTS, [0.0])
+    LOADED[f"startup_before_{count}"] = ("lutra_bias_before", count)
+    STUDIES[f"step_{count}"] = ("step.cir", "lutra_bias", RAMP_POINTS, [0.0])
+    LOADED[f"step_{count}"] = ("lutra_bias", count)
+
+# Newton step limit of the operating-point decks, and the one of a retry
+RETRY = ("itl1=300", "itl1=1000")
+
+# transient decks that write wave.txt
+WAVES = {"startup.cir", "startup_before.cir"}
+
+# start-up: settling band of VB, late window, least live tail current
+SETTLE_BAND = 0.01
+LATE_S = 1e-6
+LIVE_MA = 0.3
 
 
 class RunError(Exception):
@@ -73,13 +107,28 @@ def read_subckts(paths):
     return subckts
 
 
-def top_instances(deck):
+def top_instances(*paths):
     lines = []
-    for line in Path(deck).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            lines.append(words)
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x"):
+                lines.append(words)
     return lines
+
+
+def load_text(cell, count):
+    """Instances of the bias under test and of its VB load, for load.inc."""
+    lines = ["* bias under test, fed through its own ammeter",
+             "VSUPB vcc vcc_bias 0",
+             f"X1 iref vb vcc_bias 0 {cell}",
+             "* each tail fed through its own diode from VCC, the first through an ammeter",
+             "VT vcc top1 0"]
+    for number in range(1, count + 1):
+        top = "top1" if number == 1 else "vcc"
+        lines += [f"XQON{number} {top} {top} t{number} 0 npn13G2 Nx=1",
+                  f"XT{number} t{number} vb vcc 0 lutra_tail"]
+    return "\n".join(lines) + "\n"
 
 
 def flatten(words, prefix, netmap, subckts, cell, found):
@@ -99,9 +148,9 @@ def flatten(words, prefix, netmap, subckts, cell, found):
             flatten(sub, path, inner, subckts, cell if prefix else model, found)
 
 
-def devices_of(deck, subckts):
+def devices_of(paths, subckts):
     found = []
-    for words in top_instances(deck):
+    for words in top_instances(*paths):
         model = [w for w in words[1:] if "=" not in w][-1].lower()
         flatten(words, "", {}, subckts, model, found)
     return found
@@ -138,6 +187,15 @@ def device_table(state, devices):
     return rows
 
 
+def ngspice(folder, deck, log_name):
+    """Run one deck in its folder; return the process and whether it failed."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / log_name).write_text(log)
+    return proc, proc.returncode != 0 or bool(re.search(r"^\s*error", log, re.I | re.M))
+
+
 def run_point(job, outdir, spiceinit, subckts):
     study, deck, corner, temp, vcc, trim, state = job
     tag = f"{corner}_{temp}C_{vcc:.2f}V_trim{trim:+.2f}_state{state}"
@@ -153,17 +211,23 @@ def run_point(job, outdir, spiceinit, subckts):
     (folder / "point.inc").write_text(
         f".lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib cap_typ\n"
         f".temp {temp}\n.param vcc={vcc} itrim={trim * REFERENCE_A:.6e} state={state}\n")
+    sources = [folder / deck]
+    if study in LOADED:
+        (folder / "load.inc").write_text(load_text(*LOADED[study]))
+        sources.append(folder / "load.inc")
 
     # run ngspice and keep its log
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice timed out in {folder}")
-    log = proc.stdout + proc.stderr
-    (folder / "ngspice.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+    proc, failed = ngspice(folder, deck, "ngspice.log")
+
+    # Retry a failed operating point once with more Newton steps. With these models ngspice
+    # misses about one operating point in 800 whatever the bias, at isolated points.
+    retried = False
+    text = (folder / deck).read_text()
+    if failed and RETRY[0] in text and deck not in WAVES:
+        (folder / f"retry_{deck}").write_text(text.replace(*RETRY))
+        proc, failed = ngspice(folder, f"retry_{deck}", "retry.log")
+        retried = True
+    if failed:
         raise RunError(f"ngspice failed in {folder}")
     if not proc.stdout.strip():
         raise RunError(f"ngspice printed nothing in {folder}")
@@ -172,9 +236,16 @@ def run_point(job, outdir, spiceinit, subckts):
     states, measures = parse_output(proc.stdout)
     if not states and not measures:
         raise RunError(f"no results parsed in {folder}")
-    devices = devices_of(folder / deck, subckts)
+    devices = devices_of(sources, subckts)
     result = {"study": study, "corner": corner, "temp": temp, "vcc": vcc, "trim": trim,
-              "measures": measures, "states": []}
+              "measures": measures, "states": [], "retried": [tag] if retried else []}
+    if deck in WAVES:
+        if len(states) != 1:
+            raise RunError(f"expected one operating point before the ramp in {folder}")
+        op, states = states[0], []
+        cell = LOADED[study][0]
+        result["ramp"] = ramp_figures(read_wave(folder / "wave.txt"), op,
+                                      [d for d in devices if d["cell"] == cell], folder)
     for values in states:
         try:
             table = device_table(values, devices)
@@ -184,6 +255,67 @@ def run_point(job, outdir, spiceinit, subckts):
                                  "nodes": {k: v for k, v in values.items()
                                            if not k.startswith(("@", "n.", "q."))}})
     return result
+
+
+def read_wave(path):
+    """Columns of a wrdata file written with its vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"ngspice wrote no {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0][0] != "time":
+        raise RunError(f"{path} has no header line of vector names")
+    names, columns = rows[0], [[] for _ in rows[0]]
+    for number, words in enumerate(rows[1:], 2):
+        if len(words) != len(names):
+            raise RunError(f"{path}:{number}: {len(words)} columns, {len(names)} expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RunError(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise RunError(f"{path}:{number}: not a number")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise RunError(f"{path} holds no waveform")
+    return dict(zip(names, columns))
+
+
+def wave_node(wave, node):
+    if node in ("0", "gnd"):
+        return [0.0] * len(wave["time"])
+    key = f"v({node})"
+    if key not in wave:
+        raise RunError(f"the waveform has no {key}")
+    return wave[key]
+
+
+def ramp_figures(wave, op, devices, where=""):
+    """Start-up time, end values and the largest Vce and Vbc of each device over the ramp."""
+    for name in ("v(vb)", "i(vt)"):
+        if name not in op or name not in wave:
+            raise RunError(f"no {name} in the operating point or waveform {where}")
+    times, vb = wave["time"], wave["v(vb)"]
+    vb_op, tail_op = op["v(vb)"], op["i(vt)"]
+    band = SETTLE_BAND * abs(vb_op)
+
+    # take the last time that VB lies outside the band around its operating point
+    outside = [time for time, value in zip(times, vb) if abs(value - vb_op) > band]
+    settle = outside[-1] if outside else 0.0
+    late = [value for time, value in zip(times, vb) if time >= times[-1] - LATE_S]
+    starts = (abs(vb[-1] - vb_op) <= band and settle < times[-1] - LATE_S
+              and 1e3 * tail_op > LIVE_MA and 1e3 * wave["i(vt)"][-1] > LIVE_MA)
+    figures = {"vb_op": vb_op, "vb_end": vb[-1], "tail_ma": 1e3 * tail_op,
+               "tail_end_ma": 1e3 * wave["i(vt)"][-1], "settle_s": settle,
+               "late_pp_v": max(late) - min(late), "overshoot_v": max(vb) - vb_op,
+               "starts": starts, "devices": {}}
+    for device in devices:
+        collector, base, emitter = (wave_node(wave, device[k]) for k in ("c", "b", "e"))
+        figures["devices"][device_name(device["device"])] = {
+            "vce": max(c - e for c, e in zip(collector, emitter)),
+            "vbc": max(b - c for b, c in zip(base, collector))}
+    return figures
 
 
 def point_name(result):
@@ -323,6 +455,200 @@ def startup_table(results):
     return lines
 
 
+# tables for the VB load, start-up and step studies, in reStructuredText
+def rst_table(header, rows):
+    """A simple reStructuredText table, or no lines when there are no rows."""
+    if not rows:
+        return []
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    return lines + [rule]
+
+
+def run_name(result):
+    return f"{point_name(result)}, {trim_name(result['trim'])}"
+
+
+def trim_name(trim):
+    return f"{100 * trim:+.0f} %" if trim else "0"
+
+
+def loaded(results, circuit, count):
+    return [r for r in results if r["study"] == f"{circuit}_{count}"]
+
+
+def bias_rows(result, cell):
+    return [row for state in result["states"] for row in state["devices"] if row["cell"] == cell]
+
+
+def out_of_limits(row):
+    return row["vce"] > LIMITS["vce"] or row["vbc"] > LIMITS["vbc"] or row["vcb"] > LIMITS["vcb"]
+
+
+def worst_rows(results, cell):
+    """Per device: the largest Vce, the largest and least Vbc, each with its run."""
+    worst = {}
+    for result in results:
+        for row in bias_rows(result, cell):
+            entry = worst.setdefault(device_name(row["device"]), {})
+            for key, value, pick in (("vce", row["vce"], max), ("vbc", row["vbc"], max),
+                                     ("vbc_min", row["vbc"], min)):
+                if key not in entry or pick(value, entry[key][0]) != entry[key][0]:
+                    entry[key] = (value, run_name(result))
+    return worst
+
+
+def load_limits_table(results):
+    rows = []
+    for circuit, cell in CIRCUITS.items():
+        for count in TAILS:
+            runs = loaded(results, circuit, count)
+            if not runs:
+                continue
+            outside = sum(out_of_limits(row) for r in runs for row in bias_rows(r, cell))
+            at_ends = sum(out_of_limits(row) for r in runs if r["trim"] in REPORT_TRIMS
+                          for row in bias_rows(r, cell))
+            for device, entry in worst_rows(runs, cell).items():
+                cells = [circuit, count, device]
+                for key, limit in (("vce", LIMITS["vce"]), ("vbc", LIMITS["vbc"])):
+                    value, where = entry[key]
+                    cells += [f"{value:+.3f}{'*' if value > limit else ''}", where]
+                cells += [f"{entry['vbc_min'][0]:+.3f}", outside, at_ends]
+                rows.append(cells)
+    return rst_table(["circuit", "tails", "device", "Vce max (V)", "at", "Vbc max (V)", "at",
+                      "Vbc min (V)", "outside", "outside at 0, +/-20 %"], rows)
+
+
+def tail_of(result):
+    return ic_of(result["states"][0], "xt1.xqt")
+
+
+def tail_error_rows(results, circuit):
+    """Tail current under one and thirty tails at every point, at zero trim and the worst trim."""
+    rows = []
+    single, many = loaded(results, circuit, 1), loaded(results, circuit, 30)
+    for point in ALL_POINTS:
+        errors = []
+        for one in single:
+            if (one["corner"], one["temp"], one["vcc"]) != point:
+                continue
+            other = find(many, f"{circuit}_30", *point, one["trim"])
+            if other is None:
+                raise RunError(f"no thirty-tail run of {circuit} at {point_name(one)}, {trim_name(one['trim'])}")
+            errors.append((one["trim"], tail_of(one), tail_of(other)))
+        if not errors:
+            continue
+        zero = next(e for e in errors if e[0] == 0.0)
+        worst = max(errors, key=lambda e: abs(e[2] / e[1] - 1))
+        rows.append([point[0], point[1], f"{point[2]:.2f}", f"{zero[1]:.4f}", f"{zero[2]:.4f}",
+                     f"{100 * (zero[2] / zero[1] - 1):+.2f}", f"{100 * (worst[2] / worst[1] - 1):+.2f}",
+                     trim_name(worst[0])])
+    return rows
+
+
+def tail_error_table(results):
+    lines = []
+    for circuit in ("load", "before"):
+        rows = tail_error_rows(results, circuit)
+        if rows:
+            lines += [f"{circuit}:"] + rst_table(
+                ["corner", "T (C)", "VCC", "1 tail (mA)", "30 tails (mA)", "error (%)",
+                 "worst error (%)", "at trim"], rows) + [""]
+    return lines
+
+
+def supply_table(results):
+    rows = []
+    for circuit in CIRCUITS:
+        for count in TAILS:
+            runs = loaded(results, circuit, count)
+            if not runs:
+                continue
+            currents = [(1e3 * s["nodes"]["vsupb#branch"], r) for r in runs for s in r["states"]]
+            low, high = min(currents, key=lambda c: c[0]), max(currents, key=lambda c: c[0])
+            rows.append([circuit, count, f"{low[0]:.3f}", run_name(low[1]), f"{high[0]:.3f}", run_name(high[1])])
+    return rst_table(["circuit", "tails", "least (mA)", "at", "most (mA)", "at"], rows)
+
+
+def reference_table(results):
+    rows = []
+    for circuit in ("load", "before"):
+        result = find(results, f"{circuit}_1", *NOMINAL, 0.0)
+        if result is None:
+            continue
+        state = result["states"][0]
+        nodes = state["nodes"]
+        rows.append([circuit, f"{ic_of(state, 'x1.xqd'):.4f}", f"{ic_of(state, 'x1.xqa') * 1e3:.2f}",
+                     f"{nodes['x1.n1'] - nodes['iref']:.4f}", f"{tail_of(result):.4f}", f"{nodes['vb']:.4f}"])
+    return rst_table(["circuit", "QD (mA)", "QA (uA)", "Vbe QA (V)", "tail (mA)", "VB (V)"], rows)
+
+
+def startup_table(results):
+    rows = []
+    for point in RAMP_POINTS:
+        cells = [point[0], point[1], f"{point[2]:.2f}"]
+        for study in ("startup_1", "startup_30", "startup_before_1", "startup_before_30"):
+            result = find(results, study, *point, 0.0)
+            if result is None:
+                cells.append("not run")
+                continue
+            ramp = result["ramp"]
+            cells.append(f"{1e6 * ramp['settle_s']:.2f}" if ramp["starts"] else "no start")
+        rows.append(cells)
+    return rst_table(["corner", "T (C)", "VCC", "1 tail (us)", "30 tails (us)", "before, 1 (us)",
+                      "before, 30 (us)"], rows)
+
+
+def ramp_table(results):
+    rows = []
+    for prefix, circuit in (("startup_", "load"), ("startup_before_", "before")):
+        for count in TAILS:
+            peaks = {}
+            for result in (r for r in results if r["study"] == f"{prefix}{count}"):
+                for device, figures in result["ramp"]["devices"].items():
+                    entry = peaks.setdefault(device, {})
+                    for key in ("vce", "vbc"):
+                        if key not in entry or figures[key] > entry[key][0]:
+                            entry[key] = (figures[key], point_name(result))
+            for device, entry in peaks.items():
+                rows.append([circuit, count, device, f"{entry['vce'][0]:.3f}", entry["vce"][1],
+                             f"{entry['vbc'][0]:+.3f}", entry["vbc"][1]])
+    return rst_table(["circuit", "tails", "device", "Vce peak (V)", "at", "Vbc peak (V)", "at"], rows)
+
+
+def startup_end_table(results):
+    rows = []
+    for count in TAILS:
+        runs = [r for r in results if r["study"] == f"startup_{count}"]
+        if not runs:
+            continue
+        moved = max(abs(r["ramp"]["vb_end"] - r["ramp"]["vb_op"]) for r in runs)
+        late = max(r["ramp"]["late_pp_v"] for r in runs)
+        over = max(r["ramp"]["overshoot_v"] for r in runs)
+        rows.append([count, f"{1e3 * moved:.3f}", f"{1e3 * late:.3f}", f"{1e3 * over:.2f}"])
+    return rst_table(["tails", "VB at 6 us from its operating point (mV)", "VB peak to peak, 5 to 6 us (mV)",
+                      "VB above its operating point (mV)"], rows)
+
+
+def step_table(results):
+    rows = []
+    for count in TAILS:
+        for result in (r for r in results if r["study"] == f"step_{count}"):
+            m = result["measures"]
+            rise = m["vb_high"] - m["vb_low"]
+            fall = m["vb_high"] - m["vb_back"]
+            if rise <= 0 or fall <= 0:
+                raise RunError(f"the trim step does not move VB at {point_name(result)}")
+            rows.append([count, result["corner"], result["temp"], f"{result['vcc']:.2f}", f"{1e3 * rise:.1f}",
+                         f"{100 * (m['vb_peak'] - m['vb_high']) / rise:.1f}",
+                         f"{100 * (m['vb_back'] - m['vb_dip']) / fall:.1f}"])
+    return rst_table(["tails", "corner", "T (C)", "VCC", "step (mV)", "overshoot up (%)",
+                      "overshoot down (%)"], rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("studies", nargs="*", default=list(STUDIES))
@@ -377,6 +703,7 @@ def main():
                 if results and key == tuple(results[-1][k] for k in
                                             ("study", "corner", "temp", "vcc", "trim")):
                     results[-1]["states"] += result["states"]
+                    results[-1]["retried"] += result["retried"]
                     results[-1]["measures"].update(result["measures"])
                 else:
                     results.append(result)
@@ -394,10 +721,19 @@ def main():
                         ("worst device figures, ! marks a broken limit", worst_table),
                         ("trim range, in steps of 0.05", trim_range_table),
                         ("former rsil headroom resistor under trim", rh_table),
-                        ("start-up", startup_table)):
+                        ("lutra_bias devices under a VB load, * marks a broken limit", load_limits_table),
+                        ("tail current with one and thirty tails", tail_error_table),
+                        ("lutra_bias supply current", supply_table),
+                        ("reference at tt, 27 C, 3.6 V, one tail", reference_table),
+                        ("start-up time from the supply ramp", startup_table),
+                        ("start-up end values", startup_end_table),
+                        ("largest Vce and Vbc during the ramp", ramp_table),
+                        ("VB after a trim step with 10 pF on VB", step_table)):
         lines = make(results)
         if len(lines) > 1:
             summary += [title, *lines, ""]
+    retried = [f"{r['study']}/{tag}" for r in results for tag in r["retried"]]
+    summary += [f"operating points retried with {RETRY[1]}: {len(retried)}", *retried, ""]
     (outdir / "summary.txt").write_text("\n".join(summary))
     print("\n".join(summary))
     print(f"wrote {outdir / 'results.json'} and {outdir / 'summary.txt'}")
