@@ -55,17 +55,11 @@ def resistance(name):
 
 def reference_by_hand():
     """QD's collector current: Vbe of QA over RREF, plus QA's own current from RPU."""
-    rref, rpu, rd, rvb, rp, rn = (resistance(name) for name in ("RREF", "RPU", "RD", "RVB", "RP", "RN"))
+    rref, rpu, rd, rvb = (resistance(name) for name in ("RREF", "RPU", "RD", "RVB"))
     vb = vbe(REFERENCE_A) + REFERENCE_A * rd
     gate = vb + vbe(vb / rvb)
-
-    # settle the clamp and the loop current together
-    rail, current_a = 3 * VBE, 20e-6
-    for _ in range(20):
-        clamp = (VCC - rail) / rp - vbe(current_a) / rref - vb / rvb - current_a
-        rail = 3 * vbe(clamp)
-        current_a = (rail - gate) / rpu
-    return vbe(current_a) / rref + current_a, {"RREF": rref, "RN": rn, "RPU": rpu, "VR": rail, "QA": current_a}
+    current_a = (VCC - gate) / rpu
+    return vbe(current_a) / rref + current_a, {"RREF": rref, "RPU": rpu, "G": gate, "QA": current_a}
 
 
 def test_reference_current_by_hand(tmp_path):
@@ -78,7 +72,7 @@ def test_reference_current_by_hand(tmp_path):
     result = study.run_point(job, tmp_path, spiceinit, subckts)
     measured = study.ic_of(result["states"][0], "x1.xqd") * 1e-3
     print(f"check: reference {1e3 * measured:.4f} mA against {1e3 * expected:.4f} mA by hand "
-          f"(RREF {terms['RREF']:.1f} ohm, RPU {terms['RPU']:.0f} ohm, VR {terms['VR']:.3f} V, "
+          f"(RREF {terms['RREF']:.1f} ohm, RPU {terms['RPU']:.0f} ohm, G {terms['G']:.3f} V, "
           f"QA {1e6 * terms['QA']:.1f} uA)")
     assert measured == pytest.approx(expected, rel=TOLERANCE)
 

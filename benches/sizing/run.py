@@ -56,11 +56,12 @@ CIRCUITS = {
     "tap": "lutra_bias_tap",
     "diode": "lutra_bias_diode",
     "before_rch": "lutra_bias_before_rch",
+    "rail": "lutra_bias_rail",
 }
 TAILS = (1, 30)
 RAMP_POINTS = [(c, t, v) for c in CORNERS for t in (0, 85) for v in (3.42, 3.78)]
 for circuit, cell in CIRCUITS.items():
-    trims = TRIMS if circuit in ("load", "before") else REPORT_TRIMS
+    trims = TRIMS if circuit in ("load", "before", "rail") else REPORT_TRIMS
     for count in TAILS:
         STUDIES[f"{circuit}_{count}"] = ("vb_load.cir", cell, ALL_POINTS, trims)
         LOADED[f"{circuit}_{count}"] = (cell, count)
@@ -522,6 +523,45 @@ def load_limits_table(results):
                       "Vbc min (V)", "outside", "outside at 0, +/-20 %"], rows)
 
 
+def trim_range(runs, cell, points):
+    """The trims around zero at which every device of a cell holds every limit, at these points."""
+    held = {}
+    for result in runs:
+        if (result["corner"], result["temp"], result["vcc"]) in points:
+            held.setdefault(result["trim"], True)
+            if any(out_of_limits(row) for row in bias_rows(result, cell)):
+                held[result["trim"]] = False
+    if not held.get(0.0):
+        return "fails at zero trim"
+    low = high = 0.0
+    for trim in sorted((t for t in held if t < 0), reverse=True):
+        if not held[trim]:
+            break
+        low = trim
+    for trim in sorted(t for t in held if t > 0):
+        if not held[trim]:
+            break
+        high = trim
+    return f"{trim_name(low)} to {trim_name(high)}"
+
+
+def tail_limits_table(results):
+    """lutra_tail's QT under each bias circuit, and the trim range that the tails hold."""
+    rows = []
+    for circuit in CIRCUITS:
+        for count in TAILS:
+            runs = loaded(results, circuit, count)
+            if not runs:
+                continue
+            entry = worst_rows(runs, "lutra_tail")["QT"]
+            rows.append([circuit, count, f"{entry['vce'][0]:.3f}{'*' if entry['vce'][0] > LIMITS['vce'] else ''}",
+                         entry["vce"][1], f"{entry['vbc'][0]:+.3f}{'*' if entry['vbc'][0] > LIMITS['vbc'] else ''}",
+                         entry["vbc"][1], trim_range(runs, "lutra_tail", GROUPS["tt, slow"]),
+                         trim_range(runs, "lutra_tail", GROUPS["mixed"])])
+    return rst_table(["circuit", "tails", "QT Vce max (V)", "at", "QT Vbc max (V)", "at", "trim held, tt and slow",
+                      "trim held, mixed"], rows)
+
+
 def tail_of(result):
     return ic_of(result["states"][0], "xt1.xqt")
 
@@ -723,13 +763,18 @@ def main():
                         ("former rsil headroom resistor under trim", rh_table),
                         ("lutra_bias devices under a VB load, * marks a broken limit", load_limits_table),
                         ("tail current with one and thirty tails", tail_error_table),
+                        ("lutra_tail under each bias circuit, * marks a broken limit", tail_limits_table),
                         ("lutra_bias supply current", supply_table),
                         ("reference at tt, 27 C, 3.6 V, one tail", reference_table),
                         ("start-up time from the supply ramp", startup_table),
                         ("start-up end values", startup_end_table),
                         ("largest Vce and Vbc during the ramp", ramp_table),
                         ("VB after a trim step with 10 pF on VB", step_table)):
-        lines = make(results)
+        try:
+            lines = make(results)
+        except RunError as error:
+            print(f"FAIL {error}", file=sys.stderr)
+            return 1
         if len(lines) > 1:
             summary += [title, *lines, ""]
     retried = [f"{r['study']}/{tag}" for r in results for tag in r["retried"]]
