@@ -178,3 +178,24 @@ def test_tail_error_without_the_thirty_tail_run_fails():
            "states": [{"devices": [tail], "nodes": {}}]}
     message = stops(study.RunError, lambda: study.tail_error_rows([one], "load"))
     assert single_line(message) and "thirty-tail" in message
+
+
+def test_operating_point_that_fails_every_retry_fails(tmp_path, monkeypatch):
+    print("check: a run that fails at its own options and at every retry is an error")
+    calls = []
+
+    class Process:
+        stdout, stderr, returncode = "", "", 1
+
+    def failing(folder, deck, log_name):
+        calls.append(deck)
+        return Process(), True
+
+    monkeypatch.setattr(study, "ngspice", failing)
+    spiceinit = tmp_path / "kit" / ".spiceinit"
+    spiceinit.parent.mkdir()
+    spiceinit.write_text("* stand-in\n")
+    job = ("bias", "bias.cir", *study.NOMINAL, 0.0, 0)
+    message = stops(study.RunError, lambda: study.run_point(job, tmp_path / "runs", spiceinit, {}))
+    assert "ngspice failed" in message
+    assert calls == ["bias.cir"] + [f"retry{n}_bias.cir" for n in range(1, len(study.RETRIES) + 1)]

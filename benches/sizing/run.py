@@ -73,8 +73,9 @@ for count in TAILS:
     STUDIES[f"step_{count}"] = ("step.cir", "lutra_bias", RAMP_POINTS, [0.0])
     LOADED[f"step_{count}"] = ("lutra_bias", count)
 
-# Newton step limit of the operating-point decks, and the one of a retry
-RETRY = ("itl1=300", "itl1=1000")
+# Newton step limit of the operating-point decks, and the options of each retry
+LIMIT = "itl1=300"
+RETRIES = ("itl1=1000", "itl1=300 rshunt=1e9")
 
 # transient decks that write wave.txt
 WAVES = {"startup.cir", "startup_before.cir"}
@@ -220,14 +221,17 @@ def run_point(job, outdir, spiceinit, subckts):
     # run ngspice and keep its log
     proc, failed = ngspice(folder, deck, "ngspice.log")
 
-    # Retry a failed operating point once with more Newton steps. With these models ngspice
-    # misses about one operating point in 800 whatever the bias, at isolated points.
-    retried = False
+    # Retry a failed operating point with more Newton steps, then with a 1 Gohm shunt on every
+    # node. With these models ngspice misses about one operating point in 800 whatever the
+    # bias, at isolated points, and a shunt of 1 nA per volt changes no reported figure.
+    retried = []
     text = (folder / deck).read_text()
-    if failed and RETRY[0] in text and deck not in WAVES:
-        (folder / f"retry_{deck}").write_text(text.replace(*RETRY))
-        proc, failed = ngspice(folder, f"retry_{deck}", "retry.log")
-        retried = True
+    for number, options in enumerate(RETRIES, 1):
+        if not failed or LIMIT not in text or deck in WAVES:
+            break
+        (folder / f"retry{number}_{deck}").write_text(text.replace(LIMIT, options))
+        proc, failed = ngspice(folder, f"retry{number}_{deck}", f"retry{number}.log")
+        retried.append(f"{tag} ({options})")
     if failed:
         raise RunError(f"ngspice failed in {folder}")
     if not proc.stdout.strip():
@@ -239,7 +243,7 @@ def run_point(job, outdir, spiceinit, subckts):
         raise RunError(f"no results parsed in {folder}")
     devices = devices_of(sources, subckts)
     result = {"study": study, "corner": corner, "temp": temp, "vcc": vcc, "trim": trim,
-              "measures": measures, "states": [], "retried": [tag] if retried else []}
+              "measures": measures, "states": [], "retried": retried}
     if deck in WAVES:
         if len(states) != 1:
             raise RunError(f"expected one operating point before the ramp in {folder}")
@@ -778,7 +782,7 @@ def main():
         if len(lines) > 1:
             summary += [title, *lines, ""]
     retried = [f"{r['study']}/{tag}" for r in results for tag in r["retried"]]
-    summary += [f"operating points retried with {RETRY[1]}: {len(retried)}", *retried, ""]
+    summary += [f"operating points retried: {len(retried)}", *retried, ""]
     (outdir / "summary.txt").write_text("\n".join(summary))
     print("\n".join(summary))
     print(f"wrote {outdir / 'results.json'} and {outdir / 'summary.txt'}")
