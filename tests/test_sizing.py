@@ -81,6 +81,7 @@ def test_reference_current_by_hand(tmp_path):
 def wave(points, vb_final=1.0, tail=1e-3):
     times = [index * 0.1e-6 for index in range(len(points))]
     return {"time": times, "v(vb)": [vb_final * p for p in points], "i(vt)": [tail] * len(points),
+            "v(vcc)": [min(3.6, 36e6 * time) for time in times],
             "v(c)": [2.0] * len(points), "v(b)": [1.0] * len(points), "v(e)": [0.5] * len(points)}
 
 
@@ -92,7 +93,7 @@ def test_settle_time_is_the_last_time_outside_the_band():
     print("check: start-up time is the last sample more than 1 % from the operating point")
     figures = study.ramp_figures(wave(SETTLING), {"v(vb)": 1.0, "i(vt)": 1e-3}, [DEVICE])
     assert figures["starts"] and figures["settle_s"] == pytest.approx(0.4e-6)
-    assert figures["devices"]["QH"] == {"vce": 1.5, "vbc": -1.0}
+    assert figures["devices"]["QH"]["vce"] == 1.5 and figures["devices"]["QH"]["vbc"] == -1.0
 
 
 def test_ramp_that_ends_off_the_operating_point_does_not_start():
@@ -111,6 +112,7 @@ def test_ramp_peak_in_both_orders(order):
     data["v(c)"] = collector
     figures = study.ramp_figures(data, {"v(vb)": 1.0, "i(vt)": 1e-3}, [DEVICE])
     assert figures["devices"]["QH"]["vce"] == pytest.approx(1.6)
+    assert figures["devices"]["QH"]["vcc_at_vce"] == pytest.approx(data["v(vcc)"][collector.index(2.1)])
 
 
 def test_waveform_without_a_node_fails():

@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -76,6 +77,44 @@ for count in TAILS:
 # Newton step limit of the operating-point decks, and the options of each retry
 LIMIT = "itl1=300"
 RETRIES = ("itl1=1000", "itl1=300 rshunt=1e9")
+
+# Newton study: seeded random points, each an operating point of one cell under the bias,
+# counted as converged or not at the deck's own options, without a retry
+NEWTON_POINTS = 4000
+NEWTON_SEED = 7
+NEWTON_CELLS = [("lutra_buf_x1", s) for s in range(4)] + [("lutra_buf_x2", s) for s in range(4)] + \
+    [("lutra_ef1", s) for s in range(4)] + [("lutra_ef2", s) for s in range(4)] + [("lutra_tail", 0)]
+NEWTON = {"newton": "lutra_bias", "newton_before": "lutra_bias_before"}
+for study_name in NEWTON:
+    STUDIES[study_name] = ("newton.cir", None, [], [])
+
+
+def newton_jobs(study_name):
+    """The same seeded points for every bias: corner, temperature, VCC, trim and cell case."""
+    generator = random.Random(NEWTON_SEED)
+    jobs = []
+    for index in range(NEWTON_POINTS):
+        corner = generator.choice(sorted(CORNERS))
+        temp = generator.choice([0, 27, 85, round(generator.uniform(0, 85), 1)])
+        vcc = round(generator.uniform(3.42, 3.78), 3)
+        trim = round(generator.uniform(-0.20, 0.20), 3)
+        case = generator.randrange(len(NEWTON_CELLS))
+        # number the runs through the state field, so that equal draws keep their own folders
+        jobs.append((study_name, "newton.cir", corner, temp, vcc, trim, index * len(NEWTON_CELLS) + case))
+    return jobs
+
+
+def newton_text(bias, case):
+    """Instances of the bias and of one cell in one logic state, for dut.inc."""
+    cell, state = NEWTON_CELLS[case]
+    lines = [f"X1 iref vb vcc 0 {bias}"]
+    if cell == "lutra_tail":
+        return "\n".join(lines + ["XQON vcc vcc t 0 npn13G2 Nx=1", "X2 t vb vcc 0 lutra_tail"]) + "\n"
+    swing = 0.3 if state < 2 else 0.4
+    high, low = ("0", f"{swing}") if state % 2 == 0 else (f"{swing}", "0")
+    lines += [f"VA vcc a {high}", f"VAN vcc a_n {low}", f"X2 a a_n y y_n vb vcc 0 {cell}"]
+    return "\n".join(lines) + "\n"
+
 
 # transient decks that write wave.txt
 WAVES = {"startup.cir", "startup_before.cir"}
@@ -214,6 +253,14 @@ def run_point(job, outdir, spiceinit, subckts):
         f".lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib cap_typ\n"
         f".temp {temp}\n.param vcc={vcc} itrim={trim * REFERENCE_A:.6e} state={state}\n")
     sources = [folder / deck]
+    if study in NEWTON:
+        (folder / "dut.inc").write_text(newton_text(NEWTON[study], state % len(NEWTON_CELLS)))
+        proc, failed = ngspice(folder, deck, "ngspice.log")
+        if not failed and "v(vb) =" not in proc.stdout:
+            raise RunError(f"ngspice printed no VB in {folder}")
+        return {"study": study, "corner": corner, "temp": temp, "vcc": vcc, "trim": trim, "states": [],
+                "measures": {"converged": 0.0 if failed else 1.0, "case": float(state % len(NEWTON_CELLS))},
+                "retried": []}
     if study in LOADED:
         (folder / "load.inc").write_text(load_text(*LOADED[study]))
         sources.append(folder / "load.inc")
@@ -315,10 +362,13 @@ def ramp_figures(wave, op, devices, where=""):
                "tail_end_ma": 1e3 * wave["i(vt)"][-1], "settle_s": settle,
                "late_pp_v": max(late) - min(late), "overshoot_v": max(vb) - vb_op,
                "starts": starts, "devices": {}}
+    supply = wave_node(wave, "vcc")
     for device in devices:
         collector, base, emitter = (wave_node(wave, device[k]) for k in ("c", "b", "e"))
+        vce = [c - e for c, e in zip(collector, emitter)]
+        peak = vce.index(max(vce))
         figures["devices"][device_name(device["device"])] = {
-            "vce": max(c - e for c, e in zip(collector, emitter)),
+            "vce": vce[peak], "vcc_at_vce": supply[peak], "ve_at_vce": emitter[peak],
             "vbc": max(b - c for b, c in zip(base, collector))}
     return figures
 
@@ -656,11 +706,14 @@ def ramp_table(results):
                     entry = peaks.setdefault(device, {})
                     for key in ("vce", "vbc"):
                         if key not in entry or figures[key] > entry[key][0]:
-                            entry[key] = (figures[key], point_name(result))
+                            entry[key] = (figures[key], point_name(result), figures)
             for device, entry in peaks.items():
+                at_peak = entry["vce"][2]
                 rows.append([circuit, count, device, f"{entry['vce'][0]:.3f}", entry["vce"][1],
+                             f"{at_peak['vcc_at_vce']:.2f}", f"{1e3 * at_peak['ve_at_vce']:.1f}",
                              f"{entry['vbc'][0]:+.3f}", entry["vbc"][1]])
-    return rst_table(["circuit", "tails", "device", "Vce peak (V)", "at", "Vbc peak (V)", "at"], rows)
+    return rst_table(["circuit", "tails", "device", "Vce peak (V)", "at", "VCC then (V)", "emitter then (mV)",
+                      "Vbc peak (V)", "at"], rows)
 
 
 def startup_end_table(results):
@@ -675,6 +728,19 @@ def startup_end_table(results):
         rows.append([count, f"{1e3 * moved:.3f}", f"{1e3 * late:.3f}", f"{1e3 * over:.2f}"])
     return rst_table(["tails", "VB at 6 us from its operating point (mV)", "VB peak to peak, 5 to 6 us (mV)",
                       "VB above its operating point (mV)"], rows)
+
+
+def newton_table(results):
+    rows = []
+    for study_name, bias in NEWTON.items():
+        runs = [r for r in results if r["study"] == study_name]
+        if not runs:
+            continue
+        missed = [r for r in runs if not r["measures"]["converged"]]
+        where = "; ".join(f"{NEWTON_CELLS[int(r['measures']['case'])][0]} state {NEWTON_CELLS[int(r['measures']['case'])][1]}, "
+                          f"{run_name(r)}" for r in missed) or "none"
+        rows.append([bias, len(runs), len(missed), where])
+    return rst_table(["bias", "points", "not converged", "where"], rows)
 
 
 def step_table(results):
@@ -726,6 +792,10 @@ def main():
     jobs = []
     for study in args.studies:
         deck, _, points, trims = STUDIES[study]
+        if study in NEWTON:
+            jobs += newton_jobs(study)
+            print(f"queued {study} ({deck}): {NEWTON_POINTS} runs", flush=True)
+            continue
         count = 0
         for corner, temp, vcc in points:
             for trim in trims:
@@ -773,7 +843,8 @@ def main():
                         ("start-up time from the supply ramp", startup_table),
                         ("start-up end values", startup_end_table),
                         ("largest Vce and Vbc during the ramp", ramp_table),
-                        ("VB after a trim step with 10 pF on VB", step_table)):
+                        ("VB after a trim step with 10 pF on VB", step_table),
+                        ("operating points that converge at itl1=300, without a retry", newton_table)):
         try:
             lines = make(results)
         except RunError as error:
