@@ -579,6 +579,8 @@ def load_limits_table(results):
 
 def trim_range(runs, cell, points):
     """The trims around zero at which every device of a cell holds every limit, at these points."""
+    if {r["trim"] for r in runs} != set(TRIMS):
+        return "not run in steps"
     held = {}
     for result in runs:
         if (result["corner"], result["temp"], result["vcc"]) in points:
