@@ -647,7 +647,7 @@ def tail_error_rows(results, circuit):
 
 def tail_error_table(results):
     lines = []
-    for circuit in ("load", "before"):
+    for circuit in ("load", "before", "rail"):
         rows = tail_error_rows(results, circuit)
         if rows:
             lines += [f"{circuit}:"] + rst_table(
