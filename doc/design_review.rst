@@ -198,6 +198,82 @@ Findings of the signal-core review
        ``todo:case:bias_trim``, ``todo:case:bias_mixed_vbc`` and the
        ``lutra:spec:bias_*`` rows.
 
+Review of the bias rework
+-------------------------
+
+R15 led to a new lutra_bias (report "Sizing of the bias, tail and buffer
+slices", section "The bias slice"). It was reviewed once by working start-up,
+the trim ends, the mixed pairings, one and thirty tails and the supply ramp
+through the new schematic, with the sizing study at commit 4752128. Every
+device of lutra_bias holds every limit at every point and trim with one and
+thirty tails, and each tail stays within 0.2 % of its single-tail current. The
+rows below are the failing cases that the review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R16
+     - The first rework took RPU from the rail VR. Its reference then fell
+       with Vbe at 85 C, and at bcs_wcs, 85 C, 3.78 V lutra_tail carried
+       0.693 mA against 0.722 mA, so QT reached Vce 1.405 V at -15 % of trim
+       and lutra_tail held only -10 % to +10 % at the mixed pairings, against
+       -15 % to +10 % before.
+     - medium
+     - RPU runs from VCC as before, and RN, RREF and RCH were sized again.
+       lutra_tail and both buffers hold -15 % to +10 % at the mixed pairings
+       again.
+     - Runs ``rail_1``, ``rail_30``, ``load_1`` and ``load_30`` of the
+       sizing study and their table "Tails under each circuit".
+   * - R17
+     - While VCC ramps, QD's collector follows VR before VB reaches one Vbe,
+       and QA's Vce grows while the loop takes over. QD reaches Vce 1.46 V at
+       VCC 1.61 V with about 7 uA, and QA 1.59 V at VCC 2.5 V to 2.7 V, above
+       the 1.40 V DC limit for a fraction of the 1 us ramp. The former
+       circuit reached 1.99 V on QD and 1.76 V on QA.
+     - low
+     - None in the circuit. The DC limits hold at every operating point, and
+       no ramp peak reaches the 1.6 V target BVCEO. The start-up study
+       reports the peak of every device with one and thirty tails.
+     - Runs ``startup_*`` of the sizing study, table of ramp peaks.
+   * - R18
+     - ngspice misses an operating point at isolated points with either
+       bias: 4 of 4,000 seeded points with the new lutra_bias, 5 with the
+       former. With the lutra_bias of commit 9e4ff29 as fixture, lutra.dcop
+       missed lutra_buf_x1 at hbt bcs, res wcs, 85 C, 3.78 V, +20 % on the
+       schematics. A sign-off bench that lands on such a point fails, and
+       lutra.dcop retries nothing.
+     - high
+     - The sizing runner retries a missed point with itl1=1000, then with a
+       1 Gohm shunt on every node, and lists every retry. lutra.dcop needs the
+       same retry before the extracted lutra_bias becomes the fixture.
+     - Runs ``newton`` and ``newton_before`` of the sizing study. The retry
+       in lutra.dcop is open.
+   * - R19
+     - The fault patch ``bias_ratio_doubled.patch`` carries the former
+       schematic as context, so it no longer applies to cells/lutra_bias.spice
+       and the faults ``bias_ratio_doubled_buf_x1`` and
+       ``bias_ratio_doubled_buf_x2`` can't be planted. RD itself is
+       unchanged (rppd 1.0 x 1.28 um).
+     - high
+     - Remake the patch when lutra/slices/bias.py draws the new circuit.
+     - The two faults of signoff/lutra.toml. Open until the generator
+       change.
+   * - R20
+     - lutra/slices/bias.py still draws the former circuit, so lvs of
+       lutra_bias and lutra_bias_array fails against the new schematic, and
+       the dcop_bias rows run on the former extracted slice.
+     - high
+     - Draw the parts, nets and columns of the table "What the generator
+       needs" in the sizing report.
+     - lvs of lutra_bias and lutra_bias_array and the dcop_bias rows in
+       signoff. Open until the generator change.
+
 Cases from the second review
 ----------------------------
 
