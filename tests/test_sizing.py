@@ -201,3 +201,25 @@ def test_operating_point_that_fails_every_retry_fails(tmp_path, monkeypatch):
     message = stops(study.RunError, lambda: study.run_point(job, tmp_path / "runs", spiceinit, {}))
     assert "ngspice failed" in message
     assert calls == ["bias.cir"] + [f"retry{n}_bias.cir" for n in range(1, len(study.RETRIES) + 1)]
+
+
+@pytest.mark.parametrize("log, converged", [
+    ("Error: The operating point could not be simulated successfully.", 0.0),
+    ("Error: unknown subckt: x2 a a_n y y_n vb vcc 0 lutra_nokit", None),
+])
+def test_newton_study_counts_only_convergence(tmp_path, monkeypatch, log, converged):
+    print(f"check: a Newton run that fails with {log[:40]!r} is {'counted' if converged == 0.0 else 'an error'}")
+
+    class Process:
+        stdout, stderr, returncode = log, "", 1
+
+    monkeypatch.setattr(study, "ngspice", lambda folder, deck, log_name: (Process(), True))
+    spiceinit = tmp_path / "kit" / ".spiceinit"
+    spiceinit.parent.mkdir()
+    spiceinit.write_text("* stand-in\n")
+    job = ("newton", "newton.cir", *study.NOMINAL, 0.0, 3)
+    run = lambda: study.run_point(job, tmp_path / "runs", spiceinit, {})
+    if converged is None:
+        assert "another reason" in stops(study.RunError, run)
+    else:
+        assert run()["measures"]["converged"] == converged

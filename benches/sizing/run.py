@@ -85,6 +85,7 @@ NEWTON_SEED = 7
 NEWTON_CELLS = [("lutra_buf_x1", s) for s in range(4)] + [("lutra_buf_x2", s) for s in range(4)] + \
     [("lutra_ef1", s) for s in range(4)] + [("lutra_ef2", s) for s in range(4)] + [("lutra_tail", 0)]
 NEWTON = {"newton": "lutra_bias", "newton_before": "lutra_bias_before"}
+NO_CONVERGENCE = re.compile(r"operating point could not be simulated|timestep too small", re.I)
 for study_name in NEWTON:
     STUDIES[study_name] = ("newton.cir", None, [], [])
 
@@ -256,6 +257,8 @@ def run_point(job, outdir, spiceinit, subckts):
     if study in NEWTON:
         (folder / "dut.inc").write_text(newton_text(NEWTON[study], state % len(NEWTON_CELLS)))
         proc, failed = ngspice(folder, deck, "ngspice.log")
+        if failed and not NO_CONVERGENCE.search(proc.stdout + proc.stderr):
+            raise RunError(f"ngspice failed in {folder} for another reason than convergence")
         if not failed and "v(vb) =" not in proc.stdout:
             raise RunError(f"ngspice printed no VB in {folder}")
         return {"study": study, "corner": corner, "temp": temp, "vcc": vcc, "trim": trim, "states": [],
@@ -269,8 +272,8 @@ def run_point(job, outdir, spiceinit, subckts):
     proc, failed = ngspice(folder, deck, "ngspice.log")
 
     # Retry a failed operating point with more Newton steps, then with a 1 Gohm shunt on every
-    # node. With these models ngspice misses about one operating point in 800 whatever the
-    # bias, at isolated points, and a shunt of 1 nA per volt changes no reported figure.
+    # node. With these models ngspice misses about one operating point in 1,000 whatever
+    # the bias, at isolated points, and a shunt of 1 nA per volt changes no reported figure.
     retried = []
     text = (folder / deck).read_text()
     for number, options in enumerate(RETRIES, 1):
