@@ -204,7 +204,7 @@ Review of the bias rework
 R15 led to a new lutra_bias (report "Sizing of the bias, tail and buffer
 slices", section "The bias slice"). It was reviewed once by working start-up,
 the trim ends, the mixed pairings, one and thirty tails and the supply ramp
-through the new schematic, with the sizing study at commit 4752128. Every
+through the new schematic, with the sizing study at commit 23fd225. Every
 device of lutra_bias holds every limit at every point and trim with one and
 thirty tails, and each tail stays within 0.2 % of its single-tail current. The
 rows below are the failing cases that the review found.

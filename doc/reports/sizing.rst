@@ -9,11 +9,11 @@ device limit under one to thirty lutra_tail on VB. The tail of lutra_tail and
 of both buffers uses two diode-connected npn13G2 in series as its headroom
 element. The simulated figures below, apart from the resistances of the
 device tables, come from the decks in ``benches/sizing/`` with the real
-lutra_bias as the VB source, run on commit 4752128 from a clean folder with::
+lutra_bias as the VB source, run on commit 23fd225 from a clean folder with::
 
     PDK_ROOT=$PDK_ROOT benches/sizing/run.py --out sizing_runs
 
-That command makes 9,830 ngspice runs of one thread each, 3 min 14 s of wall
+That command makes 9,830 ngspice runs of one thread each, 2 min 59 s of wall
 time on 8 cores, and you can repeat it the same way.
 
 The runner writes one run folder per deck, corner, point, trim and logic
