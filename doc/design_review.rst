@@ -234,8 +234,8 @@ rows below are the failing cases that the review found.
      - While VCC ramps, QD's collector follows VR before VB reaches one Vbe,
        and QA's Vce grows while the loop takes over. QD reaches Vce 1.46 V at
        VCC 1.61 V with about 7 uA, and QA 1.59 V at VCC 2.5 V to 2.7 V, above
-       the 1.40 V DC limit for a fraction of the 1 us ramp. The former
-       circuit reached 1.99 V on QD and 1.76 V on QA.
+       the 1.40 V DC limit while the supply ramps. The former circuit
+       reached 1.99 V on QD and 1.76 V on QA.
      - low
      - None in the circuit. The DC limits hold at every operating point, and
        no ramp peak reaches the 1.6 V target BVCEO. The start-up study
