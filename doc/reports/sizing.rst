@@ -296,7 +296,7 @@ of ``tests/test_sizing.py`` computes the reference from the kit's sheet and
 end resistances and from Vbe = 0.845 V at 0.5 mA, moved along the diode law:
 
 * VB = 0.845 V + 0.5 mA x 398.9 ohm = 1.045 V.
-* QH carries VB/RVB = 0.20 mA, so G = VB + 0.822 V = 1.866 V.
+* QH carries VB/RVB = 0.20 mA, so G = VB + 0.821 V = 1.866 V.
 * I(QA) = (3.6 V - G) / 41.34 kohm = 41.9 uA, so Vbe(QA) = 0.781 V.
 * I(QD) = 0.781 V / 1665.2 ohm + 41.9 uA = 0.511 mA.
 
