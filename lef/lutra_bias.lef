@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO lutra_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 66.240 BY 50.400 ;
+  SIZE 91.200 BY 50.400 ;
   SYMMETRY X Y ;
   PIN IREF
     DIRECTION INOUT ;
@@ -20,7 +20,7 @@ MACRO lutra_bias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 66.240 6.240 ;
+        RECT 0.000 5.280 91.200 6.240 ;
     END
   END VB
   PIN VCC
@@ -29,7 +29,7 @@ MACRO lutra_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 66.240 50.400 ;
+        RECT 0.000 46.560 91.200 50.400 ;
     END
   END VCC
   PIN VEE
@@ -38,16 +38,16 @@ MACRO lutra_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 66.240 3.840 ;
+        RECT 0.000 0.000 91.200 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 66.240 50.400 ;
+      RECT 0.000 0.000 91.200 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 66.240 50.400 ;
+      RECT 0.000 0.000 91.200 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 64.800 46.320 ;
+      RECT 1.440 6.480 89.760 46.320 ;
   END
 END lutra_bias
 

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO lutra_bias_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 198.720 BY 50.400 ;
+  SIZE 273.600 BY 50.400 ;
   SYMMETRY X Y ;
   PIN IREF1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 197.280 32.720 198.720 33.520 ;
+        RECT 272.160 32.720 273.600 33.520 ;
     END
   END IREF1
   PIN VB
@@ -20,7 +20,7 @@ MACRO lutra_bias_array
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 198.720 6.240 ;
+        RECT 0.000 5.280 273.600 6.240 ;
     END
   END VB
   PIN VCC
@@ -29,7 +29,7 @@ MACRO lutra_bias_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 198.720 50.400 ;
+        RECT 0.000 46.560 273.600 50.400 ;
     END
   END VCC
   PIN VEE
@@ -38,16 +38,16 @@ MACRO lutra_bias_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 198.720 3.840 ;
+        RECT 0.000 0.000 273.600 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 198.720 50.400 ;
+      RECT 0.000 0.000 273.600 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 198.720 50.400 ;
+      RECT 0.000 0.000 273.600 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 197.280 46.320 ;
+      RECT 1.440 6.480 272.160 46.320 ;
   END
 END lutra_bias_array
 
