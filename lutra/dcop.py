@@ -23,6 +23,11 @@ RANGE = ((0, 3.42), (0, 3.78), (85, 3.42), (85, 3.78))
 MIXED = (("hbt_wcs", "res_bcs", 0, 3.42), ("hbt_bcs", "res_wcs", 85, 3.78))
 SECTIONS = ("typ", "wcs", "bcs")
 BVCEO_TARGET_V = 1.6
+# Newton settings of each try: an operating point that ngspice misses at one is tried at the next,
+# the last with a 1 Gohm shunt on every node (nanoamperes against the microamperes of the
+# smallest base current); anything but a missed convergence fails at once
+SOLVES = ("itl1=300", "itl1=1000", "itl1=1000 rshunt=1e9")
+MISSED = re.compile(r"timestep too small|no convergence|could not be simulated|op failed|iteration limit", re.I)
 FIGURES = ("vce_max_v", "vbc_max_v", "vbc_min_v", "ic_nx_max_ma", "bvceo_margin_v")
 UNITS = {"vce_max_v": "V", "vbc_max_v": "V", "vbc_min_v": "V", "ic_nx_max_ma": "mA", "bvceo_margin_v": "V"}
 
@@ -356,12 +361,12 @@ def probes_of(devices):
     return nodes + [device.current_probe for device in devices]
 
 
-def deck_text(setup, run, levels):
+def deck_text(setup, run, levels, options=SOLVES[0]):
     lines = [f"* dcop {setup.cell} at {run.label}",
              ".include header.spice"]
     lines += [f".include {path}" for path in setup.includes]
     lines += ["* more Newton steps than the default, as in the sizing study",
-              ".options itl1=300", "",
+              f".options {options}", "",
               "VCC vcc 0 {vdd}",
               f"ITRIM 0 iref {run.trim_pct / 100 * REFERENCE_A:.6e}"]
     if setup.fixture_ports is not None:
@@ -595,25 +600,32 @@ def run_one(setup, run, state):
     shutil.copy(setup.spiceinit, folder / ".spiceinit")
     (folder / "header.spice").write_text(rewrite_header(setup.header, run.point))
     levels = drive_levels(state, run.point.vdd, setup.params)
-    (folder / "dcop.cir").write_text(deck_text(setup, run, levels))
-
     env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        process = subprocess.run(["ngspice", "-b", "dcop.cir"], cwd=folder, env=env,
-                                 capture_output=True, text=True)
-    except OSError as error:
-        raise DcopError(f"can't start ngspice: {error.strerror}") from None
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    first_error = next((line.strip() for line in log.splitlines() if re.match(r"^\s*error", line, re.I)), None)
-    if process.returncode != 0 or first_error:
-        raise DcopError(f"ngspice failed at {run.label} (exit {process.returncode}"
-                        f"{', ' + first_error if first_error else ''}); see {folder / 'ngspice.log'}")
+
+    # try the Newton settings in turn while ngspice only misses the operating point
+    for attempt, options in enumerate(SOLVES):
+        (folder / "dcop.cir").write_text(deck_text(setup, run, levels, options))
+        try:
+            process = subprocess.run(["ngspice", "-b", "dcop.cir"], cwd=folder, env=env,
+                                     capture_output=True, text=True)
+        except OSError as error:
+            raise DcopError(f"can't start ngspice: {error.strerror}") from None
+        log = process.stdout + process.stderr
+        (folder / "ngspice.log").write_text(log)
+        first_error = next((line.strip() for line in log.splitlines() if re.match(r"^\s*error", line, re.I)), None)
+        if process.returncode == 0 and not first_error:
+            break
+        if not MISSED.search(log) or attempt == len(SOLVES) - 1:
+            raise DcopError(f"ngspice failed at {run.label} (exit {process.returncode}"
+                            f"{', ' + first_error if first_error else ''}"
+                            f"{', also with ' + options.replace('=', ' ') if attempt else ''}); "
+                            f"see {folder / 'ngspice.log'}")
     try:
         values = read_op(process.stdout, setup.probes)
     except DcopError as error:
         raise DcopError(f"{error} at {run.label}; see {folder / 'ngspice.log'}") from None
-    return device_records(values, setup.devices, run)
+    records = device_records(values, setup.devices, run)
+    return records, (options if attempt else None)
 
 
 def plan(points, trims, states):
@@ -629,17 +641,22 @@ def measure(setup, points, trims, states, jobs):
 
     def work(run):
         try:
-            return run_one(setup, run, states[run.state]), None
+            records, retried = run_one(setup, run, states[run.state])
+            return records, retried, None
         except DcopError as error:
-            return None, str(error)
+            return None, None, str(error)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(work, runs))
-    failures = [error for _, error in results if error]
+    failures = [error for _, _, error in results if error]
     if failures:
         raise DcopError(f"{len(failures)} of {len(runs)} runs failed, the first: {failures[0]}")
+    for run, (_, retried, _) in zip(runs, results):
+        if retried:
+            # no equals sign, so that signoff reads no figure from the line
+            print(f"dcop {setup.cell}: {run.label} converged only with {retried.replace('=', ' ')}", flush=True)
     print(f"dcop {setup.cell}: all {len(runs)} runs done", flush=True)
-    return worst_of([record for records, _ in results for record in records])
+    return worst_of([record for records, _, _ in results for record in records])
 
 
 # command line

@@ -1,6 +1,7 @@
 """DC operating-point test"""
 
 import re
+import shutil
 
 import pytest
 
@@ -308,6 +309,39 @@ def test_garbled_ngspice_line_fails(tmp_path, capsys, monkeypatch):
     stand_in.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     assert "can't read the probe line" in failed_run(run_dcop(tmp_path, capsys, "vce_139.spice"))
+
+
+def missing_ngspice(tmp_path, monkeypatch, misses):
+    """A stand-in ngspice that misses the operating point while the deck holds one of the given
+    options, and hands every other deck to the real ngspice."""
+    real = shutil.which("ngspice")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stand_in = tools / "ngspice"
+    tests = " || ".join(f"grep -q '^.options {options}$' \"$2\"" for options in misses)
+    stand_in.write_text("#!/bin/sh\n"
+                        f"if {tests}; then\n"
+                        "  echo 'Error: Transient op failed, timestep too small'\n  exit 1\nfi\n"
+                        f"exec {real} \"$@\"\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+
+
+def test_missed_operating_point_is_tried_again(tmp_path, capsys, monkeypatch):
+    print("check: a run that misses its operating point at itl1=300 converges at itl1=1000, says so, "
+          "and gives the same figure")
+    missing_ngspice(tmp_path, monkeypatch, ["itl1=300"])
+    result = run_dcop(tmp_path, capsys, "vce_139.spice")
+    assert result.status == 0
+    assert result.figures["vce_max_v"] == pytest.approx(1.39, abs=0.002)
+    assert "converged only with itl1 1000" in result.out
+
+
+def test_operating_point_missed_every_time_fails(tmp_path, capsys, monkeypatch):
+    print("check: a run that misses its operating point at every Newton setting fails with one line")
+    missing_ngspice(tmp_path, monkeypatch, list(dcop.SOLVES))
+    error = failed_run(run_dcop(tmp_path, capsys, "vce_139.spice"))
+    assert "timestep too small" in error and "also with itl1 1000 rshunt 1e9" in error
 
 
 def test_header_without_temp_fails(tmp_path, capsys):
