@@ -203,10 +203,13 @@ Findings of the signal-core review
      - lutra_bias drives up to 30 mA of tails with every device inside its
        limits at every point and trim, and each tail within 5 % of its
        single-tail value.
-     - The bias rework, with the dcop_bias and bias benches loaded by thirty
-       tails, is not done yet. Pending as ``todo:case:bias_vb_load``,
-       ``todo:case:bias_trim``, ``todo:case:bias_mixed_vbc`` and the
-       ``lutra:spec:bias_*`` rows.
+     - The reworked lutra_bias (rows R16 to R20 below). The dcop_bias and
+       bias benches load VB with thirty lutra_tail, each fed through a diode
+       as under a pair: on the extracted slice every device holds its limits
+       (worst Vce 1.121 V and forward Vbc +0.161 V on QH) at every point and
+       trim at both corners, and it starts from a supply ramp at every
+       corner and range point. The tail error between one and thirty tails is
+       at most 0.19 % in the sizing study.
 
 Review of the bias rework
 -------------------------
@@ -262,8 +265,10 @@ rows below are the failing cases that the review found.
      - The sizing runner retries a missed point with itl1=1000, then with a
        1 Gohm shunt on every node, and lists every retry. lutra.dcop needs the
        same retry before the extracted lutra_bias becomes the fixture.
-     - Runs ``newton`` and ``newton_before`` of the sizing study. The retry
-       in lutra.dcop is open.
+     - Runs ``newton`` and ``newton_before`` of the sizing study, and
+       lutra.dcop, which tries a missed operating point again with
+       itl1=1000 and then with a 1 Gohm shunt on every node, names each
+       such run, and fails when all three miss (tests/test_dcop.py).
    * - R19
      - The fault patch ``bias_ratio_doubled.patch`` carries the former
        schematic as context, so it no longer applies to cells/lutra_bias.spice
@@ -272,8 +277,8 @@ rows below are the failing cases that the review found.
        unchanged (rppd 1.0 x 1.28 um).
      - high
      - Remake the patch when lutra/slices/bias.py draws the new circuit.
-     - The two faults of signoff/lutra.toml. Open until the generator
-       change.
+     - The two faults of signoff/lutra.toml, with the patch made again on
+       the new generator and schematic.
    * - R20
      - lutra/slices/bias.py still draws the former circuit, so lvs of
        lutra_bias and lutra_bias_array fails against the new schematic, and
@@ -282,7 +287,8 @@ rows below are the failing cases that the review found.
      - Draw the parts, nets and columns of the table "What the generator
        needs" in the sizing report.
      - lvs of lutra_bias and lutra_bias_array and the dcop_bias rows in
-       signoff. Open until the generator change.
+       signoff, which pass on the new slice (91.20 um wide, 13 devices,
+       placed and routed OPTIMAL), and ``make check-layout``, clean on it.
 
 Cases from the second review
 ----------------------------

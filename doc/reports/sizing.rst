@@ -722,11 +722,14 @@ Open items
 
 * At the mixed pairings the tail and buffer cells hold the trim from -15 % to
   +10 % (QT Vce at 85 C, QT forward Vbc at 0 C).
-* lutra/slices/bias.py still draws the former lutra_bias, so lvs of
-  lutra_bias and lutra_bias_array fails until it follows the table in "What
-  the generator needs". The fault patch ``bias_ratio_doubled.patch`` carries
-  the former schematic as context and no longer applies.
-* lutra.dcop retries no missed operating point (see "Convergence").
+* lutra/slices/bias.py draws the new lutra_bias from the table in "What the
+  generator needs" (91.20 um wide), clean in drc, lvs and the layout checker;
+  on the extracted slice with thirty tails on VB, the dcop_bias bench gives
+  QH Vce 1.121 V and forward Vbc +0.161 V at worst, and the bias bench starts
+  at every corner and range point. The fault patch was made again.
+* lutra.dcop tries a missed operating point again with itl1=1000 and then with
+  a 1 Gohm shunt on every node, as the study's runner does (see
+  "Convergence").
 * lutra_bias draws 0.83 mA to 1.36 mA, up from 0.51 mA to 0.94 mA.
 * The load widths were set at zero trim. At +20 % the loads of both buffers
   carry up to 1.32 mA per 0.7 um of rsil at tt and slow and 1.46 mA at
