@@ -11,7 +11,7 @@ module lutra_buf_x1 (A, A_N, Y, Y_N, VB, VCC, VEE);
   assign Y_N = (A ^ A_N) ? ~A : 1'bx;
 
   specify
-    (A => Y) = (3.76, 5.08);
-    (A => Y_N) = (3.68, 5.04);
+    (A => Y) = (3.78, 5.07);
+    (A => Y_N) = (3.69, 5.04);
   endspecify
 endmodule

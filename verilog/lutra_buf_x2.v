@@ -11,7 +11,7 @@ module lutra_buf_x2 (A, A_N, Y, Y_N, VB, VCC, VEE);
   assign Y_N = (A ^ A_N) ? ~A : 1'bx;
 
   specify
-    (A => Y) = (2.86, 4.17);
-    (A => Y_N) = (2.84, 4.16);
+    (A => Y) = (2.88, 4.16);
+    (A => Y_N) = (2.86, 4.15);
   endspecify
 endmodule
