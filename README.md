@@ -6,7 +6,7 @@ These slices exist now:
 
 | cell | function | current at tt | signal ports |
 | --- | --- | --- | --- |
-| lutra_bias | Vbe-referenced current and its mirror, whose base line VB is driven by a beta-helper follower | 0.5 mA reference | IREF |
+| lutra_bias | Vbe-referenced current and its mirror, whose base line VB is driven by a beta-helper follower, all on a rail three diodes above VEE so that no node moves with VCC; it drives thirty tails | 0.5 mA reference | IREF |
 | lutra_tail | tail current source with rppd degeneration and two headroom diodes | 1.0 mA | T |
 | lutra_gap | empty spacer that separates slices which must not connect | none | none |
 | lutra_buf_x1 | CML buffer and inverter with rsil loads | 1.0 mA | A A_N Y Y_N |
