@@ -1,0 +1,25 @@
+* lutra_latch_e2cl transient with lutra_bias on VB
+.include point.inc
+.include netlist/lutra_bias.spice
+.include netlist/latch.spice
+
+VCC vcc 0 {vdd}
+ITRIM 0 iref 0
+XBIAS iref vb vcc 0 lutra_bias
+
+* clock at L2 and data at L0, from the runner's stimulus
+.include stimulus.inc
+XDUT d d_n clk clk_n q q_n vb vcc 0 lutra_latch_e2cl
+CQ q 0 10f
+CQN q_n 0 10f
+
+.tran 0.05p {tstop} 0 0.1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(clk) v(clk_n) v(d) v(d_n) v(q) v(q_n)
+.endc
+.end
