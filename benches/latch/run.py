@@ -613,7 +613,7 @@ def divider_run(latch, corner, header, spiceinit, out, rate_ghz, amplitude):
                 "latch.spice": wired_text(latch, latch_text(latch))}
     if rate_ghz:
         rate = rate_ghz * 1e9
-        stop = (DIVIDER_WARMUP + DIVIDER_CYCLES) / rate
+        stop = (DIVIDER_WARMUP + DIVIDER_CYCLES + 1) / rate
         step = 1 / rate / 200
     else:
         rate, stop, step = 0.0, SELF_OSCILLATION_STOP, 0.2e-12
