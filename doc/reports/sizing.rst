@@ -563,8 +563,8 @@ lutra_tail uses T in place of S, and lutra_buf_x2 uses Nx=8. Each diode
 carries 0.25 mA per Nx at tt and sits at Vce = Vbe with Vbc = 0, far inside
 every limit.
 
-The first sizing used an rsil resistor RH of 1.61 kohm (813 ohm in
-lutra_buf_x2) that dropped 1.61 V at tt. Its drop follows the tail current,
+The first sizing used an rsil resistor RH of 1.61 kohm in lutra_buf_x1
+that dropped 1.61 V at tt. Its drop follows the tail current,
 so it moves by about 0.32 V over the +/-20 % trim, against a margin of about
 0.15 V on each side. Study ``trim_x1_rh`` keeps that resistor in
 ``headroom_alt.spice`` (deck ``buf_x1_rh.cir``) and runs the two worst points
