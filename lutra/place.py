@@ -122,11 +122,13 @@ def place(spec, table, seed=1, limit=20.0):
             model.Add(x[name] + right[name] <= high[index])
 
         # parts of a row in their listed order; npn13G2 neighbours abut, because their pSD outlines
-        # may merge but must not stand closer than pSD.b apart
+        # may merge but must not stand closer than pSD.b apart, unless the second one is set apart
         for stack in spec.stacks:
             for row in stack:
                 for first, second in zip(row, row[1:]):
-                    if kind[first] == kind[second] == "npn13G2":
+                    if kind[first] == kind[second] == "npn13G2" and spec.device(second).part.apart:
+                        model.Add(x[second] + left[second] >= x[first] + right[first] + up(table["pSD_b"]))
+                    elif kind[first] == kind[second] == "npn13G2":
                         model.Add(x[second] + left[second] == x[first] + right[first])
                     else:
                         apart = up(table.gap(kind[first], kind[second]))

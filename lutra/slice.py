@@ -14,7 +14,8 @@ SUPPLIES = ("VCC", "VEE")
 class Part:
     """A device of a slice: its kind, size, terminal nets and the largest DC current through it (mA).
 
-    A part with above set stands centred over that part, as a load over its transistor.
+    A part with above set stands centred over that part, as a load over its transistor. An npn13G2
+    with apart set stands clear of its left neighbour in the row instead of abutting it.
     """
     name: str
     kind: str
@@ -23,6 +24,7 @@ class Part:
     current: float = 0.0
     mirror: bool = False
     above: str = ""
+    apart: bool = False
 
 
 @dataclass
@@ -30,7 +32,8 @@ class Slice:
     """What a generator hands to placement, routing and drawing.
 
     Each stack is a column of rows in circuit order, listed from the bottom up, and each row
-    names its parts from left to right.
+    names its parts from left to right. A port named in lanes crosses its edge at the height
+    given there instead of on the template's P or N lane.
     """
     name: str
     parts: list
@@ -44,6 +47,7 @@ class Slice:
     emitter_nets: list = field(default_factory=list)
     signal_nets: list = field(default_factory=list)
     min_width: float = 0.0
+    lanes: dict = field(default_factory=dict)
 
     def build(self, layout, table):
         """Make the kit devices of every part, with access metal sized for each terminal's current."""
@@ -124,6 +128,8 @@ class Slice:
         return None
 
     def lane_y(self, net):
+        if net in self.lanes:
+            return self.lanes[net]
         group = self.inputs if net in self.inputs else self.outputs
         return template.LANE_P if group.index(net) == 0 else template.LANE_N
 
