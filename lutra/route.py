@@ -365,7 +365,7 @@ class Router:
         return False
 
     # a pair on neighbouring tracks with equal drawn length
-    def pair_option(self, positive, negative, track, jogs=(None, None)):
+    def pair_option(self, positive, negative, track, jogs=(None, None), reverse=False):
         first = self.option(positive, track, jogs[0])
         second = self.option(negative, track + units(template.PAIR_PITCH), jogs[1])
         if first is None or second is None or self.merged_jog(first) or self.merged_jog(second):
@@ -377,15 +377,15 @@ class Router:
         short = positive if first.length[positive] < second.length[negative] else negative
         missing = abs(first.length[positive] - second.length[negative])
         if missing:
-            # Lengthen the shorter net's track at its far end, away from its lane. The stub takes
-            # the height of the track there, not of a crossing pad, and adds to the run that the
-            # end already makes past the last crossing.
+            # Lengthen the shorter net's track at its far end, away from its lane, or at its left
+            # end when reversed. The stub takes the height of the track there, not of a crossing
+            # pad, and adds to the run that the end already makes past the last crossing.
             y = joined.track[short]
             tracks = [shape for shape in joined.shapes if shape[0] == "Metal3" and shape[1] == short
                       and shape[3] + shape[5] == 2 * y and shape[2] != 0 and shape[4] != self.width]
             if not tracks:
                 return None
-            toward_left = self.spec.lane_edge(short) == "right"
+            toward_left = (self.spec.lane_edge(short) == "right") != reverse
             ends = joined.ends[short]
             if toward_left:
                 edge = min(shape[2] for shape in tracks)
@@ -435,6 +435,11 @@ def route(spec, table, width, origins, seed=1, limit=20.0):
         else:
             jogs = [(None, None)]
         options = [router.pair_option(positive, negative, track, pair) for track in heights for pair in jogs]
+
+        # a pair with no lane whose stub finds no room at its right end may take it at the left end
+        if positive not in router.lanes:
+            options = [option or router.pair_option(positive, negative, track, reverse=True)
+                       for option, track in zip(options, heights)]
         groups.append([option for option in options
                        if option and router.legal(option) and not router.inner_clash(option)])
 

@@ -5,6 +5,7 @@ import pytest
 
 from lutra import rules, template
 from lutra.place import place
+from lutra.route import Router
 from lutra.slice import Part, Slice
 from lutra.solve import SolverError
 
@@ -89,3 +90,38 @@ def test_lane_given_per_port():
     print(f"  {heights}")
     assert heights == {"A": template.LANE_P, "A_N": template.LANE_N, "B": 21.6, "B_N": 23.04,
                        "Y": template.LANE_P, "Y_N": template.LANE_N}
+
+
+# stubs of a pair with no lane
+def follower_pair(table):
+    """A pair whose bases hang from followers at the right edge, with hand-set origins."""
+    parts = [
+        Part("Q1", "npn13G2", {"Nx": 1}, {"B": "MF", "C": "Y_N", "E": "S"}, 1.0),
+        Part("Q2", "npn13G2", {"Nx": 1}, {"B": "MF_N", "C": "Y", "E": "S"}, 1.0, mirror=True),
+        Part("QF1", "npn13G2", {"Nx": 2}, {"B": "A", "C": "VCC", "E": "MF"}, 1.0),
+        Part("QF2", "npn13G2", {"Nx": 2}, {"B": "A_N", "C": "VCC", "E": "MF_N"}, 1.0, mirror=True),
+    ]
+    spec = Slice("lutra_followed", parts, [[["Q1", "Q2"]], [["QF1", "QF2"]]], pairs=[("MF", "MF_N")],
+                 mirrored=[("Q1", "Q2"), ("QF1", "QF2")])
+    spec.build(db.Layout(), table)
+    origins = {"Q1": (6.0, 20.0), "Q2": (12.7, 20.0), "QF1": (33.0, 30.0), "QF2": (43.4, 30.0)}
+    return Router(spec, table, 49.92, origins)
+
+
+def test_stub_at_left_end(table):
+    print("check: a pair with no lane whose stub can't fit at its right end takes it at its left end")
+    router = follower_pair(table)
+    reversed_tracks = 0
+    for track in router.tracks("MF"):
+        forward = router.pair_option("MF", "MF_N", track)
+        backward = router.pair_option("MF", "MF_N", track, reverse=True)
+        assert backward is not None
+        short = min(backward.nets, key=lambda net: backward.length[net] - backward.stub[net])
+        stub = backward.shapes[-1]
+        leftmost = min(point.x for point in router.terminals[short])
+        assert backward.length["MF"] == backward.length["MF_N"]
+        assert stub[1] == short and stub[4] <= leftmost
+        if forward is None:
+            reversed_tracks += 1
+    print(f"  {reversed_tracks} of {len(router.tracks('MF'))} tracks need the stub at the left end")
+    assert reversed_tracks > 0
