@@ -3,10 +3,12 @@
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from lutra import rules, template
 from lutra.place import place
 from lutra.route import Router
 from lutra.slice import Part, Slice
+from lutra.slices import SLICES, latch
 from lutra.solve import SolverError
 
 WIDE_LOAD = {"w": 1.05, "l": 6.37, "strips": 4}
@@ -125,3 +127,160 @@ def test_stub_at_left_end(table):
             reversed_tracks += 1
     print(f"  {reversed_tracks} of {len(router.tracks('MF'))} tracks need the stub at the left end")
     assert reversed_tracks > 0
+
+
+# generators against their schematics
+LATCHES = ["lutra_latch_ecl", "lutra_latch_e2cl"]
+TERMINALS = {"npn13G2": ("C", "B", "E"), "rsil": ("PLUS", "MINUS"), "rppd": ("PLUS", "MINUS")}
+
+
+def schematic_devices(name):
+    """Devices of a hand-written schematic as {name: (kind, nets by terminal, parameters)}."""
+    devices = {}
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or words[0].upper() == "X":
+            continue
+        values = {key: value for key, value in (word.split("=") for word in words if "=" in word)}
+        nodes = [word for word in words[1:] if "=" not in word]
+        kind = nodes[-1]
+        devices[words[0][1:]] = (kind, dict(zip(TERMINALS[kind], nodes)), values)
+    return devices
+
+
+def as_schematic(part):
+    """A generator part as the schematic lists it: a folded load becomes its series strips."""
+    if part.kind == "npn13G2":
+        return {part.name: (part.kind, {key: part.pins[key] for key in ("C", "B", "E")},
+                            {"Nx": str(part.size["Nx"])})}
+    size = {"w": f"{part.size['w']:g}u", "l": f"{part.size['l']:g}u"}
+    strips = part.size.get("strips", 1)
+    if strips == 1:
+        return {part.name: (part.kind, dict(part.pins), size)}
+    ends = [part.pins["PLUS"]] + [f"{part.name}_{index}" for index in range(1, strips)] + [part.pins["MINUS"]]
+    return {f"{part.name}{chr(ord('A') + index)}": (part.kind, {"PLUS": ends[index], "MINUS": ends[index + 1]}, size)
+            for index in range(strips)}
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_parts_match_schematic(name):
+    print(f"check: the parts of {name} are the devices, sizes and nets of its schematic")
+    drawn = {}
+    for part in SLICES[name]().parts:
+        drawn.update(as_schematic(part))
+    wanted = schematic_devices(name)
+    print(f"  {len(drawn)} devices from the generator, {len(wanted)} in the schematic")
+    assert sorted(drawn) == sorted(wanted)
+    for device, value in wanted.items():
+        assert drawn[device] == value, device
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_ports_match_schematic(name):
+    print(f"check: the ports of {name} are those of its schematic, in order")
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    header = next(line.split() for line in text.splitlines() if line.lower().startswith(".subckt"))
+    assert tuple(header[2:]) == SLICES[name]().ports
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_net_classes(name):
+    print(f"check: {name} weighs its ports and inner signal nets 100 and its common-emitter nodes 10")
+    spec = SLICES[name]()
+    inner = ["X", "X_N", "DF", "DF_N", "QF", "QF_N"] if name.endswith("e2cl") else []
+    for net in ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N"] + inner:
+        assert spec.weight(net) == 100, net
+    for net in ("SD", "SS", "SC"):
+        assert spec.weight(net) == 10, net
+    nets = {net for part in spec.parts for net in part.pins.values()}
+    others = nets - set(spec.signal_nets) - {"SD", "SS", "SC"}
+    print(f"  weight 1: {', '.join(sorted(others))}")
+    assert all(spec.weight(net) == 1 for net in others)
+
+
+# latch core
+def test_core_prefixed():
+    print("check: a prefixed core renames its parts and inner nets and joins its ports to the nets given")
+    plain = latch.core("e2cl")
+    master = latch.core("e2cl", "M", {"D": "DIN", "Q": "QM", "Q_N": "QM_N"})
+    assert [part.name for part in master.parts] == ["M" + part.name for part in plain.parts]
+    for part, original in zip(master.parts, plain.parts):
+        for terminal, net in original.pins.items():
+            expected = {"D": "DIN", "Q": "QM", "Q_N": "QM_N"}.get(net, net)
+            if net not in latch.PORTS and net not in ("VB", "VCC", "VEE"):
+                expected = "M" + net
+            assert part.pins[terminal] == expected, f"{part.name}.{terminal}"
+        assert part.above == ("M" + original.above if original.above else "")
+    assert master.stacks == [[["M" + name for name in row] for row in stack] for stack in plain.stacks]
+    assert master.mirrored == [("M" + first, "M" + second) for first, second in plain.mirrored]
+    assert ("QM", "QM_N") in master.pairs and ("MX", "MX_N") in master.pairs
+    assert master.emitter_nets == ["MSD", "MSS", "MSC"]
+    print(f"  {len(master.parts)} parts, signal nets {', '.join(master.signal_nets)}")
+
+
+@pytest.mark.parametrize("style, nets", [("cml", None), ("ECL", None), ("ecl", {"DATA": "D"})])
+def test_core_refuses_garbled_request(style, nets):
+    print(f"check: a core of style {style!r} with nets {nets} stops with one line")
+    with pytest.raises(ValueError) as caught:
+        latch.core(style, "", nets)
+    print(f"  stopped with: {caught.value}")
+    assert "\n" not in str(caught.value)
+
+
+# drawn latches
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_built(name, built):
+    print(f"check: {name} places and routes, every pair of nets with equal length, N one pitch above P")
+    assert built.status == 0
+    report = built.generated[name][-1]
+    print(f"  {report['width_um']} um wide, {report['area_um2']} um2")
+    for positive, negative in report["pairs"]:
+        first, second = report["nets"][positive], report["nets"][negative]
+        print(f"  {positive}/{negative}: {first['length_um']} um on {first['track']}, "
+              f"{second['length_um']} um on {second['track']}")
+        assert first["length_um"] == pytest.approx(second["length_um"], abs=1e-6)
+        assert second["track"] - first["track"] == pytest.approx(template.PAIR_PITCH, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_mirrored_parts(name, built):
+    print(f"check: every mirrored pair of {name} stands at one height, mirror images about one axis per stack")
+    _, _, _, _, spec, _ = built.generated[name]
+    _, origins = built.placed[name]
+    axes = {}
+    for first, second in spec.mirrored:
+        one, other = spec.device(first), spec.device(second)
+        assert one.mirror != other.mirror
+        assert origins[first][1] == pytest.approx(origins[second][1], abs=1e-9)
+        left, right = spec.box(one).moved(*origins[first]), spec.box(other).moved(*origins[second])
+        axis = (left.left + right.right) / 2
+        assert (left.right + right.left) / 2 == pytest.approx(axis, abs=1e-9)
+        stack = next(index for index, rows in enumerate(spec.stacks) if any(first in row for row in rows))
+        axes.setdefault(stack, set()).add(round(axis, 4))
+    print(f"  axes by stack: {axes}")
+    assert all(len(found) == 1 for found in axes.values())
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_loads_over_their_transistor(name, built):
+    print(f"check: each load of {name} stands centred over its own transistor")
+    _, _, _, _, spec, _ = built.generated[name]
+    _, origins = built.placed[name]
+    for load in (device for device in spec.devices if device.part.above):
+        under = spec.device(load.part.above)
+        top, bottom = spec.box(load).moved(*origins[load.name]), spec.box(under).moved(*origins[under.name])
+        assert load.pins["MINUS"] == under.pins["C"]
+        assert top.center().x == pytest.approx(bottom.center().x, abs=template.GRID)
+        assert top.bottom >= bottom.top - 1e-9
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_lanes(name, built):
+    print(f"check: {name} takes D and CLK on their own lanes at the left edge and gives Q on the template's lanes")
+    _, _, width, pins, spec, _ = built.generated[name]
+    for net in spec.inputs + spec.outputs:
+        left, bottom, right, top = pins[net][0]
+        print(f"  {net}: {left:.2f} to {right:.2f} um at {(bottom + top) / 2:.2f} um")
+        assert (bottom + top) / 2 == pytest.approx(spec.lane_y(net), abs=1e-6)
+        assert left == 0 if net in spec.inputs else right == pytest.approx(width)
+    assert (spec.lane_y("Q"), spec.lane_y("Q_N")) == (template.LANE_P, template.LANE_N)

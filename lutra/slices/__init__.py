@@ -1,6 +1,6 @@
 """Slice generators"""
 
-from . import bias, buf, ef, gap, tail
+from . import bias, buf, ef, gap, latch, tail
 
 SLICES = {
     "lutra_bias": bias.lutra_bias,
@@ -10,4 +10,6 @@ SLICES = {
     "lutra_buf_x2": buf.lutra_buf_x2,
     "lutra_ef1": ef.lutra_ef1,
     "lutra_ef2": ef.lutra_ef2,
+    "lutra_latch_ecl": latch.lutra_latch_ecl,
+    "lutra_latch_e2cl": latch.lutra_latch_e2cl,
 }
