@@ -1,5 +1,9 @@
 """Latch slice tests"""
 
+import shutil
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -284,3 +288,41 @@ def test_latch_lanes(name, built):
         assert (bottom + top) / 2 == pytest.approx(spec.lane_y(net), abs=1e-6)
         assert left == 0 if net in spec.inputs else right == pytest.approx(width)
     assert (spec.lane_y("Q"), spec.lane_y("Q_N")) == (template.LANE_P, template.LANE_N)
+
+
+# planted faults
+SWAPS = {"latch_inputs_swapped_layout": False, "latch_inputs_swapped_schematic": True}
+
+
+@pytest.mark.parametrize("fault, in_schematic", SWAPS.items())
+def test_swap_fault_patch(fault, in_schematic, tmp_path):
+    print(f"check: {fault}.patch applies to a copy and swaps data and clock of lutra_latch_ecl alone")
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    for folder in ("lutra", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+
+    # read the patched generator in a process of its own
+    script = ("from lutra.slices import SLICES\n"
+              "for name in ('lutra_latch_ecl', 'lutra_latch_e2cl'):\n"
+              "    spec = SLICES[name]()\n"
+              "    pins = {part.name: part.pins['B'] for part in spec.parts if part.kind == 'npn13G2'}\n"
+              "    print(name, pins['QD1'], pins['QD2'], pins['QC1'], pins['QC2'], spec.lanes['D'], spec.lanes['CLK'])\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, check=True)
+    print("  " + done.stdout.strip().replace("\n", "\n  "))
+    lines = dict(line.split(" ", 1) for line in done.stdout.strip().splitlines())
+    clean = {name: SLICES[name]() for name in lines}
+    assert lines["lutra_latch_ecl"].split()[:4] == ["CLK", "CLK_N", "D", "D_N"]
+    assert lines["lutra_latch_ecl"].split()[4:] == [str(clean["lutra_latch_ecl"].lanes[port]) for port in ("CLK", "D")]
+    e2cl = clean["lutra_latch_e2cl"]
+    pins = {part.name: part.pins["B"] for part in e2cl.parts if part.kind == "npn13G2"}
+    assert lines["lutra_latch_e2cl"].split() == [pins["QD1"], pins["QD2"], pins["QC1"], pins["QC2"],
+                                                 str(e2cl.lanes["D"]), str(e2cl.lanes["CLK"])]
+
+    # the schematic follows only in the second fault
+    patched = (tmp_path / "cells" / "lutra_latch_ecl.spice").read_text()
+    clean_text = (ROOT / "cells" / "lutra_latch_ecl.spice").read_text()
+    assert (patched != clean_text) == in_schematic
+    if in_schematic:
+        assert "XQD1 Q_N CLK SD" in patched and "XQC1 SD D SC" in patched
