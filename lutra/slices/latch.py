@@ -114,18 +114,21 @@ def core(style, prefix="", nets=None):
     pairs = [("D", "D_N"), ("CLK", "CLK_N"), ("Q", "Q_N")]
     signal = list(PORTS)
 
-    # followers that shift data and feedback to L1, each pulled down by rppd
+    # Followers shift data and feedback to L1, each pulled down by rppd. The N follower comes
+    # first in its row: with the data followers left of the core and the feedback followers right
+    # of it, as placement sets them, the follower whose base net crosses the core's centre line
+    # (DF to QD1, QF_N to QS2) then stands next to the core, which takes about 2 fF off DF and QF.
     if e2cl:
         mirrored.append(("QK1", "QK2"))
         for group, base_p, base_n, out_p, out_n in (("D", "D", "D_N", "DF", "DF_N"), ("Q", "Q", "Q_N", "QF", "QF_N")):
             follower, pull = f"QF{group}", f"RF{group}"
-            parts += [npn(f"{follower}1", FOLLOWER["Nx"], "VCC", base_p, out_p, FOLLOWER_MA),
-                      npn(f"{follower}2", FOLLOWER["Nx"], "VCC", base_n, out_n, FOLLOWER_MA, mirror=True),
-                      part(f"{pull}1", "rppd", dict(PULL_L1), {"PLUS": out_p, "MINUS": "VEE"}, FOLLOWER_MA),
-                      part(f"{pull}2", "rppd", dict(PULL_L1), {"PLUS": out_n, "MINUS": "VEE"}, FOLLOWER_MA,
-                           mirror=True)]
-            stacks.append([[prefix + f"{pull}1", prefix + f"{pull}2"],
-                           [prefix + f"{follower}1", prefix + f"{follower}2"]])
+            parts += [npn(f"{follower}1", FOLLOWER["Nx"], "VCC", base_p, out_p, FOLLOWER_MA, mirror=True),
+                      npn(f"{follower}2", FOLLOWER["Nx"], "VCC", base_n, out_n, FOLLOWER_MA),
+                      part(f"{pull}1", "rppd", dict(PULL_L1), {"PLUS": out_p, "MINUS": "VEE"}, FOLLOWER_MA,
+                           mirror=True),
+                      part(f"{pull}2", "rppd", dict(PULL_L1), {"PLUS": out_n, "MINUS": "VEE"}, FOLLOWER_MA)]
+            stacks.append([[prefix + f"{pull}2", prefix + f"{pull}1"],
+                           [prefix + f"{follower}2", prefix + f"{follower}1"]])
             mirrored += [(f"{follower}1", f"{follower}2"), (f"{pull}1", f"{pull}2")]
         pairs += [("DF", "DF_N"), ("QF", "QF_N"), ("X", "X_N")]
         signal += ["X", "X_N", "DF", "DF_N", "QF", "QF_N"]
