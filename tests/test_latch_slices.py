@@ -9,6 +9,8 @@ import pytest
 
 from conftest import ROOT
 from lutra import rules, template
+from lutra.check import kit
+from lutra.check.run import check_slice
 from lutra.place import place
 from lutra.route import Router
 from lutra.slice import Part, Slice
@@ -326,3 +328,56 @@ def test_swap_fault_patch(fault, in_schematic, tmp_path):
     assert (patched != clean_text) == in_schematic
     if in_schematic:
         assert "XQD1 Q_N CLK SD" in patched and "XQC1 SD D SC" in patched
+
+
+# mirror-symmetry fault in a cell where the constraint binds
+@pytest.fixture(scope="module")
+def symmetry_fault_builds(tmp_path_factory):
+    """The two latches built from this checkout and from a copy with the symmetry fault applied."""
+    top = tmp_path_factory.mktemp("symmetry")
+    copy = top / "copy"
+    shutil.copytree(ROOT / "lutra", copy / "lutra", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "mirror_symmetry_dropped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    print(f"\nbuilding the latches with and without {patch.name}")
+    runs = [subprocess.Popen([sys.executable, "-m", "lutra.build", *LATCHES, "--out", str(out)], cwd=cwd,
+                             stdout=subprocess.DEVNULL)
+            for cwd, out in ((ROOT, top / "clean"), (copy, top / "patched"))]
+    assert all(process.wait() == 0 for process in runs)
+    return top / "clean", top / "patched"
+
+
+def gds_difference(first, second):
+    """Area in um2 where two layouts differ, over every layer of the first."""
+    one, other = db.Layout(), db.Layout()
+    one.read(str(first))
+    other.read(str(second))
+    area = 0
+    for index in one.layer_indexes():
+        match = other.find_layer(one.get_info(index))
+        theirs = db.Region(other.top_cell().begin_shapes_rec(match)) if match is not None else db.Region()
+        area += (db.Region(one.top_cell().begin_shapes_rec(index)) ^ theirs).area()
+    return area * one.dbu ** 2
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_symmetry_fault_moves_latch(symmetry_fault_builds, name):
+    print(f"check: without the mirror-symmetry constraint, {name} is drawn differently")
+    clean, patched = symmetry_fault_builds
+    area = gds_difference(clean / "gds" / f"{name}.gds", patched / "gds" / f"{name}.gds")
+    print(f"  {area:.3f} um2 differ")
+    assert area > 0
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_symmetry_fault_caught_in_latch(symmetry_fault_builds, name):
+    print(f"check: the layout checker reports symmetry on {name} built without the constraint, and not on the clean one")
+    clean, patched = symmetry_fault_builds
+    table, figures = rules.load(), kit.load()
+    found = {}
+    for label, folder in (("clean", clean), ("patched", patched)):
+        findings, line = check_slice(name, folder / "gds" / f"{name}.gds", folder / "nets" / f"{name}.json",
+                                     table, figures)
+        print(f"  {label}: {line}")
+        found[label] = [finding for finding in findings if finding.check == "symmetry"]
+    assert not found["clean"] and found["patched"]
