@@ -167,8 +167,10 @@ Findings of the signal-core review
        the axis of their pair, which ``make check-layout`` reports as a
        symmetry finding (tolerance 0.001 um, one grid step moves an axis by
        0.0025 um). The ``[[fault]]`` mirror_symmetry_dropped of
-       signoff/lutra.toml runs it. The catch rests on that one half-step, so
-       the latches, where the constraint binds, should catch it by more.
+       signoff/lutra.toml runs it. In the latches, where the constraint
+       binds, the patched layouts leave the loads' axis 5.09 um
+       (lutra_latch_ecl) and 11.22 um (lutra_latch_e2cl) off the clock
+       pair's, and the checker reports both (tests/test_latch_slices.py).
    * - R13
      - With 6 fF of wiring per node the ring runs at 1.34 to 1.52 times the
        schematic ring, depending on how much of the wiring is P-to-N
@@ -190,11 +192,11 @@ Findings of the signal-core review
      - A slot floorplan, in which the solver orders stack columns and sets
        their x in one dimension, and a divider that reuses one solved latch
        core twice.
-     - lutra/place.py places every slice on slots, and every solver run of
-       the five slices ends OPTIMAL. The latch and divider cores are not
-       drawn yet. The solve time and status of the largest slice are given
-       in each closing note. Pending as ``todo:lutra_div2_ecl`` and
-       ``todo:lutra_div2_e2cl``.
+     - lutra/place.py places every slice on slots, and every solver run
+       ends OPTIMAL. The latches are generated from one latch core that a
+       divider can place twice; lutra_latch_e2cl (26 devices) places OPTIMAL
+       in 0.56 deterministic units and routes OPTIMAL. The dividers are
+       pending as ``todo:lutra_div2_ecl`` and ``todo:lutra_div2_e2cl``.
    * - R15
      - With thirty lutra_tail on VB, QA of lutra_bias saturates, QH reaches
        Vce 2.87 V and forward Vbc +0.91 V, and a tail current moves by up to
