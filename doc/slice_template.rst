@@ -51,7 +51,11 @@ x. Its objective is the estimated capacitance of every net, weighted by class
 that the slice width.
 
 Rows stand on each other from the bottom of the device zone. Two npn13G2
-abut, because their pSD outlines merge. A resistor keeps a gap from any
+abut, because their pSD outlines merge, unless the generator sets a part
+apart: it then stands at least pSD.b clear of its left neighbour. The latches
+set one data-pair or cascode transistor apart, because their 1.05 um load
+strips, folded four times with their end plates, are wider than two abutting
+Nx = 1 columns. A resistor keeps a gap from any
 other device and from the ring, taken from the kit's rules (EXTB.b, EXTB.c
 and pSD.b, and Sal.b between two rppd). The same gap separates the strips of
 a folded resistor and the slots.
@@ -208,6 +212,14 @@ uses the N lane at 34.56. These heights lie just above the collectors of a
 pair in the fourth row of a stack, as in a buffer, so that the outputs run
 on their lanes from the collectors to the edge and only the inputs jog down
 to their bases.
+
+A slice with two input pairs, such as a latch with its data and clock, gives
+each pair its own lane heights, one pair pitch apart, so that neither pair's
+jogs and stubs must pass the other's tracks. The latches take D at 28.56 and
+30.00 with CLK at 21.60 and 23.04 (lutra_latch_ecl), or D at 21.60 and 23.04
+with CLK at 14.40 and 15.84 (lutra_latch_e2cl), and keep Q and Q_N on the
+template's output lanes. A slice that abuts a latch's inputs must use the
+same heights.
 
 A port net runs on its lane from the side edge to its jog. There a Metal2
 column, with a Via2 array at each end, takes it to the net's own track. The
