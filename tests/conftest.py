@@ -1,10 +1,13 @@
 """Shared test fixtures"""
 
 import json
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,3 +87,29 @@ def stops(kind, call):
 def single_line(text):
     """True for a message that holds exactly one non-empty line."""
     return len(text.strip().splitlines()) == 1 and text.strip() != ""
+
+
+def patched_builds(top, patch, cells):
+    """Build cells from this checkout and from a copy of lutra/ with a fault patch applied, side by side."""
+    copy = top / "copy"
+    shutil.copytree(ROOT / "lutra", copy / "lutra", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    print(f"\nbuilding {', '.join(cells)} with and without {patch.name}")
+    runs = [subprocess.Popen([sys.executable, "-m", "lutra.build", *cells, "--out", str(out)], cwd=cwd,
+                             stdout=subprocess.DEVNULL)
+            for cwd, out in ((ROOT, top / "clean"), (copy, top / "patched"))]
+    assert all(process.wait() == 0 for process in runs)
+    return top / "clean", top / "patched"
+
+
+def xor_area(first, second):
+    """Area in um2 where two layouts differ, over every layer of the first."""
+    one, other = db.Layout(), db.Layout()
+    one.read(str(first))
+    other.read(str(second))
+    area = 0
+    for index in one.layer_indexes():
+        match = other.find_layer(one.get_info(index))
+        theirs = db.Region(other.top_cell().begin_shapes_rec(match)) if match is not None else db.Region()
+        area += (db.Region(one.top_cell().begin_shapes_rec(index)) ^ theirs).area()
+    return area * one.dbu ** 2

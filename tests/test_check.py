@@ -1,17 +1,13 @@
 """Layout checker tests"""
 
 import json
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_builds, xor_area
 from lutra import rules, template
 from lutra.check import CheckError, check_slice, kit
 from lutra.check.__main__ import main
@@ -632,28 +628,7 @@ def test_untraceable_net_fails(tmp_path, table, figures):
 @pytest.fixture(scope="module")
 def fault_builds(tmp_path_factory):
     """The two buffers built from this checkout and from a copy with the fault patch applied."""
-    top = tmp_path_factory.mktemp("fault")
-    copy = top / "copy"
-    shutil.copytree(ROOT / "lutra", copy / "lutra", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
-    print(f"\nbuilding the buffers with and without {FAULT.name}")
-    runs = [subprocess.Popen([sys.executable, "-m", "lutra.build", "lutra_buf_x1", "lutra_buf_x2",
-                              "--out", str(out)], cwd=cwd, env=dict(os.environ), stdout=subprocess.DEVNULL)
-            for cwd, out in ((ROOT, top / "clean"), (copy, top / "patched"))]
-    assert all(process.wait() == 0 for process in runs)
-    return top / "clean", top / "patched"
-
-
-def xor_area(first, second):
-    one, other = db.Layout(), db.Layout()
-    one.read(str(first))
-    other.read(str(second))
-    area = 0
-    for index in one.layer_indexes():
-        match = other.find_layer(one.get_info(index))
-        theirs = db.Region(other.top_cell().begin_shapes_rec(match)) if match is not None else db.Region()
-        area += (db.Region(one.top_cell().begin_shapes_rec(index)) ^ theirs).area()
-    return area * one.dbu ** 2
+    return patched_builds(tmp_path_factory.mktemp("fault"), FAULT, ["lutra_buf_x1", "lutra_buf_x2"])
 
 
 @pytest.mark.parametrize("name", ["lutra_buf_x1", "lutra_buf_x2"])

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_builds, xor_area
 from lutra import rules, template
 from lutra.check import kit
 from lutra.check.run import check_slice
@@ -334,37 +334,15 @@ def test_swap_fault_patch(fault, in_schematic, tmp_path):
 @pytest.fixture(scope="module")
 def symmetry_fault_builds(tmp_path_factory):
     """The two latches built from this checkout and from a copy with the symmetry fault applied."""
-    top = tmp_path_factory.mktemp("symmetry")
-    copy = top / "copy"
-    shutil.copytree(ROOT / "lutra", copy / "lutra", ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / "mirror_symmetry_dropped.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    print(f"\nbuilding the latches with and without {patch.name}")
-    runs = [subprocess.Popen([sys.executable, "-m", "lutra.build", *LATCHES, "--out", str(out)], cwd=cwd,
-                             stdout=subprocess.DEVNULL)
-            for cwd, out in ((ROOT, top / "clean"), (copy, top / "patched"))]
-    assert all(process.wait() == 0 for process in runs)
-    return top / "clean", top / "patched"
-
-
-def gds_difference(first, second):
-    """Area in um2 where two layouts differ, over every layer of the first."""
-    one, other = db.Layout(), db.Layout()
-    one.read(str(first))
-    other.read(str(second))
-    area = 0
-    for index in one.layer_indexes():
-        match = other.find_layer(one.get_info(index))
-        theirs = db.Region(other.top_cell().begin_shapes_rec(match)) if match is not None else db.Region()
-        area += (db.Region(one.top_cell().begin_shapes_rec(index)) ^ theirs).area()
-    return area * one.dbu ** 2
+    return patched_builds(tmp_path_factory.mktemp("symmetry"), patch, list(LATCHES))
 
 
 @pytest.mark.parametrize("name", LATCHES)
 def test_symmetry_fault_moves_latch(symmetry_fault_builds, name):
     print(f"check: without the mirror-symmetry constraint, {name} is drawn differently")
     clean, patched = symmetry_fault_builds
-    area = gds_difference(clean / "gds" / f"{name}.gds", patched / "gds" / f"{name}.gds")
+    area = xor_area(clean / "gds" / f"{name}.gds", patched / "gds" / f"{name}.gds")
     print(f"  {area:.3f} um2 differ")
     assert area > 0
 
