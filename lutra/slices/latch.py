@@ -11,24 +11,20 @@ PORTS = ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")
 CORE_MA = 1.7
 FOLLOWER_MA = 1.2
 
-# rsil loads: four series strips folded over their own column. The E2CL loads are shorter
-# because its keep-alive current adds to the tail's in the on branch.
+# rsil loads: four series strips folded over their own column
 LOAD = {"w": 1.05, "l": 6.37, "strips": 4}
-E2CL_LOAD = {"w": 1.05, "l": 5.45, "strips": 4}
-
-# Keep about 0.1 mA in the E2CL data pair and storage pair while the clock has switched them off,
-# so that their emitters stay near the on level. Without it the falling clock first discharges
-# the storage pair's emitters through the clock pair, and the low output rises by nearly half
-# its swing (latch sizing study, section "Clock kick").
-KEEP_ALIVE = {"w": 0.5, "l": 6.6, "strips": 5}
-KEEP_ALIVE_MA = 0.13
 
 STYLES = {
-    "ecl": {"clock_nx": 2, "diode_nx": 8, "tail_nx": 3, "degeneration": {"w": 3.0, "l": 1.28},
-            "load": LOAD},
-    "e2cl": {"clock_nx": 2, "diode_nx": None, "tail_nx": 2, "degeneration": {"w": 3.3, "l": 1.28},
-             "load": E2CL_LOAD},
+    "ecl": {"clock_nx": 2, "diode_nx": 8, "tail_nx": 3, "degeneration": {"w": 3.0, "l": 1.28}},
+    "e2cl": {"clock_nx": 2, "diode_nx": None, "tail_nx": 2, "degeneration": {"w": 3.3, "l": 1.28}},
 }
+# A resistor between the emitters of the E2CL data and storage pairs keeps about 40 uA in
+# the pair that the clock has switched off, so that its emitters stay near the on level. Without
+# it the falling clock first discharges the storage pair's emitters through the clock pair, and
+# the low output rises by nearly half its swing (latch sizing study, section "Clock kick").
+BRIDGE = {"w": 0.5, "l": 3.0, "segments": 3, "horizontal": True}
+BRIDGE_MA = 0.1
+
 FOLLOWER = {"Nx": 2}
 PULL_L1 = {"w": 1.0, "l": 9.845}
 
@@ -94,18 +90,16 @@ def core(style, prefix="", nets=None):
     parts = [npn("QT", size["tail_nx"], "SC" if e2cl else "TC", "VB", "TE"),
              part("RE", "rppd", dict(size["degeneration"]), {"PLUS": "TE", "MINUS": "VEE"}, CORE_MA)]
     rows = [["QT", "RE"]]
-
-    # keep-alive resistors of the E2CL data and storage pairs, beside the clock pair
-    if e2cl:
-        parts += [part("RK1", "rppd", dict(KEEP_ALIVE), {"PLUS": "SD", "MINUS": "VEE"}, KEEP_ALIVE_MA,
-                       mirror=True),
-                  part("RK2", "rppd", dict(KEEP_ALIVE), {"PLUS": "SS", "MINUS": "VEE"}, KEEP_ALIVE_MA)]
-
     if not e2cl:
         parts.append(npn("QH", size["diode_nx"], "SC", "SC", "TC"))
         rows.append(["QH"])
     parts += [npn("QC1", clock, "SD", "CLK", "SC"), npn("QC2", clock, "SS", "CLK_N", "SC", mirror=True)]
-    rows.append(["RK1", "QC1", "QC2", "RK2"] if e2cl else ["QC1", "QC2"])
+    rows.append(["QC1", "QC2"])
+
+    # bridge of the E2CL data and storage pairs' emitters, beside the clock pair
+    if e2cl:
+        parts.append(part("RK", "rppd", dict(BRIDGE), {"PLUS": "SD", "MINUS": "SS"}, BRIDGE_MA, mirror=True))
+        rows[-1].insert(0, "RK")
 
     # Data pair inside, storage pair outside, and the Q half on the left: Q, on the lower output
     # lane, then reaches further left than Q_N, which makes up for Q_N's longer columns up to the
@@ -124,9 +118,8 @@ def core(style, prefix="", nets=None):
         under = ("QK1", "QK2")
 
     # loads
-    load = size["load"]
-    parts += [part("RL2", "rsil", dict(load), {"PLUS": "VCC", "MINUS": "Q"}, CORE_MA, mirror=True, above=under[1]),
-              part("RL1", "rsil", dict(load), {"PLUS": "VCC", "MINUS": "Q_N"}, CORE_MA, above=under[0])]
+    parts += [part("RL2", "rsil", dict(LOAD), {"PLUS": "VCC", "MINUS": "Q"}, CORE_MA, mirror=True, above=under[1]),
+              part("RL1", "rsil", dict(LOAD), {"PLUS": "VCC", "MINUS": "Q_N"}, CORE_MA, above=under[0])]
     rows.append(["RL2", "RL1"])
     stacks = [[[prefix + name for name in row] for row in rows]]
     mirrored = [("QC1", "QC2"), ("QD1", "QD2"), ("QS1", "QS2"), ("RL1", "RL2")]
@@ -139,7 +132,6 @@ def core(style, prefix="", nets=None):
     # (DF to QD1, QF_N to QS2) then stands next to the core, which takes about 2 fF off DF and QF.
     if e2cl:
         mirrored.append(("QK1", "QK2"))
-        mirrored.append(("RK1", "RK2"))
         for group, base_p, base_n, out_p, out_n in (("D", "D", "D_N", "DF", "DF_N"), ("Q", "Q", "Q_N", "QF", "QF_N")):
             follower, pull = f"QF{group}", f"RF{group}"
             parts += [npn(f"{follower}1", FOLLOWER["Nx"], "VCC", base_p, out_p, FOLLOWER_MA, mirror=True),
