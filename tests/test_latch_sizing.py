@@ -107,6 +107,60 @@ def test_output_that_does_not_move_fails():
         measure.midpoint(times, [3.3, 3.3, 3.35], 0.5e-10, 1.5e-10)
 
 
+# clock kick
+def kick_waves(low_first=True, peak=3.45):
+    """Outputs at 3.3 V and 3.6 V; the low one rises to peak at 110 ps and settles back by 130 ps."""
+    times = [index * 1e-12 for index in range(201)]
+    low = [3.3 + (peak - 3.3) * max(0.0, 1 - abs(time - 110e-12) / 20e-12) for time in times]
+    high = [3.6] * len(times)
+    return (times, low, high) if low_first else (times, high, low)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_clock_kick_share_of_the_low_output(low_first):
+    print(f"check: the low output ({'first' if low_first else 'second'}) rises 150 mV of 300 mV: 50 %")
+    times, first, second = kick_waves(low_first)
+    assert measure.clock_kick(times, first, second, 90e-12, 150e-12) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_clock_kick_ignores_moves_after_the_window():
+    print("check: a rise that peaks after the window's end counts only up to the end")
+    times, low, high = kick_waves()
+    assert measure.clock_kick(times, low, high, 90e-12, 100e-12) == pytest.approx(0.25, abs=1e-9)
+
+
+def test_clock_kick_of_balanced_outputs_fails():
+    print("check: outputs 50 mV apart before the edge give no kick")
+    times = [0, 1e-10, 2e-10]
+    with pytest.raises(MeasureError):
+        measure.clock_kick(times, [3.3, 3.3, 3.3], [3.35, 3.35, 3.35], 0.5e-10, 1.5e-10)
+
+
+def test_clock_kick_window_outside_the_run_fails():
+    print("check: a window past the run's end fails")
+    times, low, high = kick_waves()
+    with pytest.raises(MeasureError):
+        measure.clock_kick(times, low, high, 90e-12, 250e-12)
+
+
+def test_kick_decks_read_the_runners_window():
+    print("check: the kick decks' own peak reading spans KICK_FROM to KICK_FLIP")
+    runner = load("latch_run", "benches/latch/run.py")
+    for latch in ("ecl", "e2cl"):
+        text = (ROOT / f"benches/latch/kick_{latch}.cir").read_text()
+        window = f"from={runner.KICK_FROM * 1e12:g}p to={runner.KICK_FLIP * 1e12:g}p"
+        assert window in text, f"kick_{latch}.cir does not measure over {window}"
+
+
+def test_netlist_without_a_missing_instance_fails():
+    print("check: leaving out an instance that the netlist lacks fails")
+    runner = load("latch_run", "benches/latch/run.py")
+    text = "XRKA SD RK_1 VEE rppd w=0.5u l=3u\nXQT SC VB TE VEE npn13G2 Nx=2\n"
+    assert "XRKA" not in runner.without(text, ("XRKA",))
+    with pytest.raises(runner.RunError):
+        runner.without(text, ("XRKA", "XRKB"))
+
+
 # stored value
 @pytest.mark.parametrize("difference, right, expected", [
     (0.151, 1, True), (0.149, 1, False), (-0.151, -1, True), (-0.149, -1, False), (0.3, -1, False),

@@ -155,12 +155,12 @@ def schematic_devices(name):
 
 
 def as_schematic(part):
-    """A generator part as the schematic lists it: a folded load becomes its series strips."""
+    """A generator part as the schematic lists it: a folded load or a serpentine becomes its series strips."""
     if part.kind == "npn13G2":
         return {part.name: (part.kind, {key: part.pins[key] for key in ("C", "B", "E")},
                             {"Nx": str(part.size["Nx"])})}
     size = {"w": f"{part.size['w']:g}u", "l": f"{part.size['l']:g}u"}
-    strips = part.size.get("strips", 1)
+    strips = part.size.get("strips", part.size.get("segments", 1))
     if strips == 1:
         return {part.name: (part.kind, dict(part.pins), size)}
     ends = [part.pins["PLUS"]] + [f"{part.name}_{index}" for index in range(1, strips)] + [part.pins["MINUS"]]

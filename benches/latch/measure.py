@@ -107,6 +107,20 @@ def stores(difference, right, full):
     return right * difference >= STORED_SHARE * full
 
 
+def clock_kick(times, first, second, edge_start, until):
+    """Largest rise of the low output above its level at edge_start, up to until, as a share of
+    the static difference of the two outputs at edge_start; first and second are the outputs."""
+    if not times[0] <= edge_start < until <= times[-1]:
+        raise MeasureError(f"kick window {edge_start * 1e12:.1f} ps to {until * 1e12:.1f} ps lies outside the run")
+    levels = [value_at(times, output, edge_start) for output in (first, second)]
+    full = abs(levels[0] - levels[1])
+    if full < 0.1:
+        raise MeasureError(f"the outputs differ by only {full * 1e3:.1f} mV before the edge")
+    low = first if levels[0] < levels[1] else second
+    after = [value for when, value in zip(times, low) if edge_start <= when <= until]
+    return (max(after) - min(levels)) / full
+
+
 def bisect(test, passing, failing, steps):
     """Least passing offset between a passing and a failing bound, in a fixed count of steps.
 

@@ -492,14 +492,14 @@ def run_deck(deck, folder, spiceinit, point, stimulus, netlists):
         raise RunError(str(error)) from None
 
 
-def pwl(name, node, events, low, high, start_high):
-    """A PWL source between two level expressions with EDGE ramps; events are ramp start times."""
+def pwl(name, node, events, low, high, start_high, ramp=EDGE):
+    """A PWL source between two level expressions with straight ramps; events are ramp start times."""
     level = start_high
     points = [f"0 {{{high if level else low}}}"]
     for when in events:
         points.append(f"{when * 1e12:.4f}p {{{high if level else low}}}")
         level = not level
-        points.append(f"{(when + EDGE) * 1e12:.4f}p {{{high if level else low}}}")
+        points.append(f"{(when + ramp) * 1e12:.4f}p {{{high if level else low}}}")
     return f"{name} {node} 0 pwl({' '.join(points)})\n"
 
 
@@ -508,17 +508,17 @@ def levels_of(latch):
     return {"clk_high": clock, "clk_low": f"{clock}-0.3", "d_high": "vdd", "d_low": "vdd-0.3"}
 
 
-def stimulus(latch, clock_events, data_events, data_start):
+def stimulus(latch, clock_events, data_events, data_start, clock_ramp=EDGE):
     """Clock and data sources: the clock starts high, each event list gives ramp starts."""
     level = levels_of(latch)
-    return (pwl("VCLK", "clk", clock_events, level["clk_low"], level["clk_high"], True)
-            + pwl("VCLKN", "clk_n", clock_events, level["clk_low"], level["clk_high"], False)
+    return (pwl("VCLK", "clk", clock_events, level["clk_low"], level["clk_high"], True, clock_ramp)
+            + pwl("VCLKN", "clk_n", clock_events, level["clk_low"], level["clk_high"], False, clock_ramp)
             + pwl("VD", "d", data_events, level["d_low"], level["d_high"], data_start)
             + pwl("VDN", "d_n", data_events, level["d_low"], level["d_high"], not data_start))
 
 
-def point_text(header, tstop):
-    return header + f".param tstop={tstop * 1e12:.3f}p\n"
+def point_text(header, tstop, load=10e-15):
+    return header + f".param tstop={tstop * 1e12:.3f}p\n.param cload={load * 1e15:g}f\n"
 
 
 # function run: clock ramps every half period from 100 ps, data moves inside both phases
@@ -594,6 +594,76 @@ def search(latch, corner, header, spiceinit, out, kind, right, full):
         raise RunError(f"{kind} search of {latch} at {corner}, right value {right:+d}: {error}") from None
     return {"latch": latch, "corner": corner, "kind": kind, "right": right, "value_ps": value * 1e12,
             "runs": count[0], "resolution_ps": 2 * SEARCH_BOUND / 2 ** SEARCH_STEPS * 1e12}
+
+
+# clock kick: the clock falls through its 50 % point at KICK_CLOCK with the data low, so Q is
+# the low output; the data moves to the other value at KICK_FLIP and the hold is read at the end
+KICK_EDGES = (2e-12, 5e-12, 10e-12)
+KICK_LOAD = 2e-15
+KICK_CLOCK = 100e-12
+KICK_FROM = 90e-12
+KICK_FLIP = 150e-12
+KICK_STOP = 400e-12
+# the deck's own reading of the peak must agree with the runner's to this
+KICK_AGREEMENT = 0.5e-3
+# the E2CL latch without its emitter bridge, for comparison
+NO_BRIDGE = ("XRKA", "XRKB", "XRKC")
+
+
+def without(text, names):
+    """A netlist with some instances left out; every one of them must be there."""
+    lines = text.splitlines()
+    kept = [line for line in lines if not (line.split() and line.split()[0] in names)]
+    if len(lines) - len(kept) != len(names):
+        raise RunError(f"the netlist lacks some of {', '.join(names)}")
+    return "\n".join(kept) + "\n"
+
+
+def kick_run(latch, corner, header, spiceinit, out, netlist_name, netlist_text, edge):
+    """Clock kick on the low output after the falling clock, and the swing held with the data moved."""
+    ramp = edge / 0.6
+    folder = out / "kick" / latch / corner / f"{netlist_name}_{edge * 1e12:g}ps"
+    text = stimulus(latch, [KICK_CLOCK - ramp / 2], [KICK_FLIP], False, clock_ramp=ramp)
+    table = run_deck(f"kick_{latch}.cir", folder, spiceinit, point_text(header, KICK_STOP, KICK_LOAD), text,
+                     {"lutra_bias.spice": (CELLS / "lutra_bias.spice").read_text(), "latch.spice": netlist_text})
+    times, low, high = table["time"], table["v(q)"], table["v(q_n)"]
+    kick = measure.clock_kick(times, low, high, KICK_FROM, KICK_FLIP)
+
+    # the deck's own peak of Q
+    found = re.search(r"^low_peak = (\S+)", (folder / "ngspice.log").read_text(), re.M)
+    if not found:
+        raise RunError(f"{folder}: ngspice printed no low_peak")
+    peak = max(value for when, value in zip(times, low) if KICK_FROM <= when <= KICK_FLIP)
+    if abs(float(found.group(1)) - peak) > KICK_AGREEMENT:
+        raise RunError(f"{folder}: ngspice's peak {float(found.group(1)):.4f} V and the waveform's "
+                       f"{peak:.4f} V differ")
+
+    full = measure.value_at(times, high, KICK_FROM) - measure.value_at(times, low, KICK_FROM)
+    held = measure.value_at(times, low, KICK_STOP) - measure.value_at(times, high, KICK_STOP)
+    if not measure.stores(held, -1, full):
+        raise RunError(f"{latch} at {corner} ({netlist_name}) loses its value when the data moves in hold")
+    return {"latch": latch, "corner": corner, "netlist": netlist_name, "edge_ps": edge * 1e12,
+            "swing_mv": full * 1e3, "kick_share": kick, "hold_swing_mv": -held * 1e3}
+
+
+def kick_netlists(latches, given):
+    """Schematics of the latches, the E2CL latch without its bridge, and netlists named on the
+    command line as LATCH:NAME=PATH."""
+    found = [(latch, "schematic", latch_text(latch)) for latch in latches]
+    if "e2cl" in latches:
+        found.append(("e2cl", "schematic_no_bridge", without(latch_text("e2cl"), NO_BRIDGE)))
+    for item in given:
+        try:
+            latch, rest = item.split(":", 1)
+            name, path = rest.split("=", 1)
+        except ValueError:
+            raise RunError(f"netlist {item!r}: LATCH:NAME=PATH expected") from None
+        if latch not in LATCHES:
+            raise RunError(f"netlist {item!r}: unknown latch {latch!r}")
+        if not Path(path).is_file():
+            raise RunError(f"netlist {item!r}: no file {path}")
+        found.append((latch, name, Path(path).read_text()))
+    return found
 
 
 # divider
@@ -779,7 +849,19 @@ def divider_lines(results):
     return lines
 
 
-STUDIES = ("nominal", "dcop", "follower", "variants", "tran", "divider")
+def kick_lines(results):
+    lines = [f"clock kick of the low output after the falling clock ({KICK_LOAD * 1e15:g} fF on each output), "
+             "and the swing held when the data moves to the other value",
+             "latch  corner netlist                  edge 20-80 % (ps)  swing (mV)  kick (% of swing)  "
+             "held swing (mV)"]
+    for item in results:
+        lines.append(f"{item['latch']:6s} {item['corner']:6s} {item['netlist']:24s} {item['edge_ps']:5.1f}"
+                     f"              {item['swing_mv']:6.1f}      {item['kick_share'] * 100:5.1f}"
+                     f"              {item['hold_swing_mv']:6.1f}")
+    return lines
+
+
+STUDIES = ("nominal", "dcop", "follower", "variants", "tran", "divider", "kick")
 
 
 def main(argv=None):
@@ -788,6 +870,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/latch", help="folder for the run folders and the summary")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--latch", action="append", choices=list(LATCHES), help="only these latches")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="kick study: another netlist of a latch, as LATCH:NAME=PATH")
     args = parser.parse_args(argv)
 
     # check the inputs
@@ -883,6 +967,16 @@ def main(argv=None):
                 dividers = list(pool.map(lambda task: divider_run(*task), tasks))
             results["divider"] = dividers
             summary += divider_lines(dividers) + [""]
+
+        if "kick" in args.studies:
+            tasks = [(latch, name, headers[name], spiceinit, out, netlist, text, edge)
+                     for latch, netlist, text in kick_netlists(latches, args.netlist)
+                     for name in CORNER_NAMES for edge in KICK_EDGES]
+            print(f"kick: {len(tasks)} runs", flush=True)
+            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                kicks = list(pool.map(lambda task: kick_run(*task), tasks))
+            results["kick"] = kicks
+            summary += kick_lines(kicks) + [""]
     except (RunError, MeasureError, dcop.DcopError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

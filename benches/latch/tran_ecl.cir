@@ -10,8 +10,8 @@ XBIAS iref vb vcc 0 lutra_bias
 * clock at L1 and data at L0, from the runner's stimulus
 .include stimulus.inc
 XDUT d d_n clk clk_n q q_n vb vcc 0 lutra_latch_ecl
-CQ q 0 10f
-CQN q_n 0 10f
+CQ q 0 {cload}
+CQN q_n 0 {cload}
 
 .tran 0.05p {tstop} 0 0.1p
 
