@@ -292,6 +292,67 @@ rows below are the failing cases that the review found.
        signoff, which pass on the new slice (91.20 um wide, 13 devices,
        placed and routed OPTIMAL), and ``make check-layout``, clean on it.
 
+Review of the E2CL clock kick
+-----------------------------
+
+The first characterisation of lutra_latch_e2cl found no hold time at slow,
+because the falling clock alone lifted the low output by about half its
+swing (report "Sizing of the ECL and E2CL latches", section "Clock kick").
+The fix, an rppd bridge RK between the emitters of the data and storage
+pairs, was reviewed once by running the kick study on the schematics and the
+extracted latches at tt and slow with 2, 5 and 10 ps clock edges, two other
+lengths of RK, the ECL latch with and without the same bridge, and the dcop,
+swing, drc and lvs checks of signoff on the redrawn slice (commit 95fd2b0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R21
+     - In lutra_latch_e2cl the emitters of the storage pair sit about 0.33 V
+       above their on level while the clock holds it off, and the clock
+       pair discharges them through the low output's load when it switches.
+       With the dip of SC, the low output rose by 44 % to 48 % of its swing
+       (extracted, 2 fF) and up to 51 % on the schematic, so no hold time met
+       the hold check at slow.
+     - high
+     - RK, three rppd strips of 0.5 x 3.0 um in series between SD and SS,
+       keeps 30 uA to 40 uA in the pair that is off. The kick falls to 20 %
+       to 33 % extracted. Swing, supply current and slice width (65.28 um)
+       are unchanged.
+     - Study ``kick`` of the latch sizing study, and the hold tables of
+       lutra_latch_e2cl in Liberty with signoff's arcs check of them.
+   * - R22
+     - With RK, the data pair carries RK's current in hold and steers it
+       with D, so the held swing drops when D moves: 286.8 mV at tt and
+       252.6 mV at slow against 299.7 mV and 269.0 mV.
+     - low
+     - RK was sized so that the held swing stays at 250 mV or more at slow.
+       The datasheet gives the held swing.
+     - Study ``kick``, column "held swing".
+   * - R23
+     - The ECL latch kicks its low output by 32 % to 40 % of its swing
+       (extracted, 2 fF), mostly through SC, and the same bridge lowers that
+       by at most 4 % of the swing.
+     - low
+     - None in the circuit.
+     - The hold tables of lutra_latch_ecl in Liberty with signoff's arcs
+       check of them at both corners.
+   * - R24
+     - RK joins SD and SS, so the device that the clock holds off keeps a
+       small current and its reverse Vbc changes.
+     - low
+     - None. The dcop rows of lutra_latch_e2cl hold on the redrawn slice:
+       Vce 1.2919 V, forward Vbc +0.3716 V, reverse Vbc -0.7379 V and
+       2.19 mA per Nx (signoff run on commit 95fd2b0, the same worst Vce and
+       forward Vbc as before RK).
+     - dcop_latch_e2cl and swing_latch_e2cl.
+
 Cases from the second review
 ----------------------------
 

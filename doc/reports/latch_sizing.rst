@@ -8,7 +8,9 @@ L0. The ECL latch takes D at L0 and CLK at L1, with one diode-connected
 npn13G2 between the clock pair and the tail. The E2CL latch takes D at L0 too,
 shifts data and feedback to L1 in four internal emitter followers of 1.0 mA,
 cascodes its top pairs with common-base npn13G2 whose bases sit at VCC, and
-takes CLK at L2. Its stack is three Vbe deep and has no headroom element. The
+takes CLK at L2. Its stack is three Vbe deep and has no headroom element, and
+an rppd bridge between the emitters of its two top pairs keeps the clock edge
+from kicking the outputs (section "Clock kick"). The
 schematics are ``cells/lutra_latch_ecl.spice`` and
 ``cells/lutra_latch_e2cl.spice``.
 
@@ -67,6 +69,7 @@ RE             rppd 3.3 x 1.28 um                    TE to VEE            1.494 
 QFD1, QFD2     npn13G2 Nx=2, collector at VCC        VCC, D/D_N, DF/DF_N  1.060       data followers, 0.5 mA per Nx as lutra_ef1
 QFQ1, QFQ2     npn13G2 Nx=2, collector at VCC        VCC, Q/Q_N, QF/QF_N  1.060       feedback followers
 RFD*, RFQ*     rppd 1.0 x 9.845 um                   DF, DF_N, QF, QF_N   1.060       the pull-down of lutra_ef1 (1.0 mA at mid L1)
+RK             rppd 3 x (0.5 x 3.0 um), serpentine   SD to SS             0.041       emitter bridge, see Clock kick
 =============  ====================================  ===================  ==========  =================================================
 
 QD1 and QS1 share the collector net (Q_N in the ECL latch, X_N in the E2CL
@@ -320,6 +323,76 @@ The figures for a stored 1 and a stored 0 agree to the last digit. With ideal
 edges setup and hold meet at one boundary, so each hold is the negative of the
 setup of the opposite data edge, within one bisection step.
 
+Clock kick
+----------
+
+While the clock switches the tail from the data pair to the storage pair, the
+emitters of the storage pair (SS) must fall from where the off pair left
+them, about 0.33 V above their on level in the E2CL latch at slow, and that
+charge is drawn through the clock pair instead of the load. The clock pair's
+own emitter node (SC) dips at the same time by half the clock swing less
+VT ln 2. Both take current from the low output's load for a few picoseconds,
+so the low output rises toward the high one. In the E2CL latch without a
+remedy the rise reached 45 % to 51 % of the swing with 2 fF on each output,
+and the hold search of the characteriser found no hold time at slow, because
+the clock edge alone moved the output by half its swing.
+
+The E2CL latch therefore carries RK, three rppd strips of 0.5 x 3.0 um in
+series between SD and SS. The pair that the clock has switched off keeps 30 uA
+to 40 uA through RK, so its emitters stay within about 0.1 V of their on
+level. RK adds no supply current, and in steady state the current through RK
+flows to the same output as the tail's, so the swing is unchanged. The price
+is the data's feedthrough in hold: when D moves to the other value while the
+latch holds, the data pair steers RK's current to the other output, and the
+held swing drops by 13 mV at tt and 16 mV at slow. Halving RK (strips of
+1.5 um) lowers the kick at slow and 10 ps only from 36.5 % to 34.9 % and
+drops the held swing to 241 mV, and doubling it (6 um) raises the kick to
+38.2 % with 259 mV held, so RK was sized to hold at least 250 mV at slow with
+the data moved. Those two variants are the schematic with RK's strip length
+changed, run with ``--latch e2cl`` and ``--netlist e2cl:NAME=PATH`` on the
+same commit.
+
+Study ``kick`` drives the clock at the latch's own level with a falling edge
+of 2, 5 or 10 ps (20 % to 80 %, straight ramp) whose 50 % point lies at 100 ps,
+with D low, and 2 fF on each output. The kick is the largest rise of Q from
+90 ps to 150 ps over its level at 90 ps, as a share of the static difference
+of Q and Q_N, and each run also reads the peak with ngspice's own ``meas``
+and fails when the two differ by more than 0.5 mV. At 150 ps D moves to the
+other value, and the held swing is Q_N - Q at 400 ps. The command was::
+
+    .venv/bin/python benches/latch/run.py kick --out build/latch_kick --jobs 3 \
+      --netlist e2cl:extracted=build/extracted/lutra_latch_e2cl.spice \
+      --netlist ecl:extracted=build/extracted/lutra_latch_ecl.spice \
+      --netlist e2cl:extracted_b0a2dd8=EXTRACTED_B0A2DD8
+
+on commit 95fd2b0. The extracted netlists are those of ``make cells`` and
+``make extract`` at that commit. EXTRACTED_B0A2DD8 is the E2CL latch drawn and
+extracted the same way at commit b0a2dd8, before RK, and the netlist
+``schematic_no_bridge`` is the schematic with RK left out.
+
+=======  ====================  ======  ===================================  ==========  ================
+latch    netlist               corner  kick at 2, 5, 10 ps (% of swing)     swing (mV)  held swing (mV)
+=======  ====================  ======  ===================================  ==========  ================
+E2CL     schematic             tt      26.2, 34.6, 30.3                     299.7       286.8
+E2CL     schematic             slow    23.4, 34.2, 36.5                     269.0       252.6
+E2CL     extracted             tt      21.7, 30.1, 29.0                     299.7       286.8
+E2CL     extracted             slow    20.5, 28.5, 33.3                     269.0       252.6
+E2CL     schematic, no RK      tt      44.9, 48.8, 46.9                     299.7       299.8
+E2CL     schematic, no RK      slow    45.1, 49.1, 50.7                     269.0       268.6
+E2CL     extracted, b0a2dd8    tt      43.6, 45.8, 45.7                     299.7       299.8
+E2CL     extracted, b0a2dd8    slow    44.4, 46.2, 47.8                     269.0       268.5
+ECL      schematic             tt      26.3, 34.5, 35.4                     300.4       299.8
+ECL      schematic             slow    25.0, 29.4, 36.1                     278.5       276.8
+ECL      extracted             tt      32.5, 37.8, 40.3                     300.4       299.6
+ECL      extracted             slow    31.5, 33.2, 39.8                     278.5       276.6
+=======  ====================  ======  ===================================  ==========  ================
+
+The ECL latch has no RK. Its kick comes mostly from SC, below which the
+headroom diode QH sits, and the same bridge in its schematic lowered the kick
+at slow and 10 ps only from 36.1 % to 31.7 % while it cost 17 mV of held
+swing (the same command with ``--latch ecl`` and the ECL schematic with the
+three RK strips added between SD and SS), so the ECL latch is left as it is.
+
 Divider check
 -------------
 
@@ -385,7 +458,7 @@ latch   stack, bottom up                                                        
 ======  ===============================================================================  ===============================
 ECL     [QT, RE], [QH], [QC1, QC2], [QS1, QD1, QD2, QS2], [RL1, RL2]                     SD, SS, SC; D, CLK, Q and
                                                                                          their _N
-E2CL    core [QT, RE], [QC1, QC2], [QS1, QD1, QD2, QS2], [QK1, QK2], [RL1, RL2];         SD, SS, SC; X, X_N, DF, DF_N,
+E2CL    core [QT, RE], [RK, QC1, QC2], [QS1, QD1, QD2, QS2], [QK1, QK2], [RL1, RL2];     SD, SS, SC; X, X_N, DF, DF_N,
         followers [RFD1, RFD2], [QFD1, QFD2] and [RFQ1, RFQ2], [QFQ1, QFQ2]              QF, QF_N and the ports
 ======  ===============================================================================  ===============================
 
