@@ -23,7 +23,10 @@ lutra_bias on VB, run from a clean folder with PDK_ROOT set::
     .venv/bin/python benches/latch/run.py variants --out build/latch
 
 The first command ran on commit f50d258 (about 50 minutes on 6 workers), the
-second and third on commit 7d3c94b (about 12 and 3 minutes). The variants run
+second and third on commit 7d3c94b (about 12 and 3 minutes). After RK was
+added, the E2CL rows of the second and third were made again on commit
+95fd2b0 with ``--latch e2cl`` (about 8 minutes on 3 workers), and the dcop
+tables below are still those of the E2CL latch without RK. The variants run
 was made with the same runner before commit f50d258 on the working tree that
 became it, and takes about 1.5 minutes. Each writes ``summary_STUDIES.txt``
 and ``results_STUDIES.json`` in the output folder, and exits non-zero when a
@@ -295,12 +298,15 @@ latch    corner  swing Q, Q_N (mV)  CLK-to-Q, Q rising   CLK-to-Q, Q falling  D-
 =======  ======  =================  ===================  ===================  ===========
 ECL      tt      299.5, 298.7       4.22, 5.89           5.89, 4.23           4.40
 ECL      slow    277.1, 275.3       6.26, 8.42           8.43, 6.25           6.14
-E2CL     tt      297.9, 299.3       5.27, 7.27           6.92, 5.21           5.03
-E2CL     slow    266.4, 269.2       7.66, 10.55          10.12, 7.59          6.61
+E2CL     tt      292.7, 296.9       5.20, 6.26           6.29, 5.19           4.94
+E2CL     slow    260.5, 267.2       7.57, 9.06           9.04, 7.57           6.48
 =======  ======  =================  ===================  ===================  ===========
 
-The falling output is the slower one, by 1.7 ps (ECL, tt) to 2.9 ps (E2CL,
-slow).
+The falling output is the slower one, by 1.1 ps (E2CL, tt) to 2.2 ps (ECL,
+slow). Before RK the E2CL latch's falling output lagged by 2.0 ps at tt and
+2.9 ps at slow, and its setup was 0.6 ps (tt) and 0.8 ps (slow) shorter,
+because RK's current in the storage pair now opposes a new value while the
+latch is transparent.
 
 Setup is the least time from the data crossing to the falling clock crossing
 at which the latch still stores the new value, read 180 ps after the edge as
@@ -315,8 +321,8 @@ latch    corner  setup (ps)  hold (ps)
 =======  ======  ==========  =========
 ECL      tt      +1.61       -1.60
 ECL      slow    +2.25       -2.24
-E2CL     tt      +2.31       -2.31
-E2CL     slow    +3.10       -3.09
+E2CL     tt      +2.95       -2.94
+E2CL     slow    +3.92       -3.91
 =======  ======  ==========  =========
 
 The figures for a stored 1 and a stored 0 agree to the last digit. With ideal
@@ -411,8 +417,8 @@ latch    corner  highest rate that divides    first rate that     self-oscillati
 =======  ======  ===========================  ==================  ===========================
 ECL      tt      70, 70                       80                  19.71 GHz
 ECL      slow    40, 40                       50                  14.12 GHz
-E2CL     tt      60, 60                       70                  17.18 GHz
-E2CL     slow    40, 40                       50                  12.09 GHz
+E2CL     tt      60, 60                       70                  17.14 GHz
+E2CL     slow    40, 40                       50                  12.04 GHz
 =======  ======  ===========================  ==================  ===========================
 
 The rates were run at 20, 30, 40, ... 100 GHz, and every rate below the one
