@@ -108,3 +108,11 @@ def test_builds_side_by_side(tmp_path):
         print(f"  run {index}: exit {run.returncode}")
         assert run.returncode == 0, output
     assert len({(tmp_path / f"run{index}" / "gds" / "lutra_bias.gds").read_bytes() for index in range(6)}) == 1
+
+
+# planted faults
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)
+def test_fault_patch_applies_exactly(patch):
+    print(f"check: {patch.name} applies to the sources as they stand, with no offset or fuzz")
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
