@@ -9,8 +9,10 @@ import textwrap
 from pathlib import Path
 
 from . import wiring
+from .slices import SLICES as GENERATORS
 
-SLICES = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2")
+LATCHES = ("lutra_latch_ecl", "lutra_latch_e2cl")
+SLICES = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2", *LATCHES)
 # the cells that every recorded run must hold; slices drawn later are absent from older runs
 RECORDED = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2")
 BUFFERS = ("lutra_buf_x1", "lutra_buf_x2")
@@ -77,6 +79,23 @@ def met(value, budget):
     return "met" if value <= budget else "not met"
 
 
+def latch_nets(reader, cell, netlist):
+    """Figures of every signal net that the generator names, inner nets included, in its order."""
+    nets = {}
+    for net in GENERATORS[cell]().signal_nets:
+        if not reader.has(net):
+            raise ReportError(f"{netlist} has no net {net}, a signal net of {cell}; run make cells and make extract")
+        figures = reader.figures(net)
+        nets[net] = {key: round(figures[key] / wiring.FEMTO, 4) for key in ("total", "ground", "p_to_n", "effective")}
+    return nets
+
+
+def worst_net(nets):
+    """The net with the largest effective wiring, the first one on a tie."""
+    net = wiring.largest(list(nets), key=lambda name: nets[name]["effective"])
+    return net, nets[net]["effective"]
+
+
 # measurement of one checkout
 def measure(checkout, ring_file, command=REPORT):
     """Gather every figure of one checkout's build/ and its ring run."""
@@ -109,6 +128,7 @@ def measure(checkout, ring_file, command=REPORT):
             nets[net] = {key: round(figures[key] / wiring.FEMTO, 4) for key in ("total", "ground", "p_to_n", "effective")}
         cells[cell] = {"width_um": field(entry, "width_um", f"build/report.json {cell}"),
                        "area_um2": field(entry, "area_um2", f"build/report.json {cell}"), "nets": nets}
+    latches = {cell: latch_nets(readers[cell], cell, netlists[cell]) for cell in LATCHES}
     loads = {}
     for cell in BUFFERS:
         load = wiring.output_load(readers[cell])
@@ -136,7 +156,7 @@ def measure(checkout, ring_file, command=REPORT):
     return {"made_by": f"{command}, on build/ of commit {commit} (make cells, then {EXTRACT} with {EXTRACTOR}) "
                        f"and on the {RING} result of that build",
             "command": command, "commit": commit, "extract": f"{EXTRACT} with {EXTRACTOR}", "ring_command": RING,
-            "cells": cells, "output_load": loads, "ring": ring_figures,
+            "cells": cells, "latches": latches, "output_load": loads, "ring": ring_figures,
             "hand_check": {key: round(value, 4) for key, value in check.items()}}
 
 
@@ -149,6 +169,18 @@ def check_record(record, name):
         entry = field(cells, cell, f"{name} cells")
         for key in ("width_um", "area_um2", "nets"):
             field(entry, key, f"{name} {cell}")
+
+    # check the latch nets of a run that has them
+    latches = record.get("latches", {})
+    if not isinstance(latches, dict):
+        raise ReportError(f"{name} latches is not a table of cells")
+    for cell in LATCHES:
+        if cell in latches:
+            nets = latches[cell]
+            if not isinstance(nets, dict) or not nets:
+                raise ReportError(f"{name} latches {cell} holds no nets")
+            for net, figures in nets.items():
+                field(figures, "effective", f"{name} {cell} net {net}")
     for cell in BUFFERS:
         for key in ("output", "input", "ground_ff", "p_to_n_ff", "effective_ff"):
             field(field(record["output_load"], cell, f"{name} output_load"), key, f"{name} {cell} output load")
@@ -171,6 +203,10 @@ def grid(header, rows):
     return [rule, body[0], rule, *body[1:], rule, ""]
 
 
+def spoken(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def number(value, digits=2):
     return f"{value:,.{digits}f}"
 
@@ -181,6 +217,29 @@ def net_table(record):
         for net, figures in record["cells"][cell]["nets"].items():
             rows.append((cell, net, *(number(figures[key]) for key in ("total", "ground", "p_to_n", "effective"))))
     return grid(("slice", "net", "total (fF)", "to ground (fF)", "P-to-N (fF)", "effective (fF)"), rows)
+
+
+def latch_table(record):
+    rows = []
+    for cell in LATCHES:
+        for net, figures in record["latches"][cell].items():
+            rows.append((cell, net, *(number(figures[key]) for key in ("total", "ground", "p_to_n", "effective")),
+                         met(figures["effective"], BUDGETS["effective_ff"])))
+    return grid(("slice", "net", "total (fF)", "to ground (fF)", "P-to-N (fF)", "effective (fF)",
+                 f"{number(BUDGETS['effective_ff'], 1)} fF budget"), rows)
+
+
+def largest_latch_net(record, cell):
+    """Budget cell of a latch's largest net, for a run that may predate the latch or its inner nets."""
+    if cell not in record.get("latches", {}):
+        return "not drawn" if cell not in record["cells"] else "inner nets not recorded"
+    net, value = worst_net(record["latches"][cell])
+    return f"{number(value)} {net} ({met(value, BUDGETS['effective_ff'])})"
+
+
+def over_budget(record):
+    return [(cell, net) for cell in LATCHES for net, figures in record["latches"][cell].items()
+            if met(figures["effective"], BUDGETS["effective_ff"]) != "met"]
 
 
 def write(before, after):
@@ -217,7 +276,8 @@ def write(before, after):
         "The budgets are those of the lutra-slice architecture, section \"Signal core and speed "
         "budget\", at tt on the extracted netlists. The output load is the effective wiring of one buffer output net plus "
         "the input net of the next slice, here a slice of the same kind. It is worked out for both "
-        "polarities, and the table gives the larger with the nets that make it.")
+        "polarities, and the table gives the larger with the nets that make it. For a latch the table gives "
+        "the signal net with the most effective wiring.")
     rows = [("ring stage delay, extracted over schematic", f"at most {BUDGETS['ratio']}",
              *(f"{record['ring']['ratio']:.2f} ({met(record['ring']['ratio'], BUDGETS['ratio'])})"
                for _, record in runs))]
@@ -226,6 +286,9 @@ def write(before, after):
                      *(f"{number(load['effective_ff'])} {load['output']} with {load['input']} "
                        f"({met(load['effective_ff'], BUDGETS['effective_ff'])})"
                        for load in (record["output_load"][cell] for _, record in runs))))
+    for cell in LATCHES:
+        rows.append((f"{cell} largest signal net (fF)", f"at most {BUDGETS['effective_ff']}",
+                     *(largest_latch_net(record, cell) for _, record in runs)))
     rows.append(("lutra_buf_x1 area (um2)", f"at most {number(BUDGETS['area_um2'], 0)}",
                  *(f"{number(area)} ({met(area, BUDGETS['area_um2'])})"
                    for area in (record["cells"]["lutra_buf_x1"]["area_um2"] for _, record in runs))))
@@ -250,7 +313,8 @@ def write(before, after):
     lines += paragraph(
         "Signal nets are the ports other than VCC, VEE and VB. "
         + (f"{' and '.join(silent)} {'has' if len(silent) == 1 else 'have'} none. " if silent else "")
-        + "Each slice is extracted alone, so the wiring between abutted slices is not included.")
+        + "Each slice is extracted alone, so the wiring between abutted slices is not included. "
+        "The inner signal nets of the latches are given in the next section.")
     for name, record in runs:
         lines += [f"{name.capitalize()}, commit {record['commit']}:", ""]
         lines += net_table(record)
@@ -259,6 +323,29 @@ def write(before, after):
                   [(f"{cell} {part}", *(number(record["output_load"][cell][key]) for _, record in runs))
                    for cell in BUFFERS
                    for part, key in (("to ground", "ground_ff"), ("P-to-N", "p_to_n_ff"), ("effective", "effective_ff"))])
+
+    # latch nets
+    lines += ["Latch signal nets", "-----------------", ""]
+    inner = ""
+    for cell in LATCHES:
+        nets = [net for net in after["latches"][cell] if net not in after["cells"][cell]["nets"]]
+        if nets:
+            inner += f" and, in {cell}, the inner nets {spoken(nets)}"
+    lines += paragraph(
+        f"Every signal net of a latch must carry at most {BUDGETS['effective_ff']} fF of effective wiring. "
+        "The nets are those that the latch generator marks as signal nets, which are the ports"
+        + inner + ". "
+        "The report is not written when an extracted latch lacks one of these nets. A net over the budget "
+        "is marked not met and does not stop the report, because it stands as an open item of sign-off "
+        "with its measured value. The clock nets of a divider, which feed two latches, have a budget of "
+        "their own and are not covered here.")
+    over = over_budget(after)
+    lines += [f"After, commit {after['commit']}:", ""]
+    lines += latch_table(after)
+    count = sum(len(nets) for nets in after["latches"].values())
+    lines += paragraph(f"{len(over)} of {count} nets {'is' if len(over) == 1 else 'are'} over the budget: "
+                       f"{spoken([f'{net} of {cell}' for cell, net in over])}." if over
+                       else "Every net is within the budget.")
 
     # ring
     lines += ["Ring oscillator", "---------------", ""]
@@ -311,8 +398,11 @@ def main(argv=None):
     except (ReportError, wiring.WiringError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    over = over_budget(after)
     print(f"wrote {args.out}: ring ratio {after['ring']['ratio']:.2f}, "
-          f"lutra_buf_x1 output load {after['output_load']['lutra_buf_x1']['effective_ff']:.2f} fF")
+          f"lutra_buf_x1 output load {after['output_load']['lutra_buf_x1']['effective_ff']:.2f} fF, "
+          f"{len(over)} latch nets over {BUDGETS['effective_ff']} fF"
+          + (f" ({', '.join(f'{cell} {net}' for cell, net in over)})" if over else ""))
     return 0
 
 

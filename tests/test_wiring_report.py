@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 
@@ -10,10 +11,12 @@ import pytest
 
 from conftest import single_line, stops
 from lutra import wiring_report as report
+from lutra.slices import SLICES
 
 NETLISTS = {"lutra_bias": "wiring_bias.spice", "lutra_tail": "wiring_tail.spice", "lutra_gap": "wiring_gap.spice",
             "lutra_buf_x1": "wiring_buffer.spice", "lutra_buf_x2": "wiring_buffer.spice",
-            "lutra_ef1": "wiring_buffer.spice", "lutra_ef2": "wiring_buffer.spice"}
+            "lutra_ef1": "wiring_buffer.spice", "lutra_ef2": "wiring_buffer.spice",
+            "lutra_latch_ecl": "wiring_latch_ecl.spice", "lutra_latch_e2cl": "wiring_latch_e2cl.spice"}
 R_LOAD = 300.0
 C_EFF = 15.5
 
@@ -183,13 +186,17 @@ def test_before_record_without_later_slices(checkout):
     folder, ring = checkout
     record = report.measure(folder, ring)
     before = json.loads(json.dumps(record))
-    for cell in ("lutra_ef1", "lutra_ef2"):
+    for cell in ("lutra_ef1", "lutra_ef2", *report.LATCHES):
         del before["cells"][cell]
+    del before["latches"]
     report.check_record(before, "before")
     text = report.write(before, record)
     assert "| lutra_ef1" not in text
-    row = next(line for line in text.splitlines() if line.startswith("lutra_ef1 "))
-    assert "not drawn" in row
+    for cell in ("lutra_ef1", "lutra_latch_e2cl"):
+        row = next(line for line in text.splitlines() if line.startswith(f"{cell} "))
+        assert "not drawn" in row
+    row = next(line for line in text.splitlines() if line.startswith("lutra_latch_e2cl largest signal net"))
+    assert "not drawn" in row and "8.51 Q_N (not met)" in row
 
 
 @pytest.mark.parametrize("cell", ["lutra_gap", "lutra_buf_x1"])
@@ -221,3 +228,101 @@ def test_cli_record_then_report(checkout, tmp_path, capsys):
                         "--out", str(tmp_path / "wiring.rst")]) == 0
     capsys.readouterr()
     assert "Hand check" in (tmp_path / "wiring.rst").read_text()
+
+
+# latch signal nets
+def latch_row(text, cell, net):
+    return next(line for line in text.splitlines() if re.match(rf"{cell}\s+{net}\s.*met$", line))
+
+
+def test_latch_nets_either_side_of_the_budget(checkout):
+    print("check: Q at 8.49 fF is met and Q_N at 8.51 fF is not, and the report is still written")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    nets = record["latches"]["lutra_latch_e2cl"]
+    assert nets["Q"]["effective"] == pytest.approx(8.49)
+    assert nets["Q_N"]["effective"] == pytest.approx(8.51)
+    assert report.over_budget(record) == [("lutra_latch_e2cl", "Q_N")]
+    text = report.write(record, record)
+    print(text[text.index("Latch signal nets"):text.index("Ring oscillator")])
+    assert latch_row(text, "lutra_latch_e2cl", "Q").endswith("  met")
+    assert latch_row(text, "lutra_latch_e2cl", "Q_N").endswith("not met")
+    assert "1 of 18 nets is over the budget: Q_N of lutra_latch_e2cl." in " ".join(text.split())
+
+
+def test_latch_nets_follow_the_generator(checkout):
+    print("check: every signal net of the generator is tabulated, inner nets read in Magic's lower case")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    for cell in report.LATCHES:
+        assert list(record["latches"][cell]) == SLICES[cell]().signal_nets
+    nets = record["latches"]["lutra_latch_e2cl"]
+    assert list(nets)[6:] == ["X", "X_N", "DF", "DF_N", "QF", "QF_N"]
+    assert nets["QF_N"] == {"total": pytest.approx(5.5), "ground": pytest.approx(4.5),
+                            "p_to_n": pytest.approx(1.0), "effective": pytest.approx(6.5)}
+    assert record["latches"]["lutra_latch_ecl"]["Q_N"]["effective"] == pytest.approx(8.2)
+    prose = " ".join(report.write(record, record).split())
+    assert "ports and, in lutra_latch_e2cl, the inner nets X, X_N, DF, DF_N, QF and QF_N." in prose
+
+
+@pytest.mark.parametrize("net", ["DF_N", "X", "qf"])
+def test_missing_inner_net_fails(checkout, net):
+    print(f"check: an E2CL netlist without {net} stops and names the net")
+    folder, ring = checkout
+    path = folder / "build" / "extracted" / "lutra_latch_e2cl.spice"
+    text = re.sub(rf"\b{net}\b", "net_9_9_9", path.read_text(), flags=re.I)
+    path.write_text(text)
+    assert f"no net {net.upper()}" in fails(lambda: report.measure(folder, ring))
+
+
+@pytest.mark.parametrize("cell", report.LATCHES)
+def test_missing_latch_netlist_fails(checkout, cell):
+    print(f"check: a build without the extracted {cell} stops")
+    folder, ring = checkout
+    (folder / "build" / "extracted" / f"{cell}.spice").unlink()
+    assert f"{cell}.spice" in fails(lambda: report.measure(folder, ring))
+
+
+@pytest.mark.parametrize("q_to_vee, largest", [("4.5f", "8.51 Q_N (not met)"), ("4.54f", "8.53 Q (not met)")])
+def test_largest_latch_net_either_order(checkout, q_to_vee, largest):
+    print(f"check: with Q to VEE at {q_to_vee} the budget row gives {largest}")
+    folder, ring = checkout
+    path = folder / "build" / "extracted" / "lutra_latch_e2cl.spice"
+    path.write_text(path.read_text().replace("Cw7 Q VEE 4.5f", f"Cw7 Q VEE {q_to_vee}"))
+    record = report.measure(folder, ring)
+    row = next(line for line in report.write(record, record).splitlines()
+               if line.startswith("lutra_latch_e2cl largest signal net"))
+    assert row.split("at most 8.5")[1].split() == [*largest.split(), *largest.split()]
+
+
+def test_largest_latch_net_takes_the_first_on_a_tie():
+    print("check: of two nets with the same wiring the first is given, in either order")
+    nets = {"CLK": {"effective": 4.1}, "CLK_N": {"effective": 4.1}, "D": {"effective": 3.0}}
+    assert report.worst_net(nets) == ("CLK", 4.1)
+    assert report.worst_net(dict(reversed(nets.items()))) == ("CLK_N", 4.1)
+
+
+def test_before_record_with_latches_but_no_inner_nets(checkout):
+    print("check: a run recorded with the latches drawn but before their inner nets were kept says so")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    before = json.loads(json.dumps(record))
+    del before["latches"]
+    report.check_record(before, "before")
+    row = next(line for line in report.write(before, record).splitlines()
+               if line.startswith("lutra_latch_ecl largest signal net"))
+    assert "inner nets not recorded" in row and "8.20 Q_N (met)" in row
+
+
+@pytest.mark.parametrize("garble", ["empty", "no effective", "not a table"])
+def test_garbled_latch_record_fails(checkout, garble):
+    print(f"check: a recorded run whose latch nets are {garble} stops")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    if garble == "empty":
+        record["latches"]["lutra_latch_e2cl"] = {}
+    elif garble == "no effective":
+        del record["latches"]["lutra_latch_e2cl"]["DF"]["effective"]
+    else:
+        record["latches"] = ["lutra_latch_e2cl"]
+    fails(lambda: report.check_record(record, "before"))
