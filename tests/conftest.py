@@ -1,6 +1,7 @@
 """Shared test fixtures"""
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -87,6 +88,25 @@ def stops(kind, call):
 def single_line(text):
     """True for a message that holds exactly one non-empty line."""
     return len(text.strip().splitlines()) == 1 and text.strip() != ""
+
+
+def set_value(text, state, name, value):
+    """Replace one printed value inside the block of one state marker."""
+    head, marker, rest = text.partition(f"state {state}\n")
+    assert marker, f"no state {state} in the case"
+    pattern = re.compile(rf"^{re.escape(name)} = .*$", re.M)
+    assert pattern.search(rest), f"no {name} in state {state}"
+    return head + marker + pattern.sub(f"{name} = {value}", rest, count=1)
+
+
+def failed_main(module, argv, capsys):
+    """Run a bench script's main, which must exit 2 with one error line."""
+    status = module.main(argv)
+    error = capsys.readouterr().err
+    print(f"  exit {status}, stderr: {error.strip()}")
+    assert status == 2
+    assert single_line(error) and error.startswith("error: ")
+    return error
 
 
 def patched_builds(top, patch, cells):

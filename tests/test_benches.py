@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, single_line, stops
+from conftest import ROOT, failed_main, set_value, stops
 
 
 def load(name, path):
@@ -28,24 +28,6 @@ bias = load("bias_bench", "benches/bias/bias.py")
 def logs(cases):
     folder = cases / "benches"
     return {name: (folder / f"{name}_run.txt").read_text() for name in ("swing", "tail", "bias")}
-
-
-def set_value(text, state, name, value):
-    """Replace one printed value inside the block of one state marker."""
-    head, marker, rest = text.partition(f"state {state}\n")
-    assert marker, f"no state {state} in the case"
-    pattern = re.compile(rf"^{re.escape(name)} = .*$", re.M)
-    assert pattern.search(rest), f"no {name} in state {state}"
-    return head + marker + pattern.sub(f"{name} = {value}", rest, count=1)
-
-
-def failed_main(module, argv, capsys):
-    status = module.main(argv)
-    error = capsys.readouterr().err
-    print(f"  exit {status}, stderr: {error.strip()}")
-    assert status == 2
-    assert single_line(error) and error.startswith("error: ")
-    return error
 
 
 # swing figures
