@@ -84,8 +84,9 @@ Findings
        chains, the abutted arrays listed as cells, and an edge band that keeps
        all but template metal away from the side edges.
      - drc and lvs of the array cells (``lutra_*_array``) in
-       signoff/lutra.toml, and the edge band in ``make check-layout`` with
-       its tests, which every slice meets.
+       signoff/lutra.toml, the array benches that hold every slice of each
+       extracted array to a lone slice at DC, and the edge band in
+       ``make check-layout`` with its tests, which every slice meets.
    * - R7
      - On a 2-core machine the 34-minute estimate for 8 cores becomes 64 to
        124 minutes, against the 60 minutes allowed.

@@ -41,6 +41,20 @@ lutra_buf_x1, lutra_buf_x2, lutra_ef1 and lutra_ef2 ship with Liberty at tt and 
 
 The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1, dcop_buf_x2, dcop_ef1 and dcop_ef2: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, swing_ef1, swing_ef2, tail and bias hold the swing, mirror-ratio and start-up rows. The faults bias_ratio_doubled (both swing_max rows) and ef_output_cut (lvs, and the swing rows when the schematic is cut too) must be caught. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
 
+Each abutment array is signed off as a cell of its own, with a bench named after it (array_bias, array_tail, array_buf_x1 and so on) that runs the extracted array beside a lone slice, each on its own lutra_bias, at DC at tt and slow. The nets that abutment joins inside an array are no ports of it, so the decks drive them by their names inside the array (xdut.a, xdut.d, xdut.t). The signal arrays are solved with the joined outputs of the middle and right slices driven in phase and against each other, which gives each slice's own swing. `benches/array/array.py` prints these figures:
+
+| figure | benches | meaning | limit |
+| --- | --- | --- | --- |
+| swing_min_mv | signal arrays | least single-ended swing of the four array outputs, in phase | 250 mV to 360 mV |
+| level_error_mv | signal arrays | largest difference of an output level from the lone slice's | 3 mV |
+| joined_error_mv | signal arrays | difference of the joined outputs when driven against each other | 3 mV |
+| share_error_pct | CML arrays, array_tail | largest difference of one slice's swing or tail current from a third of the array's | 1 % |
+| supply_error_pct | all but array_tail | array supply against three lone slices | 1 % |
+| tail_error_pct | array_tail, array_bias | largest difference of a tail from the lone slice's | 1 % |
+| vb_error_mv | array_bias | VB against the lone lutra_bias, also at IREF trims of +20 % and -20 % | 2.5 mV |
+
+The extraction holds no wire resistance, so at DC an array must match three lone slices up to the load on VB, and the limits are set at 1 % of current. These benches therefore show that every slice of an array is joined and works as the lone slice does, not what the resistance of the abutted rails costs.
+
 The project's own layout checker, `make check-layout`, judges what signoff does not: the template's wire and via rules, the mirror symmetry of every matched pair of devices, equal drawn length of the two nets of every differential pair, the current in every wire and via against the kit's JMAX (SG13G2 Process Specification, section "Maximum Current Densities"), and the 1.44 um edge band. It reads only the GDS and the generator's description of parts, nets, currents and pairs, never the solvers. A finding fails it unless a row `check:CELL:CHECK[:NET]` of signoff/pending holds it open, and a row that holds nothing open fails it too.
 
 ## Tools
