@@ -305,18 +305,31 @@ def schematic_run(tmp_path_factory):
     return figures
 
 
+def series_ohm(cell, prefix):
+    """Resistance of the series strips whose instance names start with prefix, from the schematic."""
+    total, count = 0.0, 0
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith(prefix):
+            values = dict(word.split("=") for word in words if "=" in word)
+            total += rsil(float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
+            count += 1
+    assert count, f"{cell} has no instance {prefix}*"
+    return total
+
+
 def test_tail_current_by_hand(schematic_run):
-    reference = VBE / (5 * rsil(0.6, 28.35))
-    expected_ma = 1e3 * MIRROR * reference
+    reference_ohm = series_ohm("lutra_bias", "XRREF")
+    expected_ma = 1e3 * MIRROR * VBE / reference_ohm
     measured_ma = schematic_run["tail"]["tail_ma"]
     print(f"check: tail current {measured_ma:.4f} mA against {expected_ma:.4f} mA by hand "
-          f"(RREF {5 * rsil(0.6, 28.35):.1f} ohm)")
+          f"(RREF {reference_ohm:.1f} ohm)")
     assert measured_ma == pytest.approx(expected_ma, rel=TOLERANCE)
 
 
 def test_swing_by_hand(schematic_run):
-    current = MIRROR * VBE / (5 * rsil(0.6, 28.35))
-    load_ohm = 4 * rsil(0.7, 6.41)
+    current = MIRROR * VBE / series_ohm("lutra_bias", "XRREF")
+    load_ohm = series_ohm("lutra_buf_x1", "XRL1")
     expected_mv = 1e3 * current * load_ohm
     measured_mv = schematic_run["swing_buf_x1"]["swing_min_mv"]
     print(f"check: lutra_buf_x1 swing {measured_mv:.1f} mV against {expected_mv:.1f} mV by hand "
