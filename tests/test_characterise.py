@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT, single_line, stops
 from lutra.characterise import __main__ as command
-from lutra.characterise import core, liberty, measure, run, setup
+from lutra.characterise import core, latch, liberty, measure, run, setup
 from lutra.characterise.run import FEMTO, PICO, Job
 
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -567,8 +567,14 @@ def test_cell_levels_missing(tmp_path):
 
 
 def test_logic_senses():
-    print("check: every output's sense matches its function of the related pin")
+    print("check: every gate output's sense matches its function of the related pin, and every latch "
+          "output's sense from data matches the state it gives")
     for cell, logic in setup.LOGIC.items():
+        if isinstance(logic, setup.Latch):
+            state, complement = logic.states
+            for pin, (sense, function) in logic.outputs.items():
+                assert function == {"positive_unate": state, "negative_unate": complement}[sense], f"{cell}/{pin}"
+            continue
         for pin, (related, sense, function) in logic.outputs.items():
             expected = {"positive_unate": related, "negative_unate": "!" + related}[sense]
             assert function == expected, f"{cell}/{pin}"
@@ -720,7 +726,7 @@ def test_committed_libraries():
     print("check: the committed libraries read, each with every characterised cell and both outputs")
     for name in ("tt", "slow"):
         cells = liberty.read(ROOT / "lib" / f"lutra_{name}.lib")
-        assert set(cells) == set(command.CELLS)
+        assert set(cells) == set(command.default_cells(CONFIG))
         for pins in cells.values():
             assert set(pins) == {"Y", "Y_N"}
 
@@ -755,3 +761,669 @@ def test_follower_rate_needs_the_least_swing_at_low_frequency(amplitude, keeps):
 def test_follower_rate_refuses_a_model_with_no_pole_or_gain(tau, gain):
     assert "no follower model" in stops(core.CharacteriseError,
                                         lambda: core.follower_rate(tau, gain, 10 * PICO, 0.3))
+
+
+# latches: a timing run of an ideal latch
+LATCH = setup.LOGIC["lutra_latch_ecl"]
+LATCH_OUTPUTS = ["Q", "Q_N"]
+LATCH_SLEW = 10 * PICO
+LATCH_TAU = 4 * PICO
+CLOCK_LEVELS, DATA_LEVELS = (2.455, 2.755), (3.3, 3.6)
+
+
+def ramp_state(times, role, ramp):
+    """Share of its swing (0 low, 1 high) of the clock or the data over a timing run."""
+    starts, _ = run.event_times(LATCH_SLEW)
+    values = []
+    for time in times:
+        value = 1.0 if role == "clock" else 0.0
+        for start, (which, rises) in zip(starts, run.LATCH_EVENTS):
+            if which == role and time > start:
+                share = min((time - start) / ramp, 1.0)
+                value = share if rises else 1.0 - share
+        values.append(value)
+    return values
+
+
+def latch_wave(tmp_path, extra=(0.5 * PICO, 1.5 * PICO), kick=0.0, settle_off=0.0, charges=None,
+               supplies=None):
+    """An ideal latch run: each output steps with LATCH_TAU at the end of the ramp that changes the
+    stored value, plus its own extra delay; a kick of the given height on the low output after each
+    falling clock; settle_off leaves the outputs that much away after the first event; charges in fF
+    per pin and supplies in mA per state name."""
+    starts, stop = run.event_times(LATCH_SLEW)
+    ramp = LATCH_SLEW / run.SLEW_SPAN
+    times = [index * 0.1 * PICO for index in range(int(stop / (0.1 * PICO)) + 1)]
+    clock, data = ramp_state(times, "clock", ramp), ramp_state(times, "data", ramp)
+    states = latch.expected()
+    changes = [(start + ramp, after - before) for start, (_, _, after), before in
+               zip(starts, states, [0] + [state[2] for state in states[:-1]]) if after != before]
+    columns = {}
+    for pin, delay, sign in (("Q", extra[0], 1), ("Q_N", extra[1], -1)):
+        values = []
+        for time in times:
+            value = 0.0
+            for when, step in changes:
+                if time > when + delay:
+                    value += step * (1 - math.exp(-(time - when - delay) / LATCH_TAU))
+            level = 3.3 + 0.3 * value if sign > 0 else 3.6 - 0.3 * value
+            values.append(level)
+        columns[pin] = values
+
+    # a triangle of 5 ps on the low output after each falling clock, and a shift after the first event
+    for start, (role, rises) in zip(starts, run.LATCH_EVENTS):
+        if role == "clock" and not rises:
+            for index, time in enumerate(times):
+                share = max(0.0, 1 - abs(time - start - ramp - 2.5 * PICO) / (2.5 * PICO))
+                low = "Q" if columns["Q"][index] < columns["Q_N"][index] else "Q_N"
+                columns[low][index] += kick * share
+    for index, time in enumerate(times):
+        if starts[0] + ramp < time < starts[1]:
+            columns["Q"][index] += settle_off * min((time - starts[0] - ramp) / (20 * PICO), 1.0)
+
+    charges = charges or {"CLK": 13.0, "CLK_N": 14.0, "D": 6.0, "D_N": 6.5}
+    currents = {pin: [0.0] * len(times) for pin in LATCH.inputs()}
+    for start, (role, rises) in zip(starts, run.LATCH_EVENTS):
+        pair, (low, high) = (LATCH.clock, CLOCK_LEVELS) if role == "clock" else (LATCH.data, DATA_LEVELS)
+        for number, pin in enumerate(pair):
+            step = (high - low) * (1 if rises == (number == 0) else -1)
+            area = charges[pin] * FEMTO * step
+            for index, time in enumerate(times):
+                # current into the source's positive node, so a delivered charge is negative
+                currents[pin][index] -= area / ramp * max(0.0, 1 - abs(time - start - ramp / 2) / (ramp / 2))
+    supplies = supplies or {"CLK & D": 1.40, "CLK & !D": 1.42, "!CLK & D": 1.46, "!CLK & !D": 1.48}
+    supply = []
+    for time in times:
+        clock_high = ramp_state([time], "clock", ramp)[0] > 0.5
+        data_high = ramp_state([time], "data", ramp)[0] > 0.5
+        supply.append(supplies[latch.state_name(LATCH, clock_high, data_high)] * 1e-3)
+    low_c, high_c = CLOCK_LEVELS
+    low_d, high_d = DATA_LEVELS
+    ordered = [[low_d + (high_d - low_d) * value for value in data],
+               [high_d - (high_d - low_d) * value for value in data],
+               [low_c + (high_c - low_c) * value for value in clock],
+               [high_c - (high_c - low_c) * value for value in clock],
+               columns["Q"], columns["Q_N"], currents["D"], currents["D_N"], currents["CLK"], currents["CLK_N"],
+               supply]
+    return write_wave(tmp_path / "wave.txt", times, ordered)
+
+
+SEQUENCE_JOB = Job("lutra_latch_ecl", "tt", "sequence", slew=LATCH_SLEW, load=10 * FEMTO)
+
+
+def read_latch(wave):
+    return latch.read_sequence(SEQUENCE_JOB, wave, LATCH, LATCH_OUTPUTS)
+
+
+def test_latch_expected_states():
+    print("check: the timing run holds, captures high on the clock, follows D down and up, holds, and "
+          "captures low, starting transparent with D low")
+    assert latch.expected() == [(False, False, 0), (False, True, 0), (True, True, 1), (True, False, 0),
+                                (True, True, 1), (False, True, 1), (False, False, 1), (True, False, 0)]
+
+
+def test_read_sequence_arcs(tmp_path):
+    ramp = LATCH_SLEW / run.SLEW_SPAN
+    expected = {pin: ramp / 2 + extra + LATCH_TAU * math.log(2)
+                for pin, extra in zip(LATCH_OUTPUTS, (0.5 * PICO, 1.5 * PICO))}
+    print(f"check: every event that changes the stored value gives Q a delay of {expected['Q'] / PICO:.3f} ps "
+          f"and Q_N {expected['Q_N'] / PICO:.3f} ps (ramp / 2 + extra + tau ln 2), each in its own sense; the "
+          "events that hold give none")
+    events = latch.read_sequence(SEQUENCE_JOB, latch_wave(tmp_path), LATCH, LATCH_OUTPUTS)
+    switching = [index for index, event in enumerate(events) if event["outputs"]]
+    assert switching == [2, 3, 4, 7]
+    for index in switching:
+        event = events[index]
+        for pin in LATCH_OUTPUTS:
+            assert event["outputs"][pin]["delay"] == pytest.approx(expected[pin], abs=0.02 * PICO)
+        assert event["outputs"]["Q"]["rising"] is bool(event["value"])
+        assert event["outputs"]["Q_N"]["rising"] is not bool(event["value"])
+        assert expected["Q"] - 0.2 * PICO < event["crossing"] < expected["Q_N"] + 0.2 * PICO
+
+
+def test_read_sequence_charges_and_supply(tmp_path):
+    print("check: each edge's charge goes to its own pin with the sense of its swing, and each event "
+          "reads the supply of the state it leaves")
+    events = latch.read_sequence(SEQUENCE_JOB, latch_wave(tmp_path), LATCH, LATCH_OUTPUTS)
+    supplies = {"CLK & D": 1.40, "CLK & !D": 1.42, "!CLK & D": 1.46, "!CLK & !D": 1.48}
+    for event in events:
+        assert event["supply"] == pytest.approx(supplies[event["state"]] * 1e-3)
+        pair, (low, high), sizes = ((LATCH.clock, CLOCK_LEVELS, (13.0, 14.0)) if event["role"] == "clock"
+                                    else (LATCH.data, DATA_LEVELS, (6.0, 6.5)))
+        for number, pin in enumerate(pair):
+            step = (high - low) * (1 if event["rises"] == (number == 0) else -1)
+            assert event["charge"][pin] == pytest.approx(sizes[number] * FEMTO * step, rel=0.01), pin
+
+
+@pytest.mark.parametrize("kick, holds", [(0.29, True), (0.31, False)])
+def test_read_sequence_kick(tmp_path, kick, holds):
+    print(f"check: a {kick * 1e3:.0f} mV kick on the low output after a falling clock "
+          f"{'keeps' if holds else 'changes'} the sign of Q - Q_N and {'passes' if holds else 'fails'}")
+    wave = latch_wave(tmp_path, kick=kick)
+    if holds:
+        latch.read_sequence(SEQUENCE_JOB, wave, LATCH, LATCH_OUTPUTS)
+    else:
+        message = stops(measure.MeasureError, lambda: read_latch(wave))
+        assert "Q - Q_N changes sign while the latch should hold" in message and "clock fall" in message
+
+
+@pytest.mark.parametrize("shift, holds", [(0.049, True), (0.051, False)])
+def test_read_sequence_settles_away(tmp_path, shift, holds):
+    print(f"check: an output that settles {shift * 1e3:.0f} mV away while the latch holds "
+          f"{'passes' if holds else 'fails'}")
+    wave = latch_wave(tmp_path, settle_off=shift)
+    if holds:
+        latch.read_sequence(SEQUENCE_JOB, wave, LATCH, LATCH_OUTPUTS)
+    else:
+        message = stops(measure.MeasureError, lambda: read_latch(wave))
+        assert "Q settles 51.0 mV away" in message
+
+
+def test_read_sequence_swapped_outputs(tmp_path):
+    print("check: Q and Q_N swapped fail at the first event, where the latch holds the wrong value")
+    wave = latch_wave(tmp_path)
+    rows = [line.split() for line in wave.read_text().splitlines()]
+    wave.write_text("\n".join(" ".join(row[:5] + [row[6], row[5]] + row[7:]) for row in rows) + "\n")
+    message = stops(measure.MeasureError, lambda: latch.read_sequence(SEQUENCE_JOB, wave, LATCH, LATCH_OUTPUTS))
+    assert "Q - Q_N changes sign" in message and "clock fall at 50.0 ps" in message
+
+
+def test_read_sequence_garbled(tmp_path):
+    print("check: a timing run with a missing column or no supply current fails")
+    wave = latch_wave(tmp_path)
+    rows = [line.split() for line in wave.read_text().splitlines()]
+    wave.write_text("\n".join(" ".join(row[:-1]) for row in rows) + "\n")
+    assert "columns" in stops(measure.MeasureError, lambda: read_latch(wave))
+    wave.write_text("\n".join(" ".join(row[:-1] + ["0"]) for row in rows) + "\n")
+    assert "no supply current" in stops(measure.MeasureError,
+                                        lambda: latch.read_sequence(SEQUENCE_JOB, wave, LATCH, LATCH_OUTPUTS))
+
+
+# latches: the stored value of a capture run
+def capture_wave(tmp_path, rising, end_share, moved_share, start_share=1.0, stop=None):
+    """Q and Q_N of a capture run: they start on the old value, the low output moves by moved_share
+    of the 300 mV difference and comes back, and at the end Q - Q_N is end_share of it with the sign
+    of the new value (negative end_share: the old value)."""
+    stop = stop or run.CAPTURE_CLOCK + run.CAPTURE_VERDICT
+    times = [index * 0.5 * PICO for index in range(int(stop / (0.5 * PICO)) + 1)]
+    old_sign = -1 if rising else 1
+    q, q_n = [], []
+    for time in times:
+        bump = moved_share * 0.3 * max(0.0, 1 - abs(time - 100 * PICO) / (10 * PICO))
+        share = start_share if time < 110 * PICO else -end_share
+        difference = old_sign * 0.3 * share
+        high, low = 3.6, 3.6 - abs(difference)
+        if difference >= 0:
+            q.append(high), q_n.append(low + bump)
+        else:
+            q.append(low + bump), q_n.append(high)
+    zeros = [0.0] * len(times)
+    steady = [3.3] * len(times)
+    return write_wave(tmp_path / "wave.txt", times, [steady, steady, steady, steady, q, q_n, zeros, zeros, zeros,
+                                                     zeros, [1.5e-3] * len(times)])
+
+
+def capture_job(rising):
+    return Job("lutra_latch_ecl", "tt", "capture", rising, 10 * PICO, latch.CAPTURE_LOAD, data_slew=10 * PICO)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("end_share, moved_share, outcome", [
+    (0.51, 0.0, "new"), (0.49, 0.0, "neither"), (-1.0, 0.49, "old"), (-1.0, 0.51, "neither"),
+])
+def test_read_capture(tmp_path, rising, end_share, moved_share, outcome):
+    print(f"check: data {'rise' if rising else 'fall'}, Q - Q_N ending at {end_share:+.2f} of the new value and "
+          f"an output moving {moved_share:.0%} of the difference gives {outcome}")
+    found, moved = latch.read_capture(capture_job(rising), capture_wave(tmp_path, rising, end_share, moved_share),
+                                      LATCH, LATCH_OUTPUTS)
+    assert found == outcome
+    # an output that changes value moves by the whole difference
+    assert moved == pytest.approx(moved_share if end_share < 0 else 1.0, abs=0.02)
+
+
+def test_read_capture_garbled(tmp_path):
+    print("check: a capture run that starts on the new value, starts balanced or ends before the verdict fails")
+    wave = capture_wave(tmp_path, True, 1.0, 0.0, start_share=-1.0)
+    assert "does not start with the old value" in stops(
+        measure.MeasureError, lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
+    wave = capture_wave(tmp_path, True, 1.0, 0.0, start_share=0.0)
+    assert "holds no value" in stops(measure.MeasureError,
+                                     lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
+    wave = capture_wave(tmp_path, True, 1.0, 0.0, stop=150 * PICO)
+    assert "ends before the verdict" in stops(
+        measure.MeasureError, lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
+
+
+@pytest.mark.parametrize("difference, value", [(0.151, 1), (0.149, None), (-0.149, None), (-0.151, 0)])
+def test_stored_share(difference, value):
+    print(f"check: Q - Q_N of {difference * 1e3:+.0f} mV against a 300 mV difference stores {value}")
+    assert measure.stored(difference, 0.3) == value
+
+
+# latches: setup and hold search
+def synthetic_latch(setup_ps, hold_ps):
+    """Outcome of a latch that stores the new value from setup_ps and stands on the old one up to
+    -hold_ps, as a function of the data-to-clock offset."""
+    def outcome(offset):
+        if offset >= setup_ps * PICO:
+            return "new"
+        return "old" if offset <= -hold_ps * PICO else "neither"
+    return outcome
+
+
+@pytest.mark.parametrize("setup_ps, hold_ps", [(1.3, -1.3), (0.4, 1.9), (-2.2, 3.5), (3.05, 8.6)])
+def test_boundaries(setup_ps, hold_ps):
+    resolution = (latch.NEW_BOUND - latch.OLD_BOUND) / 2 ** latch.SEARCH_STEPS
+    print(f"check: a latch that stores from {setup_ps:+.2f} ps and stands up to {-hold_ps:+.2f} ps gives both "
+          f"to within {resolution / PICO:.3f} ps, each on its working side, in at most "
+          f"{2 * latch.SEARCH_STEPS + 2} trials")
+    outcome = synthetic_latch(setup_ps, hold_ps)
+    tried = []
+    new, old = measure.boundaries(lambda offset: tried.append(offset) or outcome(offset), latch.NEW_BOUND,
+                                  latch.OLD_BOUND, latch.SEARCH_STEPS)
+    print(f"  found {new / PICO:+.4f} ps and {old / PICO:+.4f} ps in {len(tried)} trials")
+    assert outcome(new) == "new" and outcome(new - resolution) != "new"
+    assert outcome(old) == "old" and outcome(old + resolution) != "old"
+    assert len(tried) <= 2 * latch.SEARCH_STEPS + 2
+
+
+def test_boundaries_just_short():
+    print("check: a latch that stores at exactly 1.25 ps and fails 1 fs short of it gives 1.25 ps")
+    outcome = lambda offset: "new" if offset >= 1.25 * PICO else "old"  # noqa: E731
+    new, old = measure.boundaries(outcome, 10 * PICO, -10 * PICO, 4)
+    assert new == pytest.approx(1.25 * PICO) and old == pytest.approx(0.0)
+    outcome = lambda offset: "new" if offset >= 1.251 * PICO else "old"  # noqa: E731
+    new, _ = measure.boundaries(outcome, 10 * PICO, -10 * PICO, 4)
+    assert new == pytest.approx(2.5 * PICO)
+
+
+@pytest.mark.parametrize("trial, words", [
+    (lambda offset: "old", "gives old, not new"),
+    (lambda offset: "new", "gives new, not old"),
+    (lambda offset: "neither" if offset > 5e-12 else "old", "gives neither, not new"),
+    (lambda offset: "maybe", "not new, old or neither"),
+    (lambda offset: "new" if offset >= 5e-12 or -10e-12 < offset < -5e-12 else "neither" if offset > -5e-12
+     else "old", "not monotonic"),
+])
+def test_boundaries_fail(trial, words):
+    print(f"check: a search whose trials give {words!r} fails")
+    assert words in stops(measure.MeasureError, lambda: measure.boundaries(trial, 10 * PICO, -40 * PICO, 8))
+
+
+def test_boundaries_arguments():
+    print("check: no steps, or bounds in the wrong order, fail")
+    outcome = synthetic_latch(1.0, 1.0)
+    assert "at least one" in stops(measure.MeasureError, lambda: measure.boundaries(outcome, 10e-12, -10e-12, 0))
+    assert "must lie above" in stops(measure.MeasureError, lambda: measure.boundaries(outcome, -10e-12, 10e-12, 4))
+
+
+def test_search_gives_setup_and_hold():
+    print("check: the search gives the setup as the new side's offset and the hold as the old side's, "
+          "negated, from a synthetic latch that stores from +1.3 ps and stands from 2.1 ps after the clock")
+    outcome = synthetic_latch(1.3, 2.1)
+    found = latch.search(lambda job, number: (outcome(job.offset), 0.1), 10 * PICO, 5 * PICO, True)
+    resolution = (latch.NEW_BOUND - latch.OLD_BOUND) / 2 ** latch.SEARCH_STEPS
+    assert 1.3 * PICO <= found["setup"] < 1.3 * PICO + resolution
+    assert 2.1 * PICO <= found["hold"] < 2.1 * PICO + resolution
+
+
+def test_search_names_the_clock_kick():
+    print("check: where the outputs never stand, the search names the move that the clock alone gives")
+    message = stops(measure.MeasureError, lambda: latch.search(
+        lambda job, number: ("new", 1.0) if job.offset > 0 else ("neither", 0.512), 10 * PICO, 10 * PICO, False))
+    assert "still moves by 51.2% of the static difference" in message and "clock edge alone" in message
+
+
+@pytest.mark.parametrize("value, rounded", [(0.703125, 0.704), (-0.15625, -0.156), (1.25, 1.25),
+                                            (2.9296874999999996, 2.93), (-1.8359375000000002, -1.835)])
+def test_rounded_up(value, rounded):
+    print(f"check: {value} ps is written as {rounded} ps, rounded up to the femtosecond")
+    assert latch.rounded_up(value) == rounded
+
+
+# latches: tables and figures of one latch
+def latch_code(slew, load, pin, related, rising):
+    """A delay in ps that names its table point, output, related pin and edge."""
+    return (slew / PICO + load / FEMTO / 100 + (0.5 if pin == "Q_N" else 0) + (0.25 if rising else 0)
+            + (3 if related == "D" else 0))
+
+
+def latch_events(job):
+    """Events of a timing run of the ideal latch, each delay naming its point."""
+    events, value = [], 0
+    for (role, rises), (clock, data, after) in zip(run.LATCH_EVENTS, latch.expected()):
+        related = "CLK" if role == "clock" else "D"
+        pair, (low, high) = (LATCH.clock, CLOCK_LEVELS) if role == "clock" else (LATCH.data, DATA_LEVELS)
+        sizes = {"CLK": 13.0, "CLK_N": 14.0, "D": 6.0, "D_N": 6.5}
+        event = {"role": role, "rises": rises, "state": latch.state_name(LATCH, clock, data), "value": after,
+                 "outputs": {}, "supply": (1.4 + 0.1 * clock + 0.01 * data + 0.001 * after) * 1e-3,
+                 "charge": {pin: sizes[pin] * FEMTO * (high - low) * (1 if rises == (number == 0) else -1)
+                            for number, pin in enumerate(pair)}}
+        if after != value:
+            for pin in LATCH_OUTPUTS:
+                pin_rises = (after == 1) == (pin == "Q")
+                code = latch_code(job.slew, job.load, pin, related, pin_rises)
+                event["outputs"][pin] = {"delay": code * PICO, "slew": (code + 10) * PICO, "rising": pin_rises,
+                                         "before": 3.3 if pin_rises else 3.6, "after": 3.6 if pin_rises else 3.3}
+            event["crossing"] = (6.0 if after else 5.5) * PICO
+        value = after
+        events.append(event)
+    return events
+
+
+def latch_constraints():
+    """Searches whose setup and hold name their clock slew, data slew and edge."""
+    found = {}
+    for clock_slew, data_slew, rising in latch.searches():
+        code = clock_slew / PICO + data_slew / PICO / 100 + (0.5 if rising else 0)
+        found[(clock_slew, data_slew, rising)] = {"setup": code * PICO + 1e-16, "hold": -code * PICO, "trials": []}
+    return found
+
+
+def collected(sequences=None, constraints=None):
+    sequences = sequences or {job: latch_events(job) for job in latch.plan("lutra_latch_ecl", "tt")}
+    constraints = constraints or latch_constraints()
+    return latch.collect("lutra_latch_ecl", CORNER, LATCH, sequences, constraints,
+                         {"data": DATA_LEVELS, "clock": CLOCK_LEVELS})
+
+
+def test_latch_collect_tables():
+    print("check: every delay and slew lands in the table of its output, related pin, edge and point, and "
+          "setup and hold in rows by clock slew and columns by data slew, rounded up to the femtosecond")
+    result = collected()
+    for pin in LATCH_OUTPUTS:
+        arcs = {arc["related"]: arc for arc in result["arcs"][pin]}
+        assert (arcs["CLK"]["type"], arcs["CLK"]["sense"]) == ("rising_edge", "non_unate")
+        assert (arcs["D"]["type"], arcs["D"]["sense"]) == ("combinational", LATCH.outputs[pin][0])
+        assert {arc["function"] for arc in arcs.values()} == {LATCH.outputs[pin][1]}
+        for related, arc in arcs.items():
+            for edge, rising in (("rise", True), ("fall", False)):
+                for row, slew in enumerate(latch.SLEWS):
+                    for column, load in enumerate(latch.LOADS):
+                        code = latch_code(slew, load, pin, related, rising)
+                        assert arc[edge]["delay_ps"][row][column] == pytest.approx(code)
+                        assert arc[edge]["slew_ps"][row][column] == pytest.approx(code + 10)
+    for kind, sign in (("setup_falling", 1), ("hold_falling", -1)):
+        entry = result["constraints"][kind]
+        assert (entry["pin"], entry["related"]) == ("D", "CLK")
+        for edge, extra in (("rise", 0.5), ("fall", 0.0)):
+            for row, clock_slew in enumerate(latch.CONSTRAINT_SLEWS):
+                for column, data_slew in enumerate(latch.CONSTRAINT_SLEWS):
+                    code = sign * (clock_slew / PICO + data_slew / PICO / 100 + extra)
+                    expected = math.ceil(round(code * 1000, 6) + (1e-4 if sign > 0 else 0)) / 1000
+                    assert entry[edge][row][column] == pytest.approx(expected, abs=1e-9), (kind, edge, row, column)
+    assert result["crossing_ps"] == {"rise": 6.0, "fall": 5.5}
+
+
+def test_latch_collect_figures():
+    print("check: capacitance is charge over swing with the pin's own sense, supply is the mean of each "
+          "state's events in mA, and the swing comes from the slow edges")
+    result = collected()
+    for pin, size in (("CLK", 13.0), ("CLK_N", 14.0), ("D", 6.0), ("D_N", 6.5)):
+        assert result["capacitance_ff"][pin] == pytest.approx({"rise": size, "fall": size})
+    # each hold state occurs once with each stored value, each transparent state twice with one
+    assert result["supply_ma"] == pytest.approx({"CLK & D": 1.511, "CLK & !D": 1.500, "!CLK & D": 1.4105,
+                                                 "!CLK & !D": 1.4005})
+    assert result["swing_mv"] == pytest.approx({"Q": 300.0, "Q_N": 300.0})
+    assert result["input_levels_v"] == {"D": list(DATA_LEVELS), "CLK": list(CLOCK_LEVELS)}
+
+
+def test_latch_collect_missing():
+    print("check: a missing timing run, capacitance run or search fails")
+    sequences = {job: latch_events(job) for job in latch.plan("lutra_latch_ecl", "tt")}
+    lacking = dict(sequences)
+    del lacking[Job("lutra_latch_ecl", "tt", "sequence", slew=20 * PICO, load=5 * FEMTO)]
+    assert "lacks a point in its row at 20 ps" in stops(latch.LatchError, lambda: collected(lacking))
+    lacking = {job: events for job, events in sequences.items() if job.slew != latch.CAP_SLEW}
+    assert "capacitance run is missing" in stops(latch.LatchError, lambda: collected(lacking))
+    constraints = latch_constraints()
+    del constraints[(5 * PICO, 20 * PICO, False)]
+    assert "setup table of D fall" in stops(latch.LatchError, lambda: collected(constraints=constraints))
+
+
+def test_latch_collect_negative_charge():
+    print("check: a pin that takes a charge against its swing fails")
+    sequences = {job: latch_events(job) for job in latch.plan("lutra_latch_ecl", "tt")}
+    slow = next(job for job in sequences if job.slew == latch.CAP_SLEW)
+    sequences[slow][0]["charge"]["CLK"] *= -1
+    assert "pin CLK takes a negative charge" in stops(latch.LatchError, lambda: collected(sequences))
+
+
+# latches: Liberty
+def latch_result():
+    result = collected()
+    result["runs"] = {"count": 1, "cpu_s": 1.0}
+    return result
+
+
+def latch_library(tmp_path, result=None, name="latch.lib"):
+    path = tmp_path / name
+    path.write_text(liberty.write(CORNER, {"lutra_latch_ecl": result or latch_result()},
+                                  {"lutra_latch_ecl": 600.0}, "the tests"))
+    return path
+
+
+def test_latch_liberty_round_trip(tmp_path):
+    print("check: a written latch reads back with its latch group, both arcs of each output, and its "
+          "setup and hold tables")
+    result = latch_result()
+    found = liberty.read_library(latch_library(tmp_path, result))["lutra_latch_ecl"]
+    assert found["latch"] == {"states": ["IQ", "IQN"], "enable": "CLK", "data_in": "D"}
+    for pin in LATCH_OUTPUTS:
+        for arc in result["arcs"][pin]:
+            [read] = [entry for entry in found["outputs"][pin] if entry["related"] == arc["related"]]
+            assert (read["type"], read["sense"], read["function"]) == (arc["type"], arc["sense"], arc["function"])
+            for read_row, row in zip(read["tables"]["cell_rise"], arc["rise"]["delay_ps"]):
+                assert read_row == pytest.approx(row, abs=1e-3)
+            for read_row, row in zip(read["tables"]["fall_transition"], arc["fall"]["slew_ps"]):
+                assert read_row == pytest.approx(row, abs=1e-2)
+    kinds = {entry["type"]: entry for entry in found["constraints"]["D"]}
+    assert set(kinds) == {"setup_falling", "hold_falling"}
+    for kind, entry in kinds.items():
+        assert entry["related"] == "CLK"
+        assert entry["tables"]["rise_constraint"] == result["constraints"][kind]["rise"]
+        assert entry["tables"]["fall_constraint"] == result["constraints"][kind]["fall"]
+        assert entry["template"]["variables"] == ("related_pin_transition", "constrained_pin_transition")
+
+
+def test_latch_liberty_pins(tmp_path):
+    print("check: CLK is the clock, every input has its capacitance, VB only a direction, and each state "
+          "its own leakage at 3.6 V")
+    library = liberty.parse(latch_library(tmp_path).read_text())
+    [cell] = liberty.children(library, "cell")
+    pins = {pin[1]: pin[2] for pin in liberty.children(cell, "pin")}
+    assert pins["CLK"]["clock"] == "true" and "clock" not in pins["CLK_N"]
+    assert float(pins["D_N"]["rise_capacitance"]) == pytest.approx(6.5)
+    assert pins["VB"] == {"direction": "input"}
+    states = {group[2]["when"]: float(group[2]["value"]) for group in liberty.children(cell, "leakage_power")}
+    assert states == pytest.approx({"CLK & D": 5439.6, "CLK & !D": 5400.0, "!CLK & D": 5077.8,
+                                    "!CLK & !D": 5041.8})
+
+
+def test_latch_liberty_write_errors(tmp_path):
+    print("check: two constraint grids in one library, a constraint on a pin without capacitance, and "
+          "arcs of one output with two functions fail")
+    other = latch_result()
+    other["constraint_slews_ps"] = {"related": [5.0, 10.0, 40.0], "constrained": [5.0, 10.0, 20.0]}
+    message = stops(liberty.LibertyError, lambda: liberty.write(
+        CORNER, {"lutra_latch_ecl": latch_result(), "lutra_latch_e2cl": other},
+        {"lutra_latch_ecl": 1.0, "lutra_latch_e2cl": 1.0}, "the tests"))
+    assert "characterised on another constraint grid" in message
+    result = latch_result()
+    result["constraints"]["hold_falling"]["pin"] = "E"
+    assert "constraints on E" in stops(liberty.LibertyError, lambda: latch_library(tmp_path, result))
+    result = latch_result()
+    result["arcs"]["Q"][1]["function"] = "IQN"
+    assert "different functions" in stops(liberty.LibertyError, lambda: latch_library(tmp_path, result))
+
+
+def test_latch_liberty_small_case():
+    print("check: the hand-written latch case reads with its latch group and constraint tables")
+    found = liberty.read_library(CASES / "latch.lib")["lutra_latch_ecl"]
+    assert found["latch"]["enable"] == "CLK" and found["latch"]["data_in"] == "D"
+    setup_group = next(entry for entry in found["constraints"]["D"] if entry["type"] == "setup_falling")
+    assert setup_group["tables"]["rise_constraint"] == [[1.5, 2.5], [0.5, 1.5]]
+    hold_group = next(entry for entry in found["constraints"]["D"] if entry["type"] == "hold_falling")
+    assert hold_group["tables"]["fall_constraint"] == [[1.2, 1.1], [2.2, 2.1]]
+    assert {arc["related"]: arc["type"] for arc in found["outputs"]["Q"]} == {"CLK": "rising_edge",
+                                                                            "D": "combinational"}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('      enable : "CLK";\n', "", "needs two states, enable and data_in"),
+    ("latch (IQ, IQN)", "latch (IQ)", "needs two states"),
+    ("timing_type : hold_falling;", "timing_type : recovery_falling;", "not a setup or hold"),
+    ("fall_constraint (constraint_2x2)", "fall_power (constraint_2x2)", "lacks a rise or fall constraint"),
+    ('"0.5, 1.5"', '"0.5, 1.5, 2.5"', "shape"),
+    ("rise_constraint (constraint_2x2)", "rise_constraint (constraint_3x3)", "which the library lacks"),
+    ('index_1 ("5, 10");\n    index_2 ("5, 10");', 'index_1 ("5, x");\n    index_2 ("5, 10");', "not a number"),
+])
+def test_latch_liberty_garbled(tmp_path, old, new, words):
+    print(f"check: the latch case with {old.strip()!r} changed to {new.strip()!r} fails with '{words}'")
+    text = (CASES / "latch.lib").read_text()
+    assert old in text, old
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new, 1))
+    assert words in stops(liberty.LibertyError, lambda: liberty.read_library(path))
+
+
+def test_latch_liberty_without_constraints(tmp_path):
+    print("check: a latch whose data pin has no setup or hold fails")
+    text = (CASES / "latch.lib").read_text()
+    start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_falling;")
+    end = text.index("    pin (D_N)")
+    path = tmp_path / "bare.lib"
+    path.write_text(text[:start] + "    }\n" + text[end:])
+    assert "has no setup or hold" in stops(liberty.LibertyError, lambda: liberty.read_library(path))
+
+
+# latches: deck sources
+def pwl_points(text, name):
+    line = next(line for line in text.splitlines() if line.split()[0] == name)
+    values = [float(word) for word in re.findall(r"[-+0-9.e]+", line.split("pwl(", 1)[1])]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_sequence_sources():
+    print("check: the timing run ramps the clock and the data in the order of the events, each pair "
+          "against its complement, starting transparent with D low")
+    levels = {"data": DATA_LEVELS, "clock": CLOCK_LEVELS}
+    text, stop = run.sequence_sources(LATCH, levels, LATCH_SLEW)
+    starts, end = run.event_times(LATCH_SLEW)
+    ramp = LATCH_SLEW / run.SLEW_SPAN
+    clock, clock_n, data = pwl_points(text, "vclk"), pwl_points(text, "vclk_n"), pwl_points(text, "vd")
+    assert clock[0] == (0, CLOCK_LEVELS[1]) and data[0] == (0, DATA_LEVELS[0]) and stop == end
+    ramps = sorted([(point[0], "clock") for point in clock[1:-1:2]]
+                   + [(point[0], "data") for point in data[1:-1:2]])
+    assert [time for time, _ in ramps] == pytest.approx(starts)
+    assert [role for _, role in ramps] == [role for role, _ in run.LATCH_EVENTS]
+    assert [value for _, value in clock] == [CLOCK_LEVELS[0] + CLOCK_LEVELS[1] - value for _, value in clock_n]
+    assert clock[2][0] - clock[1][0] == pytest.approx(ramp)
+
+
+def test_sequence_sources_refuse_a_repeated_level(monkeypatch):
+    print("check: an event that does not change its pair is refused")
+    monkeypatch.setattr(run, "LATCH_EVENTS", (("clock", False), ("clock", False)))
+    assert "does not change the clock" in stops(run.RunError, lambda: run.sequence_sources(
+        LATCH, {"data": DATA_LEVELS, "clock": CLOCK_LEVELS}, LATCH_SLEW))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("offset", [1.5 * PICO, -7.25 * PICO])
+def test_capture_sources(rising, offset):
+    print(f"check: data {'rise' if rising else 'fall'} with its 50 % point {offset / PICO:+.2f} ps before the "
+          "falling clock's, each ramp of its own slew")
+    job = Job("lutra_latch_ecl", "tt", "capture", rising, 5 * PICO, latch.CAPTURE_LOAD, data_slew=20 * PICO,
+              offset=offset)
+    text, stop = run.capture_sources(LATCH, {"data": DATA_LEVELS, "clock": CLOCK_LEVELS}, job)
+    clock, data = pwl_points(text, "vclk"), pwl_points(text, "vd")
+    clock_middle = (clock[1][0] + clock[2][0]) / 2
+    data_middle = (data[1][0] + data[2][0]) / 2
+    assert clock_middle == pytest.approx(run.CAPTURE_CLOCK)
+    assert clock_middle - data_middle == pytest.approx(offset)
+    assert clock[2][0] - clock[1][0] == pytest.approx(5 * PICO / run.SLEW_SPAN)
+    assert data[2][0] - data[1][0] == pytest.approx(20 * PICO / run.SLEW_SPAN)
+    assert (clock[1][1], clock[2][1]) == (CLOCK_LEVELS[1], CLOCK_LEVELS[0])
+    low, high = DATA_LEVELS
+    assert (data[1][1], data[2][1]) == ((low, high) if rising else (high, low))
+    assert stop == pytest.approx(run.CAPTURE_CLOCK + run.CAPTURE_VERDICT)
+
+
+@pytest.mark.parametrize("offset, words", [(70 * PICO, "before the run"), (-70 * PICO, "after the verdict")])
+def test_capture_sources_outside_run(offset, words):
+    print(f"check: a data edge {offset / PICO:+.0f} ps from the clock fails")
+    job = Job("lutra_latch_ecl", "tt", "capture", True, 5 * PICO, latch.CAPTURE_LOAD, data_slew=20 * PICO,
+              offset=offset)
+    assert words in stops(run.RunError, lambda: run.capture_sources(
+        LATCH, {"data": DATA_LEVELS, "clock": CLOCK_LEVELS}, job))
+
+
+def test_pair_levels():
+    print("check: the clock levels of the ECL latch are vdd - vbe_ef and 0.3 V below, and a pair whose pins "
+          "differ or lack levels fails")
+    levels = {"CLK": ["vdd - vbe_ef - 0.3", "vdd - vbe_ef"], "CLK_N": ["vdd - vbe_ef - 0.3", "vdd - vbe_ef"]}
+    assert setup.pair_levels(levels, ("CLK", "CLK_N"), CORNER) == pytest.approx((2.455, 2.755))
+    assert "no levels for input CLK_N" in stops(setup.SetupError, lambda: setup.pair_levels(
+        {"CLK": levels["CLK"]}, ("CLK", "CLK_N"), CORNER))
+    assert "different levels" in stops(setup.SetupError, lambda: setup.pair_levels(
+        dict(levels, CLK_N=["vdd - 0.3", "vdd"]), ("CLK", "CLK_N"), CORNER))
+    assert "must be [low, high]" in stops(setup.SetupError, lambda: setup.pair_levels(
+        dict(levels, CLK=["vdd", "vdd - 0.3"]), ("CLK", "CLK_N"), CORNER))
+
+
+def test_default_cells(tmp_path):
+    print("check: by default the characteriser takes the configuration's library cells whose logic it "
+          "knows, in their order, and a library without cells fails")
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["lutra_latch_ecl", "lutra_tail", "lutra_buf_x1"]\n')
+    assert command.default_cells(config) == ["lutra_latch_ecl", "lutra_buf_x1"]
+    config.write_text('[library]\ncells = []\n')
+    assert "lists no cells" in stops(setup.SetupError, lambda: command.default_cells(config))
+
+
+# latches: a second method
+STUDY_SLEW = 10 * PICO * run.SLEW_SPAN
+STUDY_LOAD = 10 * FEMTO
+
+
+def study_run(tmp_path, job):
+    """One run of the ECL latch schematic at tt with the schematic lutra_bias on VB."""
+    import os
+
+    corner = setup.corners(LIMITS)["tt"]
+    levels = {"data": (3.3, 3.6), "clock": (3.6 - 0.845 - 0.3, 3.6 - 0.845)}
+    netlist = ROOT / "cells" / "lutra_latch_ecl.spice"
+    text, _ = run.deck(job, run.ports_of(netlist, "lutra_latch_ecl"), setup.fixture(CONFIG), None, levels,
+                       LATCH_OUTPUTS, latch=LATCH)
+    pdk_root = os.environ["PDK_ROOT"]
+    return run.simulate(tmp_path / job.name, text, {"cell": netlist, "bias": ROOT / "cells" / "lutra_bias.spice"},
+                        corner.header(pdk_root), f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+
+
+def test_latch_against_the_sizing_study(tmp_path):
+    # The latch sizing report ("Sizing of the ECL and E2CL latches", section "Function and timing")
+    # ran the ECL schematic at tt with 10 ps ramps from 0 % to 100 % (a 6 ps slew here) and 10 fF on
+    # each output: CLK-to-Q 4.22 ps to the rising output and 5.89 ps to the falling one, and a setup
+    # of +1.61 ps, taken as the data time at which the new value is stored.
+    print("check: at the sizing study's edges and load the timing run gives CLK-to-Q within 10 % of 4.22 ps "
+          "(rising output) and 5.89 ps (falling output), and the search a setup within 20 % of +1.61 ps")
+    job = Job("lutra_latch_ecl", "tt", "sequence", slew=STUDY_SLEW, load=STUDY_LOAD)
+    events = latch.read_sequence(job, study_run(tmp_path, job), LATCH, LATCH_OUTPUTS)
+    clock = [event for event in events if event["role"] == "clock" and event["outputs"]]
+    assert len(clock) == 2
+    for event in clock:
+        for pin, arc in event["outputs"].items():
+            expected = 4.22 if arc["rising"] else 5.89
+            print(f"  CLK to {pin} {'rise' if arc['rising'] else 'fall'}: {arc['delay'] / PICO:.2f} ps against "
+                  f"{expected} ps")
+            assert arc["delay"] / PICO == pytest.approx(expected, rel=0.10)
+
+    def trial_run(capture, number):
+        capture = Job("lutra_latch_ecl", "tt", "capture", capture.rising, capture.slew, STUDY_LOAD,
+                      data_slew=capture.data_slew, offset=capture.offset)
+        return latch.read_capture(capture, study_run(tmp_path / f"step{number:02d}", capture), LATCH,
+                                  LATCH_OUTPUTS)
+
+    found = latch.search(trial_run, STUDY_SLEW, STUDY_SLEW, True)
+    print(f"  setup {found['setup'] / PICO:+.3f} ps against +1.61 ps")
+    assert found["setup"] / PICO == pytest.approx(1.61, rel=0.20)

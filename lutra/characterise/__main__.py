@@ -10,15 +10,21 @@ from .. import cores
 from . import core, liberty, measure, run, setup
 
 MADE_BY = "python -m lutra.characterise from the netlists of signoff extract"
-CELLS = ("lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2")
 CORNERS = ("tt", "slow")
 RATE_BAND = (0.6, 1.6)
+
+
+def default_cells(config):
+    """Every cell of the configuration's library whose logic the characteriser knows."""
+    return [cell for cell in setup.library_cells(config) if cell in setup.LOGIC]
 
 
 def check_rate(results):
     """Compare each largest rate with its first-order estimate from the slew table."""
     for cell, corners in results.items():
         for name, result in corners.items():
+            if "rate" not in result:
+                continue
             rate = result["rate"]
             ratio = rate["largest_ghz"] / rate["estimate_ghz"]
             print(f"{cell} {name}: largest clock {rate['largest_ghz']:g} GHz, "
@@ -31,7 +37,9 @@ def check_rate(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise slices on their extracted netlists.")
-    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--cells", nargs="+",
+                        help="cells to characterise (default: every cell of the configuration's library "
+                             "whose logic is known)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--limits", default="signoff/lutra.limits.toml")
     parser.add_argument("--config", default="signoff/lutra.toml")
@@ -43,8 +51,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        areas = {cell: liberty.area_of(Path(args.lef) / f"{cell}.lef") for cell in args.cells}
-        results = core.characterise(args.cells, args.corners, args.limits, args.config,
+        cells = args.cells or default_cells(args.config)
+        areas = {cell: liberty.area_of(Path(args.lef) / f"{cell}.lef") for cell in cells}
+        results = core.characterise(cells, args.corners, args.limits, args.config,
                                     args.extracted, Path(args.out), args.jobs)
         check_rate(results)
         corners = setup.corners(args.limits)

@@ -1,20 +1,16 @@
 """Characterisation of the buffers: tables, capacitances, supply and largest rate"""
 
+import dataclasses
 import math
 import os
 from pathlib import Path
 
 from .. import cores
-from . import measure, run, setup
+from . import latch, measure, run, setup
+from .grid import CAP_LOAD, CAP_SLEW, LOADS, NOMINAL_LOAD, NOMINAL_SLEW, SLEWS
 from .run import FEMTO, PICO, Job
 
-SLEWS = tuple(value * PICO for value in (2, 5, 10, 20, 40))
-LOADS = tuple(value * FEMTO for value in (2, 5, 10, 20, 40))
-CAP_SLEW, CAP_LOAD = 50 * PICO, 5 * FEMTO
-NOMINAL_SLEW, NOMINAL_LOAD = 10 * PICO, 10 * FEMTO
 RATE_SLEW, RATE_LOAD = NOMINAL_SLEW, NOMINAL_LOAD
-CROSSING_SLACK = 0.2 * PICO
-CROSSING_SHARE = 0.02
 RATE_FREQUENCIES = tuple(value * 1e9 for value in range(10, 105, 5))
 RATE_SWING = 0.25
 RC_SPAN = math.log((1 - measure.LOW) / (1 - measure.HIGH))
@@ -57,14 +53,7 @@ def read_edge(job, wave, pair, outputs, vdd):
         raise measure.MeasureError(f"{wave}: the outputs never cross")
     figures["crossing"] = crossing - middle
 
-    # outputs of equal swing cross between their own 50 % points; a slow edge moves its 50 % point
-    # by a share of its slew when the two settled levels differ by a fraction of a millivolt
-    halves = [figures["outputs"][pin]["delay"] for pin in outputs]
-    slack = max(CROSSING_SLACK, CROSSING_SHARE * max(figures["outputs"][pin]["slew"] for pin in outputs))
-    if not min(halves) - slack <= figures["crossing"] <= max(halves) + slack:
-        raise measure.MeasureError(f"{wave}: the outputs cross at {figures['crossing'] / PICO:.2f} ps, "
-                                   f"outside their 50 % points ({min(halves) / PICO:.2f} to "
-                                   f"{max(halves) / PICO:.2f} ps)")
+    measure.check_crossing(figures["crossing"], figures["outputs"], outputs, wave)
     if figures["supply_before"] <= 0 or figures["supply_after"] <= 0:
         raise measure.MeasureError(f"{wave}: the cell draws no supply current")
     return figures
@@ -234,8 +223,39 @@ def collect(cell, corner, logic, edges, rates, levels):
     return result
 
 
+def trial_runner(context, folder):
+    """A callable that simulates the capture runs of one search, each in its own folder."""
+    cell, name, ports, fixture, logic, values, outputs, netlists, header, spiceinit, ledger = context
+
+    def trial_run(job, number):
+        job = dataclasses.replace(job, cell=cell, corner=name)
+        text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic)
+        wave = run.simulate(folder / f"step{number:02d}", text, netlists, header, spiceinit, ledger, (cell, name))
+        return latch.read_capture(job, wave, logic, outputs)
+
+    return trial_run
+
+
+def search_work(context, folder, clock_slew, data_slew, rising):
+    """One setup and hold search, as a callable for the worker pool."""
+    trial_run = trial_runner(context, folder)
+
+    def work():
+        try:
+            return latch.search(trial_run, clock_slew, data_slew, rising)
+        except measure.MeasureError as error:
+            raise CharacteriseError(f"{context[0]} {context[1]}: search of data "
+                                    f"{'rise' if rising else 'fall'} at clock {clock_slew / PICO:g} ps, data "
+                                    f"{data_slew / PICO:g} ps: {error}") from None
+
+    return work
+
+
 def characterise(cells, corner_names, limits, config, extracted, out, jobs=None):
-    """Characterise every cell at every corner, all runs in parallel."""
+    """Characterise every cell at every corner, all runs in parallel.
+
+    The searches of the latches go first, because each is a chain of runs.
+    """
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CharacteriseError("PDK_ROOT is not set")
@@ -248,7 +268,8 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
     if not bias.is_file():
         raise CharacteriseError(f"no extracted lutra_bias at {bias}; run make extract")
 
-    work, keys, contexts = [], [], {}
+    ledger = run.Ledger()
+    chains, chain_keys, work, keys, contexts = [], [], [], [], {}
     for cell in cells:
         if cell not in setup.LOGIC:
             raise CharacteriseError(f"no logic is known for {cell}")
@@ -258,42 +279,82 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             raise CharacteriseError(f"no extracted netlist {netlist}; run make extract")
         ports = run.ports_of(netlist, cell)
         levels = setup.cell_levels(config, cell)
-        pair = logic.pairs[0]
+        outputs = list(logic.outputs)
+        netlists = {"cell": netlist, "bias": bias}
         for name in corner_names:
             if name not in all_corners:
                 raise CharacteriseError(f"{limits} has no corner {name}")
             corner = all_corners[name]
+            header = corner.header(pdk_root)
+            folder = Path(out) / cell / name
+
+            # a latch: the searches, then the timing runs
+            if isinstance(logic, setup.Latch):
+                try:
+                    values = {"data": setup.pair_levels(levels, logic.data, corner),
+                              "clock": setup.pair_levels(levels, logic.clock, corner)}
+                except setup.SetupError as error:
+                    raise CharacteriseError(f"{cell}: {error}") from None
+                contexts[(cell, name)] = (corner, logic, values)
+                context = (cell, name, ports, fixture, logic, values, outputs, netlists, header, spiceinit, ledger)
+                for clock_slew, data_slew, rising in latch.searches():
+                    place = folder / (f"search_{'rise' if rising else 'fall'}_c{clock_slew / PICO:g}ps"
+                                      f"_d{data_slew / PICO:g}ps")
+                    chains.append(search_work(context, place, clock_slew, data_slew, rising))
+                    chain_keys.append((cell, name, (clock_slew, data_slew, rising)))
+                for job in latch.plan(cell, name):
+                    text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic)
+                    work.append(lambda f=folder / job.name, t=text, n=netlists, h=header, k=(cell, name):
+                                run.simulate(f, t, n, h, spiceinit, ledger, k))
+                    keys.append(job)
+                continue
+
+            pair = logic.pairs[0]
             values = [setup.evaluate(level, corner.names()) for level in levels[pair[0]]]
             if len(values) != 2 or values[0] >= values[1]:
                 raise CharacteriseError(f"{cell}: levels of {pair[0]} must be [low, high]")
-            header = corner.header(pdk_root)
             contexts[(cell, name)] = (corner, logic, values)
             for job in plan(cell, name):
-                text, _ = run.deck(job, ports, fixture, pair, values, list(logic.outputs), RATE_SLEW,
-                                   logic.settle)
-                folder = Path(out) / cell / name / job.name
-                netlists = {"cell": netlist, "bias": bias}
-                work.append(lambda f=folder, t=text, n=netlists, h=header:
-                            run.simulate(f, t, n, h, spiceinit))
+                text, _ = run.deck(job, ports, fixture, pair, values, outputs, RATE_SLEW, logic.settle)
+                work.append(lambda f=folder / job.name, t=text, n=netlists, h=header, k=(cell, name):
+                            run.simulate(f, t, n, h, spiceinit, ledger, k))
                 keys.append(job)
     jobs = jobs or cores()
-    print(f"running {len(work)} ngspice runs on {jobs} workers", flush=True)
-    waves = run.run_all(work, jobs)
+    print(f"running {len(chains)} setup and hold searches of up to {2 * latch.SEARCH_STEPS + 2} runs each and "
+          f"{len(work)} other ngspice runs on {jobs} workers", flush=True)
+    finished = run.run_all(chains + work, jobs)
+    searched, waves = finished[:len(chains)], finished[len(chains):]
 
     results = {}
     for (cell, name), (corner, logic, values) in contexts.items():
-        edges, rates = {}, {}
-        pair, outputs = logic.pairs[0], list(logic.outputs)
-        for job, wave in zip(keys, waves):
-            if (job.cell, job.corner) != (cell, name):
-                continue
+        outputs = list(logic.outputs)
+        runs = [(job, wave) for job, wave in zip(keys, waves) if (job.cell, job.corner) == (cell, name)]
+        if isinstance(logic, setup.Latch):
+            sequences = {}
+            for job, wave in runs:
+                try:
+                    sequences[job] = latch.read_sequence(job, wave, logic, outputs)
+                except measure.MeasureError as error:
+                    raise CharacteriseError(str(error)) from None
+            constraints = {key[2]: found for key, found in zip(chain_keys, searched) if key[:2] == (cell, name)}
             try:
-                if job.kind == "edge":
-                    edges[job] = read_edge(job, wave, pair, outputs, corner.vdd)
-                else:
-                    rates[job] = read_rate(job, wave, pair, outputs)
-            except measure.MeasureError as error:
-                raise CharacteriseError(f"{wave}: {error}") from None
-        results.setdefault(cell, {})[name] = collect(cell, corner, logic, edges, rates, values)
-        print(f"characterised {cell} at {name}", flush=True)
+                result = latch.collect(cell, corner, logic, sequences, constraints, values)
+            except latch.LatchError as error:
+                raise CharacteriseError(str(error)) from None
+        else:
+            edges, rates = {}, {}
+            pair = logic.pairs[0]
+            for job, wave in runs:
+                try:
+                    if job.kind == "edge":
+                        edges[job] = read_edge(job, wave, pair, outputs, corner.vdd)
+                    else:
+                        rates[job] = read_rate(job, wave, pair, outputs)
+                except measure.MeasureError as error:
+                    raise CharacteriseError(f"{wave}: {error}") from None
+            result = collect(cell, corner, logic, edges, rates, values)
+        count, seconds = ledger.of((cell, name))
+        result["runs"] = {"count": count, "cpu_s": round(seconds, 1)}
+        results.setdefault(cell, {})[name] = result
+        print(f"characterised {cell} at {name}: {count} ngspice runs, {seconds / 60:.2f} CPU-minutes", flush=True)
     return results

@@ -4,6 +4,8 @@ import re
 from pathlib import Path
 
 TEMPLATE = "delay_{slews}x{loads}"
+CONSTRAINT_TEMPLATE = "constraint_{related}x{constrained}"
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 
 
 class LibertyError(Exception):
@@ -14,12 +16,17 @@ def numbers(values, digits=4):
     return ", ".join(f"{value:.{digits}g}" for value in values)
 
 
-def table(name, template, rows, indent):
+def fixed(values):
+    """Constraints, which the characteriser has already rounded, to the femtosecond."""
+    return ", ".join(f"{value:.3f}" for value in values)
+
+
+def table(name, template, rows, indent, written=numbers):
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"]
     for index, row in enumerate(rows):
         end = ", \\" if index < len(rows) - 1 else " \\"
-        lines.append(f'{pad}    "{numbers(row)}"{end}')
+        lines.append(f'{pad}    "{written(row)}"{end}')
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
 
@@ -73,38 +80,85 @@ def write(corner, results, areas, made_by):
               f'    index_2 ("{numbers(loads)}");',
               "  }"]
 
+    # constraint tables of the latches, on one grid
+    latches = [cell for cell in sorted(results) if results[cell].get("kind") == "latch"]
+    constraint = None
+    if latches:
+        grid = results[latches[0]]["constraint_slews_ps"]
+        constraint = CONSTRAINT_TEMPLATE.format(related=len(grid["related"]), constrained=len(grid["constrained"]))
+        lines += [f"  lu_table_template ({constraint}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;",
+                  f'    index_1 ("{numbers(grid["related"])}");',
+                  f'    index_2 ("{numbers(grid["constrained"])}");',
+                  "  }"]
+        for cell in latches:
+            if results[cell]["constraint_slews_ps"] != grid:
+                raise LibertyError(f"{cell} was characterised on another constraint grid")
+
     for cell in sorted(results):
         result = results[cell]
         if result["slews_ps"] != slews or result["loads_ff"] != loads:
             raise LibertyError(f"{cell} was characterised on another grid")
-        supply = result["supply_ma"]
-        power = {state: corner.vdd * current * 1e3 for state, current in supply.items()}
-        lines += ["", f"  cell ({cell}) {{", f"    area : {areas[cell]:.4f};",
-                  f"    cell_leakage_power : {sum(power.values()) / len(power):.5g};"]
-        for state in sorted(power):
-            lines.append(f'    leakage_power () {{ when : "{state}"; value : {power[state]:.5g}; }}')
-        lines += ["    pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }",
-                  "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }",
-                  "    pin (VB) { direction : input; }"]
-        for pin, capacitance in sorted(result["capacitance_ff"].items()):
-            mean = (capacitance["rise"] + capacitance["fall"]) / 2
-            lines += [f"    pin ({pin}) {{", "      direction : input;",
-                      f"      capacitance : {mean:.4g};",
-                      f"      rise_capacitance : {capacitance['rise']:.4g};",
-                      f"      fall_capacitance : {capacitance['fall']:.4g};", "    }"]
-        for pin, arc in result["arcs"].items():
-            lines += [f"    pin ({pin}) {{", "      direction : output;",
-                      f'      function : "{arc["function"]}";', "      timing () {",
-                      f'        related_pin : "{arc["related"]}";',
-                      f"        timing_sense : {arc['sense']};"]
+        lines += ["", *cell_lines(cell, result, corner, areas[cell], template, constraint)]
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_lines(cell, result, corner, area, template, constraint):
+    """The cell group of one characterised cell."""
+    supply = result["supply_ma"]
+    power = {state: corner.vdd * current * 1e3 for state, current in supply.items()}
+    lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};",
+             f"    cell_leakage_power : {sum(power.values()) / len(power):.5g};"]
+    for state in sorted(power):
+        lines.append(f'    leakage_power () {{ when : "{state}"; value : {power[state]:.5g}; }}')
+    lines += ["    pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }",
+              "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }"]
+    latch = result.get("latch")
+    if latch:
+        lines += [f"    latch ({', '.join(latch['states'])}) {{", f'      enable : "{latch["enable"]}";',
+                  f'      data_in : "{latch["data_in"]}";', "    }"]
+    lines.append("    pin (VB) { direction : input; }")
+    constraints = {}
+    for kind, entry in (result.get("constraints") or {}).items():
+        constraints.setdefault(entry["pin"], []).append((kind, entry))
+    for pin, capacitance in sorted(result["capacitance_ff"].items()):
+        mean = (capacitance["rise"] + capacitance["fall"]) / 2
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if latch and pin == latch["enable"]:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {mean:.4g};",
+                  f"      rise_capacitance : {capacitance['rise']:.4g};",
+                  f"      fall_capacitance : {capacitance['fall']:.4g};"]
+        for kind, entry in constraints.pop(pin, []):
+            lines += ["      timing () {", f'        related_pin : "{entry["related"]}";',
+                      f"        timing_type : {kind};"]
+            lines += table("rise_constraint", constraint, entry["rise"], 8, fixed)
+            lines += table("fall_constraint", constraint, entry["fall"], 8, fixed)
+            lines.append("      }")
+        lines.append("    }")
+    if constraints:
+        raise LibertyError(f"{cell}: constraints on {', '.join(constraints)}, which has no capacitance")
+    for pin, arcs in result["arcs"].items():
+        arcs = arcs if isinstance(arcs, list) else [arcs]
+        functions = {arc["function"] for arc in arcs}
+        if len(functions) != 1:
+            raise LibertyError(f"{cell}/{pin}: the arcs give different functions")
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{functions.pop()}";']
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";']
+            if arc.get("type", "combinational") != "combinational":
+                lines.append(f"        timing_type : {arc['type']};")
+            lines.append(f"        timing_sense : {arc['sense']};")
             lines += table("cell_rise", template, arc["rise"]["delay_ps"], 8)
             lines += table("rise_transition", template, arc["rise"]["slew_ps"], 8)
             lines += table("cell_fall", template, arc["fall"]["delay_ps"], 8)
             lines += table("fall_transition", template, arc["fall"]["slew_ps"], 8)
-            lines += ["      }", "    }"]
-        lines.append("  }")
-    lines.append("}")
-    return "\n".join(lines) + "\n"
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
 
 
 TOKEN = re.compile(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+')
@@ -142,7 +196,7 @@ def parse(text):
             position = close + 1
             if position < len(tokens) and tokens[position] == "{":
                 position += 1
-                children.append(group(word, arguments[0] if arguments else ""))
+                children.append(group(word, ", ".join(arguments)))
             else:
                 if position < len(tokens) and tokens[position] == ";":
                     position += 1
@@ -179,53 +233,96 @@ def values_of(group):
         raise LibertyError(f"table {group[0]} holds a value that is not a number") from None
 
 
-def read(path):
-    """Cells of a library: per output pin, its related pin, sense and the range of each table."""
+def checked_tables(timing, kinds, shapes, where):
+    """The tables of a timing group, each of its template's shape."""
+    tables = {kind: values_of(group) for kind in kinds for group in children(timing, kind)}
+    for group in (group for kind in tables for group in children(timing, kind)):
+        # check each table against its template, so that no lookup reads a shifted point
+        if group[1] not in shapes:
+            raise LibertyError(f"{where} {group[0]} names template {group[1]!r}, which the library lacks")
+        rows, columns = shapes[group[1]]
+        found = values_of(group)
+        if len(found) != rows or any(len(row) != columns for row in found):
+            raise LibertyError(f"{where} {group[0]} does not have the shape {rows} x {columns} "
+                               f"of its template {group[1]}")
+    return tables
+
+
+def read_library(path):
+    """Cells of a library: per output pin its arcs, per input pin its setup and hold groups, and
+    the latch group where there is one."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file {path}")
     library = parse(path.read_text())
     if library[2].get("time_unit") != "1ps":
         raise LibertyError(f"{path}: the time unit is not 1ps")
-    shapes = {}
+    shapes, templates = {}, {}
     for template in children(library, "lu_table_template"):
         try:
-            shapes[template[1]] = tuple(len(template[2][index][0][0].split(","))
-                                        for index in ("index_1", "index_2"))
+            indices = [[float(value) for value in template[2][index][0][0].split(",")]
+                       for index in ("index_1", "index_2")]
         except (KeyError, IndexError):
             raise LibertyError(f"{path}: table template {template[1]} lacks index_1 or index_2") from None
+        except ValueError:
+            raise LibertyError(f"{path}: table template {template[1]} has an index that is not a number") from None
+        shapes[template[1]] = tuple(len(index) for index in indices)
+        templates[template[1]] = {"variables": (template[2].get("variable_1"), template[2].get("variable_2")),
+                                  "indices": indices}
+    delay_kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     cells = {}
     for cell in children(library, "cell"):
-        pins = {}
+        pins, constraints = {}, {}
+        latches = children(cell, "latch")
+        latch = None
+        if len(latches) > 1:
+            raise LibertyError(f"{path}: {cell[1]} has {len(latches)} latch groups")
+        if latches:
+            states = [state.strip() for state in latches[0][1].split(",")]
+            enable, data_in = latches[0][2].get("enable"), latches[0][2].get("data_in")
+            if len(states) != 2 or not all(states) or not enable or not data_in:
+                raise LibertyError(f"{path}: the latch group of {cell[1]} needs two states, enable and data_in")
+            latch = {"states": states, "enable": enable, "data_in": data_in}
         for pin in children(cell, "pin"):
+            where = f"{path}: {cell[1]}/{pin[1]}"
+            if pin[2].get("direction") == "input":
+                for timing in children(pin, "timing"):
+                    kind = timing[2].get("timing_type")
+                    if kind not in CONSTRAINT_TYPES:
+                        raise LibertyError(f"{where}: an input timing group of type {kind!r}, not a setup or hold")
+                    if not timing[2].get("related_pin"):
+                        raise LibertyError(f"{where}: a {kind} group has no related_pin")
+                    tables = checked_tables(timing, ("rise_constraint", "fall_constraint"), shapes, where)
+                    if set(tables) != {"rise_constraint", "fall_constraint"}:
+                        raise LibertyError(f"{where}: the {kind} group lacks a rise or fall constraint")
+                    constraint_template = children(timing, "rise_constraint")[0][1]
+                    constraints.setdefault(pin[1], []).append({
+                        "related": timing[2]["related_pin"], "type": kind, "tables": tables,
+                        "template": templates[constraint_template]})
+                continue
             if pin[2].get("direction") != "output":
                 continue
             timings = children(pin, "timing")
             if not timings:
-                raise LibertyError(f"{path}: output {cell[1]}/{pin[1]} has no timing group")
+                raise LibertyError(f"{where} has no timing group")
             for timing in timings:
                 if not timing[2].get("related_pin"):
                     raise LibertyError(f"{path}: a timing group of {cell[1]}/{pin[1]} has no related_pin")
-                tables = {kind: values_of(group) for kind in ("cell_rise", "cell_fall",
-                                                              "rise_transition", "fall_transition")
-                          for group in children(timing, kind)}
-                if set(tables) != {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}:
-                    raise LibertyError(f"{path}: {cell[1]}/{pin[1]} lacks a delay or slew table")
-
-                # check each table against its template, so that no lookup reads a shifted point
-                for group in (group for kind in tables for group in children(timing, kind)):
-                    where = f"{path}: {cell[1]}/{pin[1]} {group[0]}"
-                    if group[1] not in shapes:
-                        raise LibertyError(f"{where} names template {group[1]!r}, which the library lacks")
-                    rows, columns = shapes[group[1]]
-                    found = values_of(group)
-                    if len(found) != rows or any(len(row) != columns for row in found):
-                        raise LibertyError(f"{where} does not have the shape {rows} x {columns} "
-                                           f"of its template {group[1]}")
+                tables = checked_tables(timing, delay_kinds, shapes, where)
+                if set(tables) != set(delay_kinds):
+                    raise LibertyError(f"{where} lacks a delay or slew table")
                 pins.setdefault(pin[1], []).append({
                     "related": timing[2].get("related_pin"), "sense": timing[2].get("timing_sense"),
+                    "type": timing[2].get("timing_type", "combinational"),
                     "function": pin[2].get("function"), "tables": tables})
-        cells[cell[1]] = pins
+        if latch and not constraints:
+            raise LibertyError(f"{path}: the latch {cell[1]} has no setup or hold")
+        cells[cell[1]] = {"outputs": pins, "constraints": constraints, "latch": latch}
     if not cells:
         raise LibertyError(f"{path} holds no cell")
     return cells
+
+
+def read(path):
+    """Per cell and output pin: its related pins, senses, types, functions and tables."""
+    return {cell: found["outputs"] for cell, found in read_library(path).items()}

@@ -7,6 +7,10 @@ LOW, HIGH = 0.2, 0.8
 MIDDLE = 0.5
 LEAST_SWING = 0.05
 SETTLED = 0.02
+# outputs of equal swing cross between their own 50 % points; a slow edge moves its 50 % point
+# by a share of its slew when the two settled levels differ by a fraction of a millivolt
+CROSSING_SLACK = 0.2e-12
+CROSSING_SHARE = 0.02
 
 
 class MeasureError(Exception):
@@ -109,6 +113,15 @@ def arc(times, stimulus, response, start, settle_from):
             "before": out_before, "after": out_after}
 
 
+def check_crossing(crossing, arcs, outputs, where):
+    """The outputs cross between their own 50 % points, give or take a share of their slew."""
+    halves = [arcs[pin]["delay"] for pin in outputs]
+    slack = max(CROSSING_SLACK, CROSSING_SHARE * max(arcs[pin]["slew"] for pin in outputs))
+    if not min(halves) - slack <= crossing <= max(halves) + slack:
+        raise MeasureError(f"{where}: the outputs cross at {crossing / 1e-12:.2f} ps, outside their 50 % "
+                           f"points ({min(halves) / 1e-12:.2f} to {max(halves) / 1e-12:.2f} ps)")
+
+
 def charge(times, current, start, middle):
     """Charge that a source delivers over an edge, less its static current before and after.
 
@@ -136,3 +149,90 @@ def charge(times, current, start, middle):
             continue
         total += 0.5 * ((value_left - static_left) + (current[index] - static_right)) * (right - low)
     return total
+
+
+def window(times, columns, begin, end):
+    """The samples of a run from begin to end, as times and columns."""
+    indices = [index for index, time in enumerate(times) if begin <= time <= end]
+    if len(indices) < 3:
+        raise MeasureError(f"the run holds no samples from {begin / 1e-12:.1f} ps to {end / 1e-12:.1f} ps")
+    return [times[index] for index in indices], {name: [values[index] for index in indices]
+                                                 for name, values in columns.items()}
+
+
+# a stored value must reach this share of the static difference of the outputs, and an output that
+# stands must stay within this share of that difference
+STORED_SHARE = 0.5
+STAND_SHARE = 0.5
+
+
+def stored(difference, full):
+    """The value that a latch holds from its output difference (Q - Q_N): 1, 0, or None where
+    the difference has less than STORED_SHARE of the static difference full."""
+    if not full > 0:
+        raise MeasureError(f"a static output difference of {full * 1e3:.1f} mV holds no value")
+    if difference >= STORED_SHARE * full:
+        return 1
+    if difference <= -STORED_SHARE * full:
+        return 0
+    return None
+
+
+def moved(values):
+    """Largest distance of a pin from its first value."""
+    return max(abs(value - values[0]) for value in values)
+
+
+def boundaries(trial, new_bound, old_bound, steps):
+    """Bisect the data-to-clock offset (larger is earlier data) for the least offset at which a
+    latch stores the new value and the greatest at which its outputs stand on the old one.
+
+    trial(offset) returns "new", "old" (the outputs stand) or "neither". Both bounds are tried
+    first, so a search whose bounds do not hold fails instead of returning a bound. The two
+    bisections share their trials and each ends at the resolution of steps halvings of the
+    bounds' span, in at most steps trials; outcomes that are not monotonic in the offset fail.
+    """
+    if steps < 1:
+        raise MeasureError(f"{steps} bisection steps: at least one expected")
+    if not new_bound > old_bound:
+        raise MeasureError("the bound for the new value must lie above the bound for the old one")
+    resolution = (new_bound - old_bound) / 2 ** steps
+    found = {}
+
+    def run(offset):
+        outcome = trial(offset)
+        if outcome not in ("new", "old", "neither"):
+            raise MeasureError(f"a trial gave {outcome!r}, not new, old or neither")
+        found[offset] = outcome
+        rank = {"old": 0, "neither": 1, "new": 2}
+        ordered = [rank[found[key]] for key in sorted(found)]
+        if ordered != sorted(ordered):
+            raise MeasureError(f"the outcome at {offset / 1e-12:+.3f} ps ({outcome}) is not monotonic in "
+                               f"the data-to-clock time")
+        return outcome
+
+    for bound, wanted in ((new_bound, "new"), (old_bound, "old")):
+        outcome = run(bound)
+        if outcome != wanted:
+            raise MeasureError(f"at the bound {bound / 1e-12:+.2f} ps the latch gives {outcome}, not {wanted}")
+
+    def edges():
+        new = min(key for key, value in found.items() if value == "new")
+        not_new = max(key for key, value in found.items() if value != "new")
+        old = max(key for key, value in found.items() if value == "old")
+        not_old = min(key for key, value in found.items() if value != "old")
+        return new, not_new, old, not_old
+
+    # setup side first, then the rest of the hold side
+    for _ in range(steps):
+        new, not_new, _, _ = edges()
+        if new - not_new <= resolution * (1 + 1e-9):
+            break
+        run((new + not_new) / 2)
+    for _ in range(steps):
+        _, _, old, not_old = edges()
+        if not_old - old <= resolution * (1 + 1e-9):
+            break
+        run((old + not_old) / 2)
+    new, _, old, _ = edges()
+    return new, old

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,18 @@ RATE_CYCLES = 12
 RATE_MEASURED = 4
 RATE_POINTS = 200
 
+# latch timing run: each event ramps one pair, then waits LATCH_SETTLE; the clock starts high and
+# the data low, so the run begins in a transparent state with one solution
+LATCH_EVENTS = (("clock", False), ("data", True), ("clock", True), ("data", False),
+                ("data", True), ("clock", False), ("data", False), ("clock", True))
+LATCH_SETTLE = 150e-12
+LATCH_WINDOW = 50e-12
+
+# capture run: the clock's 50 % point falls at CAPTURE_CLOCK, the data's lies an offset before it,
+# and the stored value is read CAPTURE_VERDICT after the clock
+CAPTURE_CLOCK = 80e-12
+CAPTURE_VERDICT = 80e-12
+
 
 class RunError(Exception):
     """An ngspice run that failed or gave nothing to read."""
@@ -28,7 +41,9 @@ class RunError(Exception):
 
 @dataclass(frozen=True)
 class Job:
-    """One transient: an input edge (kind "edge") or a clock at one frequency (kind "rate")."""
+    """One transient: an input edge (kind "edge"), a clock at one frequency (kind "rate"), a latch's
+    sequence of clock and data events (kind "sequence"), or one data edge against the closing clock
+    edge of a latch (kind "capture", slew being the clock's)."""
     cell: str
     corner: str
     kind: str
@@ -36,13 +51,36 @@ class Job:
     slew: float = 0.0
     load: float = 0.0
     frequency: float = 0.0
+    data_slew: float = 0.0
+    offset: float = 0.0
 
     @property
     def name(self):
         if self.kind == "edge":
             return (f"edge_{'rise' if self.rising else 'fall'}_s{self.slew / PICO:g}ps"
                     f"_l{self.load / FEMTO:g}ff")
+        if self.kind == "sequence":
+            return f"sequence_s{self.slew / PICO:g}ps_l{self.load / FEMTO:g}ff"
+        if self.kind == "capture":
+            return (f"capture_{'rise' if self.rising else 'fall'}_c{self.slew / PICO:g}ps"
+                    f"_d{self.data_slew / PICO:g}ps_x{self.offset / PICO:+.4f}ps")
         return f"rate_{self.frequency / 1e9:g}ghz_l{self.load / FEMTO:g}ff"
+
+
+class Ledger:
+    """CPU seconds and count of the ngspice runs of each key, added from any worker thread."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.entries = {}
+
+    def add(self, key, seconds):
+        with self.lock:
+            runs, total = self.entries.get(key, (0, 0.0))
+            self.entries[key] = (runs + 1, total + seconds)
+
+    def of(self, key):
+        return self.entries.get(key, (0, 0.0))
 
 
 def ports_of(netlist, cell):
@@ -89,17 +127,77 @@ def clock_sources(pair, low, high, job, slew):
     return text, RATE_CYCLES * period
 
 
-def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle=SETTLE):
-    """Text of one deck, with the probes in the order of probes(job)."""
-    low, high = levels
+def event_times(slew):
+    """Ramp start of every event of a latch timing run, and the run's end."""
+    phase = slew / SLEW_SPAN + LATCH_SETTLE
+    starts = [EDGE_START + index * phase for index in range(len(LATCH_EVENTS))]
+    return starts, starts[-1] + phase
+
+
+def pair_sources(pair, low, high, points):
+    """A pair driven through (time, true pin high) points, the complement opposite."""
+    true, complement = pair
+    text = pwl(f"v{true.lower()}", true.lower(), [(time, high if up else low) for time, up in points])
+    return text + pwl(f"v{complement.lower()}", complement.lower(),
+                      [(time, low if up else high) for time, up in points])
+
+
+def sequence_sources(latch, levels, slew):
+    """Clock and data ramps of a latch timing run, in the order of LATCH_EVENTS."""
+    starts, stop = event_times(slew)
+    ramp = slew / SLEW_SPAN
+    text = ""
+    for role, pair in (("clock", latch.clock), ("data", latch.data)):
+        state = role == "clock"
+        points = [(0, state)]
+        for start, (which, rises) in zip(starts, LATCH_EVENTS):
+            if which != role:
+                continue
+            if rises == state:
+                raise RunError(f"the {role} event at {start / PICO:g} ps does not change the {role}")
+            points += [(start, state), (start + ramp, rises)]
+            state = rises
+        text += pair_sources(pair, *levels[role], points + [(1, state)])
+    return text, stop
+
+
+def capture_sources(latch, levels, job):
+    """The clock falls through its 50 % point at CAPTURE_CLOCK, and the data moves to the new value
+    (high when job.rising) with its 50 % point job.offset before that."""
+    clock_ramp, data_ramp = job.slew / SLEW_SPAN, job.data_slew / SLEW_SPAN
+    clock_start = CAPTURE_CLOCK - clock_ramp / 2
+    data_start = CAPTURE_CLOCK - job.offset - data_ramp / 2
+    if clock_start <= 0 or data_start <= 0:
+        raise RunError(f"{job.name}: an edge would start before the run")
+    stop = CAPTURE_CLOCK + CAPTURE_VERDICT
+    if data_start + data_ramp >= stop:
+        raise RunError(f"{job.name}: the data edge ends after the verdict")
+    clock = [(0, True), (clock_start, True), (clock_start + clock_ramp, False), (1, False)]
+    old = not job.rising
+    data = [(0, old), (data_start, old), (data_start + data_ramp, job.rising), (1, job.rising)]
+    sources = pair_sources(latch.clock, *levels["clock"], clock) + pair_sources(latch.data, *levels["data"], data)
+    return sources, stop
+
+
+def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle=SETTLE, latch=None):
+    """Text of one deck, with the probes in the order of probes(inputs, outputs).
+
+    For a latch, levels holds the (low, high) of its "data" and "clock" pairs.
+    """
+    step = MAX_STEP
     if job.kind == "edge":
-        sources, stop = edge_sources(pair, low, high, job, settle)
-        step = MAX_STEP
-    else:
-        sources, stop = clock_sources(pair, low, high, job, rate_slew)
+        sources, stop = edge_sources(pair, *levels, job, settle)
+    elif job.kind == "rate":
+        sources, stop = clock_sources(pair, *levels, job, rate_slew)
         step = min(MAX_STEP * 4, 1 / job.frequency / RATE_POINTS)
+    elif job.kind == "sequence":
+        sources, stop = sequence_sources(latch, levels, job.slew)
+    elif job.kind == "capture":
+        sources, stop = capture_sources(latch, levels, job)
+    else:
+        raise RunError(f"unknown run kind {job.kind!r}")
     loads = "".join(f"cload_{pin.lower()} {pin.lower()} 0 {job.load:.6e}\n" for pin in outputs)
-    names = probes(pair, outputs)
+    names = probes(latch.inputs() if latch else pair, outputs)
     return (f"* {job.cell} {job.name} at {job.corner}\n"
             ".include header.spice\n.include cell.spice\n.include bias.spice\n"
             f"{OPTIONS}\n"
@@ -112,13 +210,14 @@ def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle
             ".endc\n.end\n"), stop
 
 
-def probes(pair, outputs):
-    return ([f"v({pin.lower()})" for pin in pair] + [f"v({pin.lower()})" for pin in outputs]
-            + [f"i(v{pin.lower()})" for pin in pair] + ["i(vdut)"])
+def probes(inputs, outputs):
+    return ([f"v({pin.lower()})" for pin in inputs] + [f"v({pin.lower()})" for pin in outputs]
+            + [f"i(v{pin.lower()})" for pin in inputs] + ["i(vdut)"])
 
 
-def simulate(folder, text, netlists, header, spiceinit):
-    """Run one deck in its own folder and return the path of its waveform."""
+def simulate(folder, text, netlists, header, spiceinit, ledger=None, key=None):
+    """Run one deck in its own folder and return the path of its waveform; the run's CPU time
+    goes to the ledger under key."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -128,13 +227,19 @@ def simulate(folder, text, netlists, header, spiceinit):
     shutil.copy(netlists["bias"], folder / "bias.spice")
     shutil.copy(spiceinit, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        process = subprocess.run(["ngspice", "-b", "run.cir"], cwd=folder, env=env,
-                                 capture_output=True, text=True)
-    except OSError as error:
-        raise RunError(f"can't start ngspice: {error.strerror}") from None
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
+
+    # wait for the process itself, so that its own CPU time can be read
+    with open(folder / "ngspice.log", "w") as log_file:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "run.cir"], cwd=folder, env=env,
+                                       stdout=log_file, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise RunError(f"can't start ngspice: {error.strerror}") from None
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if ledger is not None:
+        ledger.add(key, usage.ru_utime + usage.ru_stime)
+    log = (folder / "ngspice.log").read_text(errors="replace")
     if process.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise RunError(f"ngspice failed in {folder} (exit {process.returncode}); see ngspice.log")
     return folder / "wave.txt"

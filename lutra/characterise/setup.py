@@ -141,6 +141,24 @@ class Logic:
         return [pin for pair in self.pairs for pin in pair]
 
 
+@dataclass(frozen=True)
+class Latch:
+    """A differential D-latch, transparent while its clock is high: data and clock pairs, each
+    output's sense from data and its Liberty function of the stored state."""
+    data: tuple = ("D", "D_N")
+    clock: tuple = ("CLK", "CLK_N")
+    outputs: dict = field(default_factory=lambda: {"Q": ("positive_unate", "IQ"),
+                                                   "Q_N": ("negative_unate", "IQN")})
+    states: tuple = ("IQ", "IQN")
+
+    @property
+    def pairs(self):
+        return (self.data, self.clock)
+
+    def inputs(self):
+        return [pin for pair in self.pairs for pin in pair]
+
+
 # outputs: pin -> (related pin, sense, Liberty function)
 LOGIC = {
     "lutra_buf_x1": Logic(pairs=(("A", "A_N"),),
@@ -155,6 +173,8 @@ LOGIC = {
     "lutra_ef2": Logic(pairs=(("A", "A_N"),),
                        outputs={"Y": ("A", "positive_unate", "A"),
                                 "Y_N": ("A", "negative_unate", "!A")}, follower=True),
+    "lutra_latch_ecl": Latch(),
+    "lutra_latch_e2cl": Latch(),
 }
 
 
@@ -167,6 +187,30 @@ def cell_levels(config, cell):
     if not levels:
         raise SetupError(f"{config}: cell {cell} has no levels")
     return levels
+
+
+def pair_levels(levels, pair, corner):
+    """Low and high level of an input pair at a corner; both pins of the pair must have them."""
+    values = []
+    for pin in pair:
+        if pin not in levels:
+            raise SetupError(f"no levels for input {pin}")
+        given = levels[pin]
+        found = [evaluate(level, corner.names()) for level in given] if isinstance(given, list) else []
+        if len(found) != 2 or found[0] >= found[1]:
+            raise SetupError(f"levels of {pin} must be [low, high]")
+        values.append(tuple(found))
+    if values[0] != values[1]:
+        raise SetupError(f"{pair[0]} and {pair[1]} have different levels")
+    return values[0]
+
+
+def library_cells(config):
+    """Cells of the signoff configuration's library, in its order."""
+    cells = read_toml(config).get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells:
+        raise SetupError(f"{config}: the library lists no cells")
+    return cells
 
 
 def fixture(config):
