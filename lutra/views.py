@@ -5,11 +5,12 @@ import json
 import sys
 from pathlib import Path
 
-from .characterise import core, liberty
+from .characterise import core, latch, liberty
 from .characterise.run import FEMTO, PICO
 
 MADE_BY = "python -m lutra.views"
 NOMINAL_SLEW_PS, NOMINAL_LOAD_FF = core.NOMINAL_SLEW / PICO, core.NOMINAL_LOAD / FEMTO
+CAPTURE_LOAD_FF = latch.CAPTURE_LOAD / FEMTO
 LARGEST_INPUT_MV = 400
 CORNER_NAMES = {"tt": "typical", "slow": "slow"}
 
@@ -29,6 +30,21 @@ DESCRIPTIONS = {
                                   extra="The second follower's collector returns to VCC through a "
                                         "diode-connected npn13G2, which holds its Vce near one Vbe. ")),
 }
+LATCH = ("While CLK is high the clock pair steers the tail current into the data pair, so Q follows D. "
+         "When CLK falls the current moves to the cross-coupled storage pair, which holds the value that D "
+         "had as the clock fell. {core} The tail takes its current from VB, which lutra_bias drives.")
+LATCHES = {
+    "lutra_latch_ecl": ("an ECL D-latch with D at L0 and CLK at L1, transparent while CLK is high, 1.5 mA at tt",
+                        LATCH.format(core="Both pairs switch between two rsil loads at L0, and a diode-connected "
+                                          "npn13G2 between the clock pair and the tail keeps the tail inside its "
+                                          "Vce window.")),
+    "lutra_latch_e2cl": ("an E2CL D-latch with D at L0 and CLK at L2, transparent while CLK is high, a 1.5 mA "
+                         "core and four 1.0 mA followers at tt",
+                         LATCH.format(core="Four internal emitter followers shift D and the fed-back outputs "
+                                           "to L1 for the data and storage pairs, whose collectors reach the "
+                                           "rsil loads through common-base npn13G2 with their bases at VCC.")),
+}
+DESCRIPTIONS.update(LATCHES)
 SUPPLIES = [("VCC", "supply", "3.6 V", "positive supply"), ("VEE", "supply", "0 V", "ground and substrate")]
 
 
@@ -38,12 +54,23 @@ def ports_table(output_level, vb):
             ("Y_N", "output", output_level, "complement output, Y_N = !A"), ("VB", "input", "bias", vb)] + SUPPLIES
 
 
+def latch_ports(clock_level):
+    return [("D", "input", "L0", "data"), ("D_N", "input", "L0", "complement data"),
+            ("CLK", "input", clock_level, "clock, transparent while high"),
+            ("CLK_N", "input", clock_level, "complement clock"),
+            ("Q", "output", "L0", "stored value"), ("Q_N", "output", "L0", "complement of the stored value"),
+            ("VB", "input", "bias", "tail bias line from lutra_bias")] + SUPPLIES
+
+
 PORTS = {
     "lutra_buf_x1": ports_table("L0", "tail bias line from lutra_bias"),
     "lutra_buf_x2": ports_table("L0", "tail bias line from lutra_bias"),
     "lutra_ef1": ports_table("L1", "tail bias line, not used inside"),
     "lutra_ef2": ports_table("L2", "tail bias line, not used inside"),
+    "lutra_latch_ecl": latch_ports("L1"),
+    "lutra_latch_e2cl": latch_ports("L2"),
 }
+CLOCK_LEVELS = {"lutra_latch_ecl": ("L1", "VCC - vbe_ef"), "lutra_latch_e2cl": ("L2", "VCC - 2 vbe_ef")}
 
 
 class ViewError(Exception):
@@ -66,18 +93,33 @@ def nominal(rows, slews, loads):
         raise ViewError(f"the tables have no point at {NOMINAL_SLEW_PS:g} ps, {NOMINAL_LOAD_FF:g} fF") from None
 
 
-def grid_of(path):
+def grid_of(path, variables=("input_net_transition", "total_output_net_capacitance")):
+    """Indices of the library's one table template over the given variables."""
     library = liberty.parse(Path(path).read_text())
-    templates = liberty.children(library, "lu_table_template")
+    templates = [template for template in liberty.children(library, "lu_table_template")
+                 if (template[2].get("variable_1"), template[2].get("variable_2")) == variables]
     if len(templates) != 1:
-        raise ViewError(f"{path}: expected one table template")
+        raise ViewError(f"{path}: expected one table template over {' and '.join(variables)}, "
+                        f"found {len(templates)}")
     attributes = templates[0][2]
     try:
-        slews = [float(v) for v in attributes["index_1"][0][0].split(",")]
-        loads = [float(v) for v in attributes["index_2"][0][0].split(",")]
+        first = [float(v) for v in attributes["index_1"][0][0].split(",")]
+        second = [float(v) for v in attributes["index_2"][0][0].split(",")]
     except (KeyError, IndexError, ValueError):
         raise ViewError(f"{path}: the table template has no readable indices") from None
-    return slews, loads
+    return first, second
+
+
+def constraint_grid_of(path):
+    return grid_of(path, ("related_pin_transition", "constrained_pin_transition"))
+
+
+def constraint_point(rows, related, constrained):
+    """Constraint at the nominal slew on both pins, which must be a grid point."""
+    try:
+        return rows[related.index(NOMINAL_SLEW_PS)][constrained.index(NOMINAL_SLEW_PS)]
+    except ValueError:
+        raise ViewError(f"the constraint tables have no point at {NOMINAL_SLEW_PS:g} ps on both pins") from None
 
 
 def verilog(cell, ports, pins, slews, loads):
@@ -114,6 +156,73 @@ def verilog(cell, ports, pins, slews, loads):
     return "\n".join(lines)
 
 
+def latch_verilog(cell, ports, found, slews, loads, related, constrained):
+    """A behavioural latch whose specify delays are the typical tables' nominal points, and whose
+    timing checks are the constraint tables' points at the nominal slew on both pins."""
+    group = found["latch"]
+    if not group:
+        raise ViewError(f"{cell} has no latch group")
+    state, complement = group["states"]
+    enable, data = group["enable"], group["data_in"]
+    pins = found["outputs"]
+    outputs = [port for port in ports if port in pins]
+    inputs = [port for port in ports if port not in pins and port not in ("VCC", "VEE")]
+    for pair in (enable, data):
+        if f"{pair}_N" not in inputs:
+            raise ViewError(f"{cell}: input {pair} has no complement {pair}_N")
+    lines = ["// Generated by " + MADE_BY + " from the typical Liberty, lutra_tt.lib; do not edit.",
+             f"// Delays are the tables' values at {NOMINAL_SLEW_PS:g} ps input slew and "
+             f"{NOMINAL_LOAD_FF:g} fF load, setup and hold at {NOMINAL_SLEW_PS:g} ps on {enable} and {data}.",
+             "`timescale 1ps/1fs", "",
+             f"module {cell} ({', '.join(ports)});",
+             f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};", "  inout VCC, VEE;", "",
+             f"  reg {state};", "",
+             f"  // store {data} while {enable} is high and {enable}_N low; a data pair whose pins agree "
+             "stores an unknown",
+             f"  always @({data} or {data}_N or {enable} or {enable}_N)",
+             f"    if ({enable} && !{enable}_N)",
+             f"      {state} = ({data} ^ {data}_N) ? {data} : 1'bx;", ""]
+    for pin in outputs:
+        functions = {arc["function"] for arc in pins[pin]}
+        if functions == {state}:
+            lines.append(f"  assign {pin} = {state};")
+        elif functions == {complement}:
+            lines.append(f"  assign {pin} = ~{state};")
+        else:
+            raise ViewError(f"{cell}/{pin}: function {' or '.join(sorted(map(str, functions)))} is not "
+                            f"{state} or {complement}")
+    lines += ["", "  specify"]
+    for pin in outputs:
+        for source in (enable, data):
+            arcs = [arc for arc in pins[pin] if arc["related"] == source]
+            if len(arcs) != 1:
+                raise ViewError(f"{cell}/{pin}: expected one arc from {source}, found {len(arcs)}")
+            tables = arcs[0]["tables"]
+            rise = nominal(tables["cell_rise"], slews, loads)
+            fall = nominal(tables["cell_fall"], slews, loads)
+            lines.append(f"    ({source} => {pin}) = ({rise:.2f}, {fall:.2f});")
+    checks = {(entry["type"], edge): entry["tables"][f"{edge}_constraint"]
+              for entry in found["constraints"].get(data, []) if entry["related"] == enable
+              for edge in ("rise", "fall")}
+    for edge, event in (("rise", "posedge"), ("fall", "negedge")):
+        if ("setup_falling", edge) not in checks or ("hold_falling", edge) not in checks:
+            raise ViewError(f"{cell}: {data} lacks a setup or hold against the falling {enable} for its {edge}")
+        setup_value = constraint_point(checks[("setup_falling", edge)], related, constrained)
+        hold_value = constraint_point(checks[("hold_falling", edge)], related, constrained)
+        lines.append(f"    $setuphold(negedge {enable}, {event} {data}, {setup_value:.3f}, {hold_value:.3f});")
+    lines += ["  endspecify", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def model_of(cell, ports, found, library):
+    """The Verilog model of one cell of a library, as read by liberty.read_library."""
+    slews, loads = grid_of(library)
+    if found["latch"]:
+        related, constrained = constraint_grid_of(library)
+        return latch_verilog(cell, ports, found, slews, loads, related, constrained)
+    return verilog(cell, ports, found["outputs"], slews, loads)
+
+
 def table_rows(header, rows):
     widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -131,7 +240,12 @@ def datasheet(cell, results):
     corners = [name for name in ("tt", "slow") if name in results]
     if corners != ["tt", "slow"]:
         raise ViewError(f"{cell}: the results lack a corner (have {', '.join(results) or 'none'})")
+    kinds = {results[name].get("kind", "gate") for name in corners}
+    if len(kinds) != 1 or (kinds == {"latch"}) != (cell in LATCHES):
+        raise ViewError(f"{cell}: the results are not those of a {'latch' if cell in LATCHES else 'gate'}")
     try:
+        if cell in LATCHES:
+            return latch_sheet(cell, results, summary, behaviour, corners)
         return sheet(cell, results, summary, behaviour, corners)
     except KeyError as error:
         raise ViewError(f"{cell}: the results lack {error}") from None
@@ -205,6 +319,93 @@ def sheet(cell, results, summary, behaviour, corners):
     return "\n".join(lines)
 
 
+def arc_of(result, pin, related):
+    arcs = [arc for arc in result["arcs"][pin] if arc["related"] == related]
+    if len(arcs) != 1:
+        raise ViewError(f"{result['cell']} {result['corner']}: expected one arc from {related} to {pin}, "
+                        f"found {len(arcs)}")
+    return arcs[0]
+
+
+def latch_sheet(cell, results, summary, behaviour, corners):
+    title = f"{cell} datasheet"
+    clock_level, clock_expression = CLOCK_LEVELS[cell]
+    lines = [".. Generated by " + MADE_BY + " from build/characterise/results.json; do not edit.", "",
+             title, "=" * len(title), "",
+             f"{cell} is {summary}. {behaviour}",
+             "", "Ports", "-----", ""]
+    lines += table_rows(["pin", "direction", "level", "function"], [list(row) for row in PORTS[cell]])
+    lines += ["", f"D and D_N take L0 levels, high at VCC and low at VCC - 0.30 V. CLK and CLK_N take "
+              f"{clock_level} levels, high at {clock_expression} and low 0.30 V below, where vbe_ef is the "
+              "Vbe of an npn13G2 follower at 0.5 mA per Nx (0.845 V at tt, 0.808 V at slow). The two pins "
+              "of each pair must always differ, so each pair switches together.", "",
+              "Characterisation", "----------------", "",
+              "The figures below come from ngspice on the netlist that ``signoff extract`` writes, "
+              "with the extracted lutra_bias on VB and IREF open (no trim). Delays run from the "
+              "input's 50 % point to the output's 50 % point, each output at 50 % of its own swing, and "
+              "slews are 20 % to 80 % of the output's own swing. Delays and slews are given at "
+              f"{NOMINAL_SLEW_PS:g} ps input slew and {NOMINAL_LOAD_FF:g} fF on each output, setup and hold "
+              f"at {NOMINAL_SLEW_PS:g} ps on both CLK and D. The Liberty files hold the full tables.", ""]
+    header = ["figure"] + [f"{name} ({results[name]['vdd']:g} V, {results[name]['temp']:g} C)"
+                           for name in corners]
+    rows = []
+
+    def add(label, values):
+        rows.append([label] + values)
+
+    def delay(result, pin, related, edge, key="delay_ps"):
+        table = arc_of(result, pin, related)[edge][key]
+        return f"{nominal(table, result['slews_ps'], result['loads_ff']):.2f}"
+
+    def constraint(result, kind, edge):
+        grid = result["constraint_slews_ps"]
+        value = constraint_point(result["constraints"][kind][edge], grid["related"], grid["constrained"])
+        return f"{value:+.2f}"
+
+    add("supply current (mA)", [f"{max(results[n]['supply_ma'].values()):.3f}" for n in corners])
+    add("CLK high level (V)", [f"{results[n]['input_levels_v']['CLK'][1]:.3f}" for n in corners])
+    for pin in ("Q", "Q_N"):
+        add(f"{pin} swing (mV)", [f"{results[n]['swing_mv'][pin]:.0f}" for n in corners])
+    for related in ("CLK", "D"):
+        for pin in ("Q", "Q_N"):
+            for edge in ("rise", "fall"):
+                add(f"{related} to {pin} delay, {pin} {edge} (ps)",
+                    [delay(results[n], pin, related, edge) for n in corners])
+    for pin in ("Q", "Q_N"):
+        for edge in ("rise", "fall"):
+            add(f"{pin} {edge} slew after CLK (ps)",
+                [delay(results[n], pin, "CLK", edge, "slew_ps") for n in corners])
+    for edge, word in (("rise", "rising"), ("fall", "falling")):
+        add(f"differential crossing after CLK rises, Q {word} (ps)",
+            [f"{results[n]['crossing_ps'][edge]:.2f}" for n in corners])
+    for kind, name in (("setup_falling", "setup"), ("hold_falling", "hold")):
+        for edge in ("rise", "fall"):
+            add(f"{name}, D {edge} (ps)", [constraint(results[n], kind, edge) for n in corners])
+    for pin in ("D", "D_N", "CLK", "CLK_N"):
+        add(f"{pin} capacitance (fF)",
+            [f"{sum(results[n]['capacitance_ff'][pin].values()) / 2:.2f}" for n in corners])
+    add("largest clock amplitude (mV, single-ended)", [str(LARGEST_INPUT_MV) for _ in corners])
+    lines += table_rows(header, rows)
+    search = results["tt"]["search"]
+    after, before = search["bounds_ps"]
+    lines += ["", "Setup is the least time from D's 50 % point to the falling CLK's 50 % point at which "
+              "the latch still stores the new value, read "
+              f"{search['verdict_ps']:g} ps after the clock as the sign of Q - Q_N with at least half of its "
+              "static difference. Hold is the least time from the falling CLK's 50 % point to D's at which "
+              "neither output moves by half of its swing. Both come from one search of the data-to-clock "
+              f"time between {-after:g} ps after and {before:g} ps before the clock, which ends each of "
+              f"them to within {search['resolution_ps']:.3f} ps, and are rounded up to the femtosecond. "
+              "The outputs are the storage nodes, so setup grows with their load. The tables hold "
+              f"{search['load_ff']:g} fF on each output, the lightest load of the delay tables, at which "
+              "signoff checks them.",
+              "", "The differential crossing is reported only and is never written into Liberty.", "",
+              f"The clock must not swing more than {LARGEST_INPUT_MV} mV single-ended, because a larger "
+              "amplitude starves the off branch of the clock pair and lifts the off transistor's Vce "
+              "toward the 1.40 V limit (\"lutra-slice architecture\", section \"Stacks and headroom\"). "
+              "The characterisation drives 300 mV on both pairs.", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write Verilog models and datasheets.")
     parser.add_argument("--lib", default="lib/lutra_tt.lib", help="typical Liberty for the specify delays")
@@ -214,8 +415,7 @@ def main(argv=None):
     parser.add_argument("--datasheets", default="build/datasheets")
     args = parser.parse_args(argv)
     try:
-        slews, loads = grid_of(args.lib)
-        cells = liberty.read(args.lib)
+        cells = liberty.read_library(args.lib)
         results_path = Path(args.results)
         if not results_path.is_file():
             raise ViewError(f"no results {results_path}; run make characterise")
@@ -224,9 +424,9 @@ def main(argv=None):
         except json.JSONDecodeError as error:
             raise ViewError(f"{results_path}: {error}") from None
         texts = {}
-        for cell, pins in sorted(cells.items()):
+        for cell, found in sorted(cells.items()):
             ports = ports_of(Path(args.schematics) / f"{cell}.spice", cell)
-            texts[Path(args.verilog) / f"{cell}.v"] = verilog(cell, ports, pins, slews, loads)
+            texts[Path(args.verilog) / f"{cell}.v"] = model_of(cell, ports, found, args.lib)
             if cell not in results:
                 raise ViewError(f"{results_path} has no results for {cell}")
             texts[Path(args.datasheets) / f"{cell}.rst"] = datasheet(cell, results[cell])

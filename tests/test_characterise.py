@@ -1,6 +1,7 @@
 """Characteriser tests on synthetic waveforms and hand-written cases"""
 
 import math
+import os
 import re
 
 import pytest
@@ -1388,8 +1389,6 @@ STUDY_LOAD = 10 * FEMTO
 
 def study_run(tmp_path, job):
     """One run of the ECL latch schematic at tt with the schematic lutra_bias on VB."""
-    import os
-
     corner = setup.corners(LIMITS)["tt"]
     levels = {"data": (3.3, 3.6), "clock": (3.6 - 0.845 - 0.3, 3.6 - 0.845)}
     netlist = ROOT / "cells" / "lutra_latch_ecl.spice"

@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT, single_line, stops
 from lutra import views
 from lutra.characterise import liberty
-from test_characterise import CASES, result_of, written
+from test_characterise import CASES, latch_library, latch_result, result_of, written
 
 CELL = "lutra_buf_x1"
 PORTS = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
@@ -79,10 +79,9 @@ def test_verilog_no_nominal_point(tmp_path):
 def test_verilog_committed():
     print("check: the committed models are what the generator writes from the committed typical library")
     library = ROOT / "lib" / "lutra_tt.lib"
-    slews, loads = views.grid_of(library)
-    for cell, pins in liberty.read(library).items():
+    for cell, found in liberty.read_library(library).items():
         ports = views.ports_of(ROOT / "cells" / f"{cell}.spice", cell)
-        assert views.verilog(cell, ports, pins, slews, loads) == (ROOT / "verilog" / f"{cell}.v").read_text()
+        assert views.model_of(cell, ports, found, library) == (ROOT / "verilog" / f"{cell}.v").read_text()
 
 
 # datasheet
@@ -226,3 +225,120 @@ def test_main_garbled_library(tmp_path, capsys):
     library = tmp_path / "garbled.lib"
     library.write_text((CASES / "small.lib").read_text().replace('"3.2, 4.2"', '"3.2, fast"'))
     assert "not a number" in failed(tmp_path, capsys, library=library)
+
+
+# latches
+LATCH_CELL = "lutra_latch_ecl"
+LATCH_PORTS = ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"]
+CHECK = re.compile(r"^\s*\$setuphold\((\w+) (\w+), (\w+) (\w+), ([-0-9.]+), ([-0-9.]+)\);$", re.M)
+
+
+def latch_model(path, ports=LATCH_PORTS):
+    return views.model_of(LATCH_CELL, ports, liberty.read_library(path)[LATCH_CELL], path)
+
+
+def test_latch_verilog_hand_written_case():
+    print("check: the latch case gives each arc's delays at 10 ps and 10 fF and each setup and hold at 10 ps "
+          "on both pins, all from the last row and column of its 2 x 2 tables")
+    model = latch_model(CASES / "latch.lib")
+    assert specify(model) == {("CLK", "Q"): (4.90, 6.90), ("D", "Q"): (5.90, 5.00), ("CLK", "Q_N"): (5.00, 7.00),
+                              ("D", "Q_N"): (5.40, 5.60)}
+    checks = {(edge, data): (float(setup_value), float(hold_value))
+              for _, _, edge, data, setup_value, hold_value in CHECK.findall(model)}
+    assert checks == {("posedge", "D"): (1.5, 2.0), ("negedge", "D"): (1.6, 2.1)}
+    assert {found[:2] for found in CHECK.findall(model)} == {("negedge", "CLK")}
+
+
+def test_latch_verilog_logic():
+    print("check: the latch stores D while CLK is high and CLK_N low, Q is the state and Q_N its inverse")
+    lines = latch_model(CASES / "latch.lib").splitlines()
+    for line in ("  input D, D_N, CLK, CLK_N, VB;", "  output Q, Q_N;", "  reg IQ;",
+                 "  always @(D or D_N or CLK or CLK_N)", "    if (CLK && !CLK_N)",
+                 "      IQ = (D ^ D_N) ? D : 1'bx;", "  assign Q = IQ;", "  assign Q_N = ~IQ;"):
+        assert line in lines, line
+
+
+def test_latch_verilog_written_library(tmp_path):
+    result = latch_result()
+    print("check: the model of a written latch library carries the tables' values at the nominal points")
+    model = latch_model(latch_library(tmp_path, result))
+    delays = specify(model)
+    for pin in ("Q", "Q_N"):
+        for arc in result["arcs"][pin]:
+            assert delays[(arc["related"], pin)] == (round(arc["rise"]["delay_ps"][2][2], 2),
+                                                     round(arc["fall"]["delay_ps"][2][2], 2))
+    setup_rows, hold_rows = (result["constraints"][kind] for kind in ("setup_falling", "hold_falling"))
+    checks = {edge: (float(setup_value), float(hold_value)) for _, _, edge, _, setup_value, hold_value in
+              CHECK.findall(model)}
+    assert checks == {"posedge": (setup_rows["rise"][1][1], hold_rows["rise"][1][1]),
+                      "negedge": (setup_rows["fall"][1][1], hold_rows["fall"][1][1])}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('function : "IQN";', 'function : "IQ2";', "is not IQ or IQN"),
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", "lacks a setup or hold"),
+    ('constrained_pin_transition;\n    index_1 ("5, 10");', 'constrained_pin_transition;\n    index_1 ("5, 20");',
+     "no point at 10 ps on both pins"),
+])
+def test_latch_verilog_garbled(tmp_path, old, new, words):
+    print(f"check: the latch case with {old.strip()!r} changed to {new.strip()!r} fails with '{words}'")
+    text = (CASES / "latch.lib").read_text()
+    assert old in text, old
+    path = tmp_path / "latch.lib"
+    path.write_text(text.replace(old, new, 1))
+    assert words in fails(lambda: latch_model(path))
+
+
+def test_latch_verilog_no_complement():
+    print("check: a latch without its complement clock pin fails")
+    ports = [port for port in LATCH_PORTS if port != "CLK_N"]
+    assert "has no complement CLK_N" in fails(lambda: latch_model(CASES / "latch.lib", ports))
+
+
+def latch_results():
+    typical, slow = latch_result(), latch_result()
+    slow.update(corner="slow", vdd=3.42, temp=85.0)
+    return {"tt": typical, "slow": slow}
+
+
+def test_latch_datasheet_rows():
+    result = latch_result()
+    print("check: the latch datasheet gives each arc at 10 ps and 10 fF, setup and hold at 10 ps on both "
+          "pins, the clock level, the capacitances and the largest clock amplitude")
+    text = views.datasheet(LATCH_CELL, latch_results())
+    clock = {arc["related"]: arc for arc in result["arcs"]["Q"]}
+    assert row(text, "CLK to Q delay, Q rise (ps)") == [f"{clock['CLK']['rise']['delay_ps'][2][2]:.2f}"] * 2
+    assert row(text, "D to Q delay, Q fall (ps)") == [f"{clock['D']['fall']['delay_ps'][2][2]:.2f}"] * 2
+    assert row(text, "setup, D rise (ps)") == [f"{result['constraints']['setup_falling']['rise'][1][1]:+.2f}"] * 2
+    assert row(text, "hold, D fall (ps)") == [f"{result['constraints']['hold_falling']['fall'][1][1]:+.2f}"] * 2
+    assert row(text, "CLK high level (V)") == ["2.755", "2.755"]
+    assert row(text, "CLK_N capacitance (fF)") == ["14.00", "14.00"]
+    assert row(text, "supply current (mA)") == ["1.511", "1.511"]
+    assert row(text, "largest clock amplitude (mV, single-ended)") == ["400", "400"]
+    assert "CLK    input      L1" in text
+
+
+def test_latch_datasheet_kind():
+    print("check: gate results for a latch, and latch results for a gate, give no datasheet")
+    assert "not those of a latch" in fails(lambda: views.datasheet(LATCH_CELL, results_of()))
+    assert "not those of a gate" in fails(lambda: views.datasheet(CELL, latch_results()))
+
+
+@pytest.mark.parametrize("figure", ["constraints", "crossing_ps", "capacitance_ff"])
+def test_latch_datasheet_lacks_figure(figure):
+    print(f"check: latch results without {figure} fail with the generator's own error")
+    results = latch_results()
+    del results["tt"][figure]
+    assert figure in fails(lambda: views.datasheet(LATCH_CELL, results))
+
+
+def test_main_writes_latch_views(tmp_path, capsys):
+    print("check: the command writes the latch's model and datasheet")
+    results = tmp_path / "results.json"
+    results.write_text(json.dumps({LATCH_CELL: latch_results()}))
+    status, _ = run_views(tmp_path, capsys, library=latch_library(tmp_path), results=results)
+    assert status == 0
+    model = (tmp_path / "verilog" / f"{LATCH_CELL}.v").read_text()
+    assert "module lutra_latch_ecl (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);" in model
+    assert len(CHECK.findall(model)) == 2
+    assert "lutra_latch_ecl datasheet" in (tmp_path / "datasheets" / f"{LATCH_CELL}.rst").read_text()
