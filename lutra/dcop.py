@@ -31,6 +31,13 @@ MISSED = re.compile(r"timestep too small|no convergence|could not be simulated|o
 FIGURES = ("vce_max_v", "vbc_max_v", "vbc_min_v", "ic_nx_max_ma", "bvceo_margin_v")
 UNITS = {"vce_max_v": "V", "vbc_max_v": "V", "vbc_min_v": "V", "ic_nx_max_ma": "mA", "bvceo_margin_v": "V"}
 
+# a stored state: each step of its sequence moves the drives over SEQUENCE_POINTS operating points,
+# and an output pair must end on the side it was written to with HELD_SHARE of the written
+# difference, which must itself reach WRITTEN_LEAST
+SEQUENCE_POINTS = 20
+WRITTEN_LEAST = 0.1
+HELD_SHARE = 0.5
+
 BIAS = "lutra_bias"
 LOAD = "lutra_tail"
 FIXTURE = Path("build/extracted/lutra_bias.spice")
@@ -83,13 +90,17 @@ class Device:
 
 @dataclass
 class State:
+    """Drives of one logic state; a stored state also has later steps, each changing some drives."""
     drives: dict = field(default_factory=dict)
+    steps: list = field(default_factory=list)
 
     @property
     def label(self):
         if not self.drives:
             return "no input driven"
-        return ", ".join(f"{port} at {expression}" for port, expression in self.drives.items())
+        parts = [", ".join(f"{port} at {expression}" for port, expression in step.items())
+                 for step in [self.drives, *self.steps]]
+        return ", then ".join(parts)
 
 
 @dataclass(frozen=True)
@@ -296,19 +307,48 @@ def evaluate(expression, names):
     return result
 
 
-def parse_state(text):
-    """Read a state such as A=vdd,A_N=vdd-0.3."""
-    state = State()
-    for part in text.split(","):
-        if "=" not in part:
+def parse_drives(text, part):
+    """Read one set of drives such as A=vdd,A_N=vdd-0.3."""
+    drives = {}
+    for item in part.split(","):
+        if "=" not in item:
             raise DcopError(f"state {text!r}: expected PORT=EXPRESSION pairs separated by commas")
-        port, expression = (word.strip() for word in part.split("=", 1))
+        port, expression = (word.strip() for word in item.split("=", 1))
         if not port or not expression:
             raise DcopError(f"state {text!r}: a port or an expression is empty")
-        if port.upper() in (name.upper() for name in state.drives):
-            raise DcopError(f"state {text!r} drives {port} twice")
-        state.drives[port] = expression
-    return state
+        if port.upper() in (name.upper() for name in drives):
+            raise DcopError(f"state {text!r} drives {port} twice in one step")
+        drives[port] = expression
+    return drives
+
+
+def parse_state(text):
+    """Read a state such as A=vdd,A_N=vdd-0.3, or a stored state whose steps are separated by
+    semicolons, such as "CLK=vdd-vbe_ef,CLK_N=vdd-vbe_ef-0.3,D=vdd,D_N=vdd-0.3 ;
+    CLK=vdd-vbe_ef-0.3,CLK_N=vdd-vbe_ef". The first step drives every port of the state, and each
+    later one changes some of them."""
+    steps = [parse_drives(text, part) for part in text.split(";")]
+    spelled = {port.upper(): port for port in steps[0]}
+    for step in steps[1:]:
+        extra = [port for port in step if port.upper() not in spelled]
+        if extra:
+            raise DcopError(f"state {text!r}: a later step drives {extra[0]}, which the first step does not")
+    return State(steps[0], [{spelled[port.upper()]: value for port, value in step.items()} for step in steps[1:]])
+
+
+def output_pairs(state, ports):
+    """Pairs of ports (X, X_N) that the state leaves undriven and the testbench leaves open."""
+    driven = {port.upper() for port in state.drives}
+    known = {port.upper(): port for port in ports}
+    pairs = []
+    for port in ports:
+        upper = port.upper()
+        if upper in driven or upper in SHARED or upper.endswith("_N"):
+            continue
+        complement = known.get(upper + "_N")
+        if complement and complement.upper() not in driven:
+            pairs.append((port, complement))
+    return pairs
 
 
 def check_states(states, ports):
@@ -323,12 +363,25 @@ def check_states(states, ports):
     driven = [sorted(port.upper() for port in state.drives) for state in states]
     if any(ports_driven != driven[0] for ports_driven in driven):
         raise DcopError("the states drive different sets of ports")
+    for state in states:
+        if state.steps and not output_pairs(state, ports):
+            raise DcopError(f"the stored state {state.label} leaves no output pair (X and X_N) to hold")
 
 
 def drive_levels(state, vdd, params):
-    """Voltage of every driven port at one VCC."""
+    """Voltage of every driven port at one VCC, in the state's first step."""
     names = dict(params, vdd=vdd)
     return {port: evaluate(expression, names) for port, expression in state.drives.items()}
+
+
+def sequence_levels(state, vdd, params):
+    """Voltage of every driven port at the end of each step of a stored state."""
+    names = dict(params, vdd=vdd)
+    levels = [drive_levels(state, vdd, params)]
+    for step in state.steps:
+        changed = {port: evaluate(expression, names) for port, expression in step.items()}
+        levels.append(dict(levels[-1], **changed))
+    return levels
 
 
 # deck
@@ -361,7 +414,29 @@ def probes_of(devices):
     return nodes + [device.current_probe for device in devices]
 
 
-def deck_text(setup, run, levels, options=SOLVES[0]):
+def last_index(levels):
+    """Index of the last operating point of a sequence of levels."""
+    return (len(levels) - 1) * SEQUENCE_POINTS
+
+
+def sequence_probes(setup, levels, pairs):
+    """The printed vectors of a stored state: every probe at the last point, then each output
+    pair at the first and the last point, without repeats."""
+    last = last_index(levels)
+    printed = [f"{probe}[{last}]" for probe in setup.probes]
+    for pair in pairs:
+        for port in pair:
+            for index in (0, last):
+                name = f"v({node_of(port, levels[0])})[{index}]"
+                if name not in printed:
+                    printed.append(name)
+    return printed
+
+
+def deck_text(setup, run, levels, options=SOLVES[0], pairs=()):
+    """An operating point at one set of levels, or, given a list of sets, a DC sweep through them
+    in which each point starts from the one before."""
+    sequence = isinstance(levels, list)
     lines = [f"* dcop {setup.cell} at {run.label}",
              ".include header.spice"]
     lines += [f".include {path}" for path in setup.includes]
@@ -373,13 +448,51 @@ def deck_text(setup, run, levels, options=SOLVES[0]):
         lines.append(instance("XBIAS", BIAS, setup.fixture_ports))
     for number in range(1, setup.vb_load + 1):
         lines.append(instance(f"XLOAD{number}", LOAD, setup.load_ports, suffix=f"_load{number}"))
-    for port, volts in levels.items():
-        lines.append(f"VIN_{port.upper()} in_{port.lower()} 0 {volts:.6f}")
-    lines.append(instance("XDUT", setup.cell, setup.ports, levels))
-    lines += ["", ".control", "set num_threads=1", "op", f"echo {BEGIN}"]
-    lines += [f"print {probe}" for probe in setup.probes]
+    if not sequence:
+        for port, volts in levels.items():
+            lines.append(f"VIN_{port.upper()} in_{port.lower()} 0 {volts:.6f}")
+        lines.append(instance("XDUT", setup.cell, setup.ports, levels))
+        lines += ["", ".control", "set num_threads=1", "op", f"echo {BEGIN}"]
+        lines += [f"print {probe}" for probe in setup.probes]
+        lines += [f"echo {END}", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    # walk the drives through the steps, one operating point per unit of VSTEP; an op command
+    # would start each step afresh and could settle on either stored value
+    last = last_index(levels)
+    lines.append("VSTEP step 0 0")
+    for port in levels[0]:
+        points = ", ".join(f"{index * SEQUENCE_POINTS}, {step[port]:.6f}" for index, step in enumerate(levels))
+        lines.append(f"BIN_{port.upper()} in_{port.lower()} 0 V = pwl(v(step), {points})")
+    lines.append(instance("XDUT", setup.cell, setup.ports, levels[0]))
+    currents = " ".join(device.current_probe for device in setup.devices)
+    lines += ["", ".control", "set num_threads=1", f"save all {currents}", f"dc VSTEP 0 {last} 1",
+              f"echo {BEGIN}"]
+    lines += [f"print {probe}" for probe in sequence_probes(setup, levels, pairs)]
     lines += [f"echo {END}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def held_values(values, levels, pairs):
+    """Written and held difference of each output pair of a stored state, from the printed values."""
+    last = last_index(levels)
+    found = {}
+    for true, complement in pairs:
+        nodes = [node_of(port, levels[0]) for port in (true, complement)]
+        found[(true, complement)] = tuple(values[f"v({nodes[0]})[{index}]"] - values[f"v({nodes[1]})[{index}]"]
+                                          for index in (0, last))
+    return found
+
+
+def check_held(held, label):
+    """Every output pair ends on the side it was written to, with HELD_SHARE of its written difference."""
+    for (true, complement), (written, kept) in held.items():
+        if abs(written) < WRITTEN_LEAST:
+            raise DcopError(f"{true} - {complement} is {written * 1e3:+.0f} mV after the first step at {label}, "
+                            "so the state writes no value")
+        if kept * (1 if written > 0 else -1) < HELD_SHARE * abs(written):
+            raise DcopError(f"{true} is not held at {label}: {true} - {complement} is {kept * 1e3:+.0f} mV at "
+                            f"the end against {written * 1e3:+.0f} mV as written")
 
 
 # reading the output
@@ -592,19 +705,27 @@ def own_ports(path, cell, subckts, includes, folder, name):
 
 
 def run_one(setup, run, state):
-    """Run one operating point in its own folder and return its device records."""
+    """Run one operating point, or the sweep of a stored state, in its own folder, and return its
+    device records, the Newton setting it needed, and each output pair's written and held
+    difference where it is a stored state."""
     folder = setup.out / "runs" / run.tag
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(setup.spiceinit, folder / ".spiceinit")
     (folder / "header.spice").write_text(rewrite_header(setup.header, run.point))
-    levels = drive_levels(state, run.point.vdd, setup.params)
+    pairs = output_pairs(state, setup.ports) if state.steps else ()
+    if state.steps:
+        levels = sequence_levels(state, run.point.vdd, setup.params)
+        printed = sequence_probes(setup, levels, pairs)
+    else:
+        levels = drive_levels(state, run.point.vdd, setup.params)
+        printed = setup.probes
     env = dict(os.environ, PDK="ihp-sg13g2")
 
     # try the Newton settings in turn while ngspice only misses the operating point
     for attempt, options in enumerate(SOLVES):
-        (folder / "dcop.cir").write_text(deck_text(setup, run, levels, options))
+        (folder / "dcop.cir").write_text(deck_text(setup, run, levels, options, pairs))
         try:
             process = subprocess.run(["ngspice", "-b", "dcop.cir"], cwd=folder, env=env,
                                      capture_output=True, text=True)
@@ -621,11 +742,17 @@ def run_one(setup, run, state):
                             f"{', also with ' + options.replace('=', ' ') if attempt else ''}); "
                             f"see {folder / 'ngspice.log'}")
     try:
-        values = read_op(process.stdout, setup.probes)
+        values = read_op(process.stdout, printed)
     except DcopError as error:
         raise DcopError(f"{error} at {run.label}; see {folder / 'ngspice.log'}") from None
+    held = None
+    if state.steps:
+        held = held_values(values, levels, pairs)
+        check_held(held, f"{run.label} (see {folder / 'ngspice.log'})")
+        last = last_index(levels)
+        values = {probe.lower(): values[f"{probe}[{last}]".lower()] for probe in setup.probes}
     records = device_records(values, setup.devices, run)
-    return records, (options if attempt else None)
+    return records, (options if attempt else None), held
 
 
 def plan(points, trims, states):
@@ -641,22 +768,42 @@ def measure(setup, points, trims, states, jobs):
 
     def work(run):
         try:
-            records, retried = run_one(setup, run, states[run.state])
-            return records, retried, None
+            records, retried, held = run_one(setup, run, states[run.state])
+            return records, retried, held, None
         except DcopError as error:
-            return None, None, str(error)
+            return None, None, None, str(error)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(work, runs))
-    failures = [error for _, _, error in results if error]
+    failures = [error for _, _, _, error in results if error]
     if failures:
         raise DcopError(f"{len(failures)} of {len(runs)} runs failed, the first: {failures[0]}")
-    for run, (_, retried, _) in zip(runs, results):
+
+    # no line below holds an equals sign, so that signoff reads no figure from it
+    for run, (_, retried, _, _) in zip(runs, results):
         if retried:
-            # no equals sign, so that signoff reads no figure from the line
             print(f"dcop {setup.cell}: {run.label} converged only with {retried.replace('=', ' ')}", flush=True)
+    for line in held_lines(setup.cell, states, runs, [held for _, _, held, _ in results]):
+        print(line, flush=True)
     print(f"dcop {setup.cell}: all {len(runs)} runs done", flush=True)
-    return worst_of([record for records, _, _ in results for record in records])
+    return worst_of([record for records, _, _, _ in results for record in records])
+
+
+def held_lines(cell, states, runs, helds):
+    """One line for each output pair of each stored state: the range of its held and written
+    differences over the runs."""
+    lines = []
+    for index, state in enumerate(states):
+        found = [held for run, held in zip(runs, helds) if run.state == index and held]
+        if not found:
+            continue
+        for pair in found[0]:
+            written = [held[pair][0] for held in found]
+            kept = [held[pair][1] for held in found]
+            lines.append(f"dcop {cell}: {state.label}: {pair[0]} - {pair[1]} held at {min(kept) * 1e3:+.0f} to "
+                         f"{max(kept) * 1e3:+.0f} mV in {len(found)} runs, written at {min(written) * 1e3:+.0f} "
+                         f"to {max(written) * 1e3:+.0f} mV")
+    return lines
 
 
 # command line
@@ -670,8 +817,11 @@ def arguments(argv):
     parser.add_argument("--netlist", help="netlist of the cell under test")
     parser.add_argument("--header", help="corner header of .lib, .temp and .param lines, as signoff writes it")
     parser.add_argument("--corner", help="corner name, for the limits rows that name corners")
-    parser.add_argument("--state", action="append", default=[], metavar="PORT=EXPR,...",
-                        help="one static logic state, such as A=vdd,A_N=vdd-0.3; repeat for each state")
+    parser.add_argument("--state", action="append", default=[], metavar="PORT=EXPR,...[;PORT=EXPR,...]",
+                        help="one static logic state, such as A=vdd,A_N=vdd-0.3, or a stored state as steps "
+                             "separated by ';', whose first step must have one solution (a latch written while "
+                             "transparent) and whose output pairs must end on the value written; repeat for "
+                             "each state")
     parser.add_argument("--out", help="folder for the run folders (default: $SIGNOFF_DIR, else build/dcop/CELL)")
     parser.add_argument("--bench", help="judge the figures against the rows of this bench in the limits file")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file that holds the rows")

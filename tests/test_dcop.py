@@ -397,3 +397,124 @@ def test_buffer_vbc_against_load_drop(tmp_path, capsys):
     print(f"  measured {measured:.4f} V, {100 * (measured / expected - 1):+.1f} % from the hand calculation")
     assert measured == pytest.approx(expected, rel=0.15)
     assert re.search(r"at XQ[12]: hbt_typ, res_typ, 27 C, 3.60 V, trim 0 %", result.where["vbc_max_v"])
+
+
+# stored states
+LATCH_PORTS = ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"]
+TRANSPARENT = "CLK=vdd-vbe_ef,CLK_N=vdd-vbe_ef-0.3"
+CLOSE = "CLK=vdd-vbe_ef-0.3,CLK_N=vdd-vbe_ef"
+WRITE_HIGH = f"{TRANSPARENT},D=vdd,D_N=vdd-0.3"
+WRITE_LOW = f"{TRANSPARENT},D=vdd-0.3,D_N=vdd"
+HELD = re.compile(r"^dcop \w+: (.*): Q - Q_N held at ([-+0-9]+) to ([-+0-9]+) mV in (\d+) runs, written at "
+                  r"([-+0-9]+) to ([-+0-9]+) mV$", re.M)
+
+
+def test_stored_state_steps():
+    print("check: a stored state keeps its first step's drives and carries each later step's changes")
+    state = dcop.parse_state(f"{WRITE_HIGH} ; {CLOSE} ; d=vdd-0.3,D_N=vdd")
+    assert state.drives == {"CLK": "vdd-vbe_ef", "CLK_N": "vdd-vbe_ef-0.3", "D": "vdd", "D_N": "vdd-0.3"}
+    assert state.steps == [{"CLK": "vdd-vbe_ef-0.3", "CLK_N": "vdd-vbe_ef"}, {"D": "vdd-0.3", "D_N": "vdd"}]
+    assert state.label.endswith("then CLK at vdd-vbe_ef-0.3, CLK_N at vdd-vbe_ef, then D at vdd-0.3, D_N at vdd")
+    levels = dcop.sequence_levels(state, 3.6, {"vbe_ef": 0.845})
+    assert [step["CLK"] for step in levels] == pytest.approx([2.755, 2.455, 2.455])
+    assert [step["D"] for step in levels] == pytest.approx([3.6, 3.6, 3.3])
+    assert dcop.output_pairs(state, LATCH_PORTS) == [("Q", "Q_N")]
+
+
+@pytest.mark.parametrize("text, words", [
+    (f"{WRITE_HIGH} ; E=vdd", "a later step drives E"),
+    (f"{WRITE_HIGH} ;", "expected PORT=EXPRESSION"),
+    (f"{WRITE_HIGH} ; CLK=vdd,CLK=vdd-0.3", "drives CLK twice in one step"),
+    (f"{WRITE_HIGH} ; CLK=", "empty"),
+])
+def test_stored_state_garbled(text, words):
+    print(f"check: the state {text!r} stops with '{words}'")
+    assert words in fails(lambda: dcop.parse_state(text))
+
+
+def test_stored_state_needs_an_output_pair():
+    print("check: a stored state that leaves no X and X_N pair undriven stops; one that does passes")
+    state = dcop.parse_state(f"{WRITE_HIGH} ; {CLOSE}")
+    dcop.check_states([state], LATCH_PORTS)
+    assert "leaves no output pair" in fails(lambda: dcop.check_states([state], [
+        port for port in LATCH_PORTS if port != "Q_N"]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("written, kept, words", [
+    (0.099, 0.099, "writes no value"), (0.101, 0.101, None),
+    (0.300, 0.149, "is not held"), (0.300, 0.151, None), (0.300, -0.300, "is not held"),
+])
+def test_check_held_limits(sign, written, kept, words):
+    print(f"check: written {sign * written * 1e3:+.0f} mV and held {sign * kept * 1e3:+.0f} mV "
+          f"{'stop with ' + repr(words) if words else 'pass'}")
+    held = {("Q", "Q_N"): (sign * written, sign * kept)}
+    if words:
+        assert words in fails(lambda: dcop.check_held(held, "a point"))
+    else:
+        dcop.check_held(held, "a point")
+
+
+def test_stored_state_deck():
+    print("check: a stored state's deck sweeps VSTEP over 20 points a step, drives each port along its "
+          "levels, saves the collector currents and prints every probe at the last point")
+    devices = [dcop.Device("XQ1", "xdut.xq1", "open_q_n", "in_d", "xdut.sd", 1.0)]
+    setup = dcop.Setup("lutra_latch_ecl", LATCH_PORTS, devices, dcop.probes_of(devices), [], None, None, 0,
+                       "", {}, None, None)
+    state = dcop.parse_state(f"{WRITE_HIGH} ; {CLOSE}")
+    levels = dcop.sequence_levels(state, 3.6, {"vbe_ef": 0.845})
+    run = dcop.Run(dcop.Point("hbt_typ", "res_typ", 27, 3.6), 0, 0, state.label)
+    lines = dcop.deck_text(setup, run, levels, pairs=[("Q", "Q_N")]).splitlines()
+    assert "BIN_CLK in_clk 0 V = pwl(v(step), 0, 2.755000, 20, 2.455000)" in lines
+    assert "BIN_D in_d 0 V = pwl(v(step), 0, 3.600000, 20, 3.600000)" in lines
+    assert "dc VSTEP 0 20 1" in lines and "save all @q.xdut.xq1.qnpn13g2[ic]" in lines
+    assert "print @q.xdut.xq1.qnpn13g2[ic][20]" in lines and "print v(open_q_n)[20]" in lines
+    assert "print v(open_q)[0]" in lines and "print v(open_q_n)[0]" in lines
+    assert sum(line == "print v(open_q_n)[20]" for line in lines) == 1
+
+
+def held_by_state(result):
+    return {match[0]: [int(value) for value in match[1:]] for match in HELD.findall(result.out)}
+
+
+def test_stored_states_of_opposite_sign(tmp_path, capsys):
+    print("check: the ECL latch written high and written low, then closed, holds Q - Q_N of opposite "
+          "signs, each within 5 % of what it wrote")
+    result = run_dcop(tmp_path, capsys, ROOT / "cells" / "lutra_latch_ecl.spice",
+                      "--state", f"{WRITE_HIGH} ; {CLOSE}", "--state", f"{WRITE_LOW} ; {CLOSE}", bench=None)
+    assert result.status == 0
+    held = held_by_state(result)
+    high, low = (held[dcop.parse_state(f"{write} ; {CLOSE}").label] for write in (WRITE_HIGH, WRITE_LOW))
+    assert high[0] > 250 and low[1] < -250
+    assert high[0] == pytest.approx(high[3], rel=0.05) and low[1] == pytest.approx(low[4], rel=0.05)
+    assert set(result.figures) == set(dcop.FIGURES)
+
+
+def test_stored_state_held_against_data(tmp_path, capsys):
+    print("check: the ECL latch written low and closed keeps Q low when D then goes high")
+    result = run_dcop(tmp_path, capsys, ROOT / "cells" / "lutra_latch_ecl.spice",
+                      "--state", f"{WRITE_LOW} ; {CLOSE} ; D=vdd,D_N=vdd-0.3", bench=None)
+    assert result.status == 0
+    [(low, high, runs, *_)] = held_by_state(result).values()
+    assert high < -250 and runs == 1
+
+
+def test_state_not_held_fails(tmp_path, capsys):
+    print("check: a latch whose storage pair can't hold fails with one line naming the state")
+    result = run_dcop(tmp_path, capsys, "latch_no_storage.spice", "--state", f"{WRITE_HIGH} ; {CLOSE}", bench=None)
+    error = failed_run(result)
+    assert "Q is not held" in error and "1 of 1 runs failed" in error and "then CLK at vdd-vbe_ef-0.3" in error
+
+
+def test_state_changed_while_open_fails(tmp_path, capsys):
+    print("check: a sequence that moves D while CLK is still high ends on the other value and fails")
+    result = run_dcop(tmp_path, capsys, ROOT / "cells" / "lutra_latch_ecl.spice",
+                      "--state", f"{WRITE_HIGH} ; D=vdd-0.3,D_N=vdd", bench=None)
+    assert "Q is not held" in failed_run(result)
+
+
+def test_state_that_writes_nothing_fails(tmp_path, capsys):
+    print("check: a stored state whose first step leaves the outputs balanced writes no value and fails")
+    result = run_dcop(tmp_path, capsys, "latch_no_storage.spice", "--state",
+                      f"{CLOSE},D=vdd,D_N=vdd-0.3 ; D=vdd-0.3,D_N=vdd", bench=None)
+    assert "writes no value" in failed_run(result)
