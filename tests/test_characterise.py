@@ -950,8 +950,8 @@ def capture_wave(tmp_path, rising, end_share, moved_share, start_share=1.0, stop
     old_sign = -1 if rising else 1
     q, q_n = [], []
     for time in times:
-        bump = moved_share * 0.3 * max(0.0, 1 - abs(time - 100 * PICO) / (10 * PICO))
-        share = start_share if time < 110 * PICO else -end_share
+        bump = moved_share * 0.3 * max(0.0, 1 - abs(time - run.CAPTURE_CLOCK - 20 * PICO) / (10 * PICO))
+        share = start_share if time < run.CAPTURE_CLOCK + 30 * PICO else -end_share
         difference = old_sign * 0.3 * share
         high, low = 3.6, 3.6 - abs(difference)
         if difference >= 0:
@@ -990,7 +990,7 @@ def test_read_capture_garbled(tmp_path):
     wave = capture_wave(tmp_path, True, 1.0, 0.0, start_share=0.0)
     assert "holds no value" in stops(measure.MeasureError,
                                      lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
-    wave = capture_wave(tmp_path, True, 1.0, 0.0, stop=150 * PICO)
+    wave = capture_wave(tmp_path, True, 1.0, 0.0, stop=run.CAPTURE_CLOCK + run.CAPTURE_VERDICT - 5 * PICO)
     assert "ends before the verdict" in stops(
         measure.MeasureError, lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
 
@@ -1113,11 +1113,12 @@ def latch_events(job):
 
 
 def latch_constraints():
-    """Searches whose setup and hold name their clock slew, data slew and edge."""
+    """Searches whose setup and hold name their clock slew, data slew, edge and load."""
     found = {}
-    for clock_slew, data_slew, rising in latch.searches():
-        code = clock_slew / PICO + data_slew / PICO / 100 + (0.5 if rising else 0)
-        found[(clock_slew, data_slew, rising)] = {"setup": code * PICO + 1e-16, "hold": -code * PICO, "trials": []}
+    for clock_slew, data_slew, rising, load in latch.searches():
+        code = clock_slew / PICO + data_slew / PICO / 100 + (0.5 if rising else 0) + load / FEMTO / 1000
+        found[(clock_slew, data_slew, rising, load)] = {"setup": code * PICO + 1e-16, "hold": -code * PICO,
+                                                        "trials": []}
     return found
 
 
@@ -1150,10 +1151,12 @@ def test_latch_collect_tables():
         for edge, extra in (("rise", 0.5), ("fall", 0.0)):
             for row, clock_slew in enumerate(latch.CONSTRAINT_SLEWS):
                 for column, data_slew in enumerate(latch.CONSTRAINT_SLEWS):
-                    code = sign * (clock_slew / PICO + data_slew / PICO / 100 + extra)
+                    code = sign * (clock_slew / PICO + data_slew / PICO / 100 + extra + 0.002)
                     expected = math.ceil(round(code * 1000, 6) + (1e-4 if sign > 0 else 0)) / 1000
                     assert entry[edge][row][column] == pytest.approx(expected, abs=1e-9), (kind, edge, row, column)
     assert result["crossing_ps"] == {"rise": 6.0, "fall": 5.5}
+    assert result["nominal_load_constraints"] == {"load_ff": 10.0, "setup": {"rise": 10.611, "fall": 10.111},
+                                                  "hold": {"rise": -10.61, "fall": -10.11}}
 
 
 def test_latch_collect_figures():
@@ -1178,8 +1181,11 @@ def test_latch_collect_missing():
     lacking = {job: events for job, events in sequences.items() if job.slew != latch.CAP_SLEW}
     assert "capacitance run is missing" in stops(latch.LatchError, lambda: collected(lacking))
     constraints = latch_constraints()
-    del constraints[(5 * PICO, 20 * PICO, False)]
+    del constraints[(5 * PICO, 20 * PICO, False, latch.CAPTURE_LOAD)]
     assert "setup table of D fall" in stops(latch.LatchError, lambda: collected(constraints=constraints))
+    constraints = latch_constraints()
+    del constraints[(latch.NOMINAL_SLEW, latch.NOMINAL_SLEW, True, latch.NOMINAL_LOAD)]
+    assert "search at 10 fF is missing" in stops(latch.LatchError, lambda: collected(constraints=constraints))
 
 
 def test_latch_collect_negative_charge():
@@ -1350,7 +1356,7 @@ def test_capture_sources(rising, offset):
     assert stop == pytest.approx(run.CAPTURE_CLOCK + run.CAPTURE_VERDICT)
 
 
-@pytest.mark.parametrize("offset, words", [(70 * PICO, "before the run"), (-70 * PICO, "after the verdict")])
+@pytest.mark.parametrize("offset, words", [(30 * PICO, "before the run"), (-70 * PICO, "after the verdict")])
 def test_capture_sources_outside_run(offset, words):
     print(f"check: a data edge {offset / PICO:+.0f} ps from the clock fails")
     job = Job("lutra_latch_ecl", "tt", "capture", True, 5 * PICO, latch.CAPTURE_LOAD, data_slew=20 * PICO,

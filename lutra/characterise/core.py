@@ -236,17 +236,17 @@ def trial_runner(context, folder):
     return trial_run
 
 
-def search_work(context, folder, clock_slew, data_slew, rising):
+def search_work(context, folder, clock_slew, data_slew, rising, load):
     """One setup and hold search, as a callable for the worker pool."""
     trial_run = trial_runner(context, folder)
 
     def work():
         try:
-            return latch.search(trial_run, clock_slew, data_slew, rising)
+            return latch.search(trial_run, clock_slew, data_slew, rising, load)
         except measure.MeasureError as error:
             raise CharacteriseError(f"{context[0]} {context[1]}: search of data "
                                     f"{'rise' if rising else 'fall'} at clock {clock_slew / PICO:g} ps, data "
-                                    f"{data_slew / PICO:g} ps: {error}") from None
+                                    f"{data_slew / PICO:g} ps, load {load / FEMTO:g} fF: {error}") from None
 
     return work
 
@@ -297,11 +297,11 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
                     raise CharacteriseError(f"{cell}: {error}") from None
                 contexts[(cell, name)] = (corner, logic, values)
                 context = (cell, name, ports, fixture, logic, values, outputs, netlists, header, spiceinit, ledger)
-                for clock_slew, data_slew, rising in latch.searches():
+                for clock_slew, data_slew, rising, load in latch.searches():
                     place = folder / (f"search_{'rise' if rising else 'fall'}_c{clock_slew / PICO:g}ps"
-                                      f"_d{data_slew / PICO:g}ps")
-                    chains.append(search_work(context, place, clock_slew, data_slew, rising))
-                    chain_keys.append((cell, name, (clock_slew, data_slew, rising)))
+                                      f"_d{data_slew / PICO:g}ps_l{load / FEMTO:g}ff")
+                    chains.append(search_work(context, place, clock_slew, data_slew, rising, load))
+                    chain_keys.append((cell, name, (clock_slew, data_slew, rising, load)))
                 for job in latch.plan(cell, name):
                     text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic)
                     work.append(lambda f=folder / job.name, t=text, n=netlists, h=header, k=(cell, name):

@@ -32,9 +32,11 @@ def plan(cell, corner):
 
 
 def searches():
-    """The setup and hold searches: clock slew, data slew, data rising."""
-    return [(clock, data, rising) for clock in CONSTRAINT_SLEWS for data in CONSTRAINT_SLEWS
+    """The setup and hold searches: clock slew, data slew, data rising and output load; those of the
+    tables, then two at the nominal slews and load for the datasheet."""
+    grid = [(clock, data, rising, CAPTURE_LOAD) for clock in CONSTRAINT_SLEWS for data in CONSTRAINT_SLEWS
             for rising in (True, False)]
+    return grid + [(NOMINAL_SLEW, NOMINAL_SLEW, rising, NOMINAL_LOAD) for rising in (True, False)]
 
 
 def expected():
@@ -137,7 +139,7 @@ def read_capture(job, wave, latch, outputs):
     return "neither", moved
 
 
-def search(trial_run, clock_slew, data_slew, rising):
+def search(trial_run, clock_slew, data_slew, rising, load=CAPTURE_LOAD):
     """Setup and hold of one data edge at one pair of slews, by a fixed count of bisection steps.
 
     trial_run(job, number) simulates the capture run of a job and returns its outcome and the
@@ -149,7 +151,7 @@ def search(trial_run, clock_slew, data_slew, rising):
     trials = {}
 
     def trial(offset):
-        job = Job("", "", "capture", rising, clock_slew, CAPTURE_LOAD, data_slew=data_slew, offset=offset)
+        job = Job("", "", "capture", rising, clock_slew, load, data_slew=data_slew, offset=offset)
         trials[offset] = trial_run(job, next(count))
         return trials[offset][0]
 
@@ -185,7 +187,7 @@ def collect(cell, corner, latch, sequences, constraints, levels):
     """Tables and figures of one latch at one corner, in ps, fF, mA and mV.
 
     sequences maps each timing run to its events, constraints maps (clock slew, data slew, data
-    rising) to its search.
+    rising, load) to its search.
     """
     outputs = list(latch.outputs)
     data, clock = latch.data[0], latch.clock[0]
@@ -236,12 +238,21 @@ def collect(cell, corner, latch, sequences, constraints, levels):
             picked = {}
             for clock_slew in CONSTRAINT_SLEWS:
                 for data_slew in CONSTRAINT_SLEWS:
-                    if (clock_slew, data_slew, rising) in constraints:
-                        picked[(clock_slew, data_slew)] = constraints[(clock_slew, data_slew, rising)][key]
+                    if (clock_slew, data_slew, rising, CAPTURE_LOAD) in constraints:
+                        found_search = constraints[(clock_slew, data_slew, rising, CAPTURE_LOAD)]
+                        picked[(clock_slew, data_slew)] = found_search[key]
             rows = table(picked, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS,
                          f"the {key} table of {data} {edge} of {cell} at {corner.name}")
             entry[edge] = [[rounded_up(value) for value in row] for row in rows]
         result["constraints"][kind] = entry
+    loaded = {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        key = (NOMINAL_SLEW, NOMINAL_SLEW, rising, NOMINAL_LOAD)
+        if key not in constraints:
+            raise LatchError(f"{cell} {corner.name}: the search at {NOMINAL_LOAD / FEMTO:g} fF is missing")
+        for kind in ("setup", "hold"):
+            loaded.setdefault(kind, {})[edge] = rounded_up(constraints[key][kind] / PICO)
+    result["nominal_load_constraints"] = {"load_ff": NOMINAL_LOAD / FEMTO, **loaded}
     result["search"] = {"bounds_ps": [OLD_BOUND / PICO, NEW_BOUND / PICO], "steps": SEARCH_STEPS,
                         "resolution_ps": (NEW_BOUND - OLD_BOUND) / 2 ** SEARCH_STEPS / PICO,
                         "verdict_ps": run.CAPTURE_VERDICT / PICO, "load_ff": CAPTURE_LOAD / FEMTO}

@@ -31,7 +31,7 @@ LATCH_WINDOW = 50e-12
 
 # capture run: the clock's 50 % point falls at CAPTURE_CLOCK, the data's lies an offset before it,
 # and the stored value is read CAPTURE_VERDICT after the clock
-CAPTURE_CLOCK = 80e-12
+CAPTURE_CLOCK = 40e-12
 CAPTURE_VERDICT = 80e-12
 
 
