@@ -381,6 +381,11 @@ def latch_sheet(cell, results, summary, behaviour, corners):
     for kind, name in (("setup_falling", "setup"), ("hold_falling", "hold")):
         for edge in ("rise", "fall"):
             add(f"{name}, D {edge} (ps)", [constraint(results[n], kind, edge) for n in corners])
+    loaded = results["tt"]["nominal_load_constraints"]["load_ff"]
+    for name in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            add(f"{name} with {loaded:g} fF, D {edge} (ps)",
+                [f"{results[n]['nominal_load_constraints'][name][edge]:+.2f}" for n in corners])
     for pin in ("D", "D_N", "CLK", "CLK_N"):
         add(f"{pin} capacitance (fF)",
             [f"{sum(results[n]['capacitance_ff'][pin].values()) / 2:.2f}" for n in corners])
@@ -392,12 +397,17 @@ def latch_sheet(cell, results, summary, behaviour, corners):
               "the latch still stores the new value, read "
               f"{search['verdict_ps']:g} ps after the clock as the sign of Q - Q_N with at least half of its "
               "static difference. Hold is the least time from the falling CLK's 50 % point to D's at which "
-              "neither output moves by half of its swing. Both come from one search of the data-to-clock "
-              f"time between {-after:g} ps after and {before:g} ps before the clock, which ends each of "
-              f"them to within {search['resolution_ps']:.3f} ps, and are rounded up to the femtosecond. "
-              "The outputs are the storage nodes, so setup grows with their load. The tables hold "
-              f"{search['load_ff']:g} fF on each output, the lightest load of the delay tables, at which "
-              "signoff checks them.",
+              "neither output ever moves from its level by half of that difference. The kick that the "
+              "falling clock itself gives the low output counts too, so hold can be positive where the "
+              "stored value would survive an earlier change of D. Both come from one search of the "
+              f"data-to-clock time between {-after:g} ps after and {before:g} ps before the clock, which "
+              f"ends each of them to within {search['resolution_ps']:.3f} ps, and are rounded up to the "
+              "femtosecond.", "",
+              "The outputs are the storage nodes, so setup and hold depend on their load. The Liberty "
+              f"tables hold {search['load_ff']:g} fF on each output, the lightest load of the delay "
+              "tables, at which signoff checks them. The rows with "
+              f"{loaded:g} fF give the same figures at a load nearer to that of a latch input with its "
+              "wiring, and a timing budget should take the larger setup of the two.",
               "", "The differential crossing is reported only and is never written into Liberty.", "",
               f"The clock must not swing more than {LARGEST_INPUT_MV} mV single-ended, because a larger "
               "amplitude starves the off branch of the clock pair and lifts the off transistor's Vce "

@@ -311,6 +311,8 @@ def test_latch_datasheet_rows():
     assert row(text, "D to Q delay, Q fall (ps)") == [f"{clock['D']['fall']['delay_ps'][2][2]:.2f}"] * 2
     assert row(text, "setup, D rise (ps)") == [f"{result['constraints']['setup_falling']['rise'][1][1]:+.2f}"] * 2
     assert row(text, "hold, D fall (ps)") == [f"{result['constraints']['hold_falling']['fall'][1][1]:+.2f}"] * 2
+    assert row(text, "setup with 10 fF, D rise (ps)") == ["+10.61", "+10.61"]
+    assert row(text, "hold with 10 fF, D fall (ps)") == ["-10.11", "-10.11"]
     assert row(text, "CLK high level (V)") == ["2.755", "2.755"]
     assert row(text, "CLK_N capacitance (fF)") == ["14.00", "14.00"]
     assert row(text, "supply current (mA)") == ["1.511", "1.511"]
