@@ -54,7 +54,7 @@ lef-update:
 extract: pdk-root
 	signoff extract $(CONFIG)
 
-# Liberty of the buffers at tt and slow, from build/extracted
+# Liberty of every library cell whose logic the characteriser knows, at tt and slow, from build/extracted
 characterise: $(INSTALLED) pdk-root
 	$(PYTHON) -m lutra.characterise --out build/characterise --lib build/lib
 
