@@ -1432,3 +1432,33 @@ def test_latch_against_the_sizing_study(tmp_path):
     found = latch.search(trial_run, STUDY_SLEW, STUDY_SLEW, True)
     print(f"  setup {found['setup'] / PICO:+.3f} ps against +1.61 ps")
     assert found["setup"] / PICO == pytest.approx(1.61, rel=0.20)
+
+
+# shared measurements
+def test_window():
+    print("check: a window keeps the samples between its ends, and one with fewer than three fails")
+    times = [index * PICO for index in range(10)]
+    part_times, part = measure.window(times, {"v(q)": list(range(10))}, 2 * PICO, 5 * PICO)
+    assert part_times == times[2:6] and part["v(q)"] == [2, 3, 4, 5]
+    assert "no samples" in stops(measure.MeasureError,
+                                 lambda: measure.window(times, {"v(q)": list(range(10))}, 2.5 * PICO, 3.5 * PICO))
+
+
+@pytest.mark.parametrize("offset, inside", [(0.19, True), (0.21, False), (-0.19, True), (-0.21, False)])
+def test_check_crossing_slack(offset, inside):
+    print(f"check: outputs crossing {offset:+.2f} ps beyond their 50 % points (3 and 4 ps, slews 5 ps) "
+          f"{'pass' if inside else 'fail'} against the 0.2 ps slack")
+    arcs = {"Y": {"delay": 3 * PICO, "slew": 5 * PICO}, "Y_N": {"delay": 4 * PICO, "slew": 5 * PICO}}
+    crossing = (4 + offset if offset > 0 else 3 + offset) * PICO
+    if inside:
+        measure.check_crossing(crossing, arcs, OUTPUTS, "case")
+    else:
+        assert "outside their 50 % points" in stops(
+            measure.MeasureError, lambda: measure.check_crossing(crossing, arcs, OUTPUTS, "case"))
+
+
+def test_check_crossing_share_of_slew():
+    print("check: with 20 ps slews the slack is 2 % of the slew, 0.4 ps, so 0.39 ps passes and 0.41 ps fails")
+    arcs = {"Y": {"delay": 3 * PICO, "slew": 20 * PICO}, "Y_N": {"delay": 4 * PICO, "slew": 10 * PICO}}
+    measure.check_crossing(4.39 * PICO, arcs, OUTPUTS, "case")
+    stops(measure.MeasureError, lambda: measure.check_crossing(4.41 * PICO, arcs, OUTPUTS, "case"))

@@ -11,8 +11,8 @@ CONSTRAINT_SLEWS = tuple(value * PICO for value in (5, 10, 20))
 # signoff's arcs check runs setup and hold with the lightest load of the delay tables, and the
 # outputs are the storage nodes, so the constraint runs take that load too
 CAPTURE_LOAD = LOADS[0]
-# data up to NEW_BOUND before the clock, or OLD_BOUND after it, where the clock's own kick on the
-# outputs has died away before the slowest data edge begins
+# search the data edge from NEW_BOUND before the clock to -OLD_BOUND after it; at the late end the
+# clock's own kick on the outputs has died away before the slowest data edge begins
 NEW_BOUND, OLD_BOUND = 10 * PICO, -40 * PICO
 SEARCH_STEPS = 8
 # setup and hold are written to the femtosecond, rounded toward the side that was simulated to work
