@@ -344,3 +344,13 @@ def test_main_writes_latch_views(tmp_path, capsys):
     assert "module lutra_latch_ecl (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);" in model
     assert len(CHECK.findall(model)) == 2
     assert "lutra_latch_ecl datasheet" in (tmp_path / "datasheets" / f"{LATCH_CELL}.rst").read_text()
+
+
+@pytest.mark.parametrize("supply", [{"CLK & D": 1.52, "!CLK & D": 1.49}, {"!CLK & D": 1.52, "CLK & D": 1.49},
+                                    {"CLK & D": 1.49, "!CLK & D": 1.52}])
+def test_latch_datasheet_supply(supply):
+    print(f"check: latch supply {supply} gives the larger state, 1.520 mA")
+    results = latch_results()
+    for result in results.values():
+        result["supply_ma"] = dict(supply)
+    assert row(views.datasheet(LATCH_CELL, results), "supply current (mA)") == ["1.520", "1.520"]
