@@ -1365,6 +1365,83 @@ def test_capture_sources_outside_run(offset, words):
         LATCH, {"data": DATA_LEVELS, "clock": CLOCK_LEVELS}, job))
 
 
+def test_event_times_wait_by_role():
+    print("check: each event of a timing run starts after the ramp and the settle time of the one before, "
+          "clock events waiting longer than data events")
+    starts, stop = run.event_times(LATCH_SLEW)
+    ramp = LATCH_SLEW / run.SLEW_SPAN
+    assert run.LATCH_SETTLE["clock"] > run.LATCH_SETTLE["data"]
+    assert starts[0] == run.EDGE_START
+    for index, (role, _) in enumerate(run.LATCH_EVENTS):
+        end = starts[index + 1] if index + 1 < len(starts) else stop
+        assert end - starts[index] == pytest.approx(ramp + run.LATCH_SETTLE[role])
+
+
+# start states and their operating points
+@pytest.mark.parametrize("kind, rising, expected", [
+    ("edge", True, ((PAIR, False),)), ("edge", False, ((PAIR, True),)), ("rate", True, ((PAIR, False),))])
+def test_start_state_of_a_gate(kind, rising, expected):
+    print(f"check: a {kind} run with the input {'rising' if rising else 'falling'} starts with A "
+          f"{'high' if expected[0][1] else 'low'}")
+    assert run.start_state(Job("lutra_buf_x1", "tt", kind, rising), pair=list(PAIR)) == expected
+
+
+@pytest.mark.parametrize("kind, rising, data_high", [("sequence", True, False), ("capture", True, False),
+                                                     ("capture", False, True)])
+def test_start_state_of_a_latch(kind, rising, data_high):
+    print(f"check: a latch {kind} run starts transparent with D {'high' if data_high else 'low'}")
+    state = run.start_state(Job("lutra_latch_ecl", "tt", kind, rising), latch=LATCH)
+    assert state == ((LATCH.clock, True), (LATCH.data, data_high))
+    assert run.state_name(state) == f"op_clk_high_d_{'high' if data_high else 'low'}"
+
+
+def test_start_state_unknown_kind():
+    print("check: a run of an unknown kind has no start state")
+    assert "unknown run kind" in stops(run.RunError, lambda: run.start_state(Job("x", "tt", "sweep"), PAIR))
+
+
+def test_operating_point_deck():
+    print("check: the operating-point deck drives each pair at its start levels and prints every node to a file")
+    state = ((LATCH.clock, True), (LATCH.data, False))
+    levels = {LATCH.clock: CLOCK_LEVELS, LATCH.data: DATA_LEVELS}
+    text = run.operating_point_deck("lutra_latch_ecl", ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"],
+                                    "xbias IREF_FIXTURE VB VCC VEE lutra_bias", state, levels)
+    lines = text.splitlines()
+    assert f"vclk clk 0 {CLOCK_LEVELS[1]:.6f}" in lines and f"vclk_n clk_n 0 {CLOCK_LEVELS[0]:.6f}" in lines
+    assert f"vd d 0 {DATA_LEVELS[0]:.6f}" in lines and f"vd_n d_n 0 {DATA_LEVELS[1]:.6f}" in lines
+    assert "op" in lines and "print all > nodes.txt" in lines and "set num_threads=1" in lines
+    assert "vdut vcc vcc_dut 0" in lines and ".include nodeset.spice" not in lines
+
+
+def test_deck_includes_the_nodeset_when_asked():
+    print("check: a run's deck includes nodeset.spice only when asked")
+    job = Job("lutra_buf_x1", "tt", "edge", True, 10 * PICO, 10 * FEMTO)
+    ports = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
+    with_start, _ = run.deck(job, ports, "", PAIR, (LOW, HIGH), OUTPUTS, nodeset=True)
+    without, _ = run.deck(job, ports, "", PAIR, (LOW, HIGH), OUTPUTS)
+    assert ".include nodeset.spice" in with_start.splitlines()
+    assert ".include nodeset.spice" not in without.splitlines()
+
+
+def test_nodeset_of(tmp_path):
+    print("check: every printed node voltage becomes a .nodeset line, and branch currents are left out")
+    path = tmp_path / "nodes.txt"
+    path.write_text("clk = 2.755000000000e+00\nxdut.sc = 1.9e+00\n\nvclk#branch = -2.2e-06\n")
+    assert run.nodeset_of(path) == ".nodeset v(clk)=2.755000000000e+00\n.nodeset v(xdut.sc)=1.9e+00\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "wrote no"), ("", "holds no node voltage"), ("vclk#branch = 1e-6\n", "holds no node voltage"),
+    ("clk 2.755\n", "expected NAME = VALUE"), ("clk = high\n", "is not a number"),
+    ("clk = nan\n", "is not finite"), ("clk = inf\n", "is not finite")])
+def test_nodeset_of_fails(tmp_path, text, words):
+    print(f"check: a missing or garbled node file fails ({words})")
+    path = tmp_path / "nodes.txt"
+    if text is not None:
+        path.write_text(text)
+    assert words in stops(run.RunError, lambda: run.nodeset_of(path))
+
+
 def test_pair_levels():
     print("check: the clock levels of the ECL latch are vdd - vbe_ef and 0.3 V below, and a pair whose pins "
           "differ or lack levels fails")

@@ -225,12 +225,13 @@ def collect(cell, corner, logic, edges, rates, levels):
 
 def trial_runner(context, folder):
     """A callable that simulates the capture runs of one search, each in its own folder."""
-    cell, name, ports, fixture, logic, values, outputs, netlists, header, spiceinit, ledger = context
+    cell, name, ports, fixture, logic, values, outputs, netlists, header, spiceinit, ledger, nodesets = context
 
     def trial_run(job, number):
         job = dataclasses.replace(job, cell=cell, corner=name)
-        text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic)
-        wave = run.simulate(folder / f"step{number:02d}", text, netlists, header, spiceinit, ledger, (cell, name))
+        text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic, nodeset=True)
+        given = dict(netlists, nodeset=nodesets[run.start_state(job, latch=logic)])
+        wave = run.simulate(folder / f"step{number:02d}", text, given, header, spiceinit, ledger, (cell, name))
         return latch.read_capture(job, wave, logic, outputs)
 
     return trial_run
@@ -251,10 +252,23 @@ def search_work(context, folder, clock_slew, data_slew, rising, load):
     return work
 
 
+def operating_point_work(folder, text, netlists, header, spiceinit, ledger, key):
+    """One operating-point run, as a callable that returns the path of its nodeset file."""
+
+    def work():
+        run.simulate(folder, text, netlists, header, spiceinit, ledger, key)
+        path = folder / "nodeset.spice"
+        path.write_text(run.nodeset_of(folder / "nodes.txt"))
+        return path
+
+    return work
+
+
 def characterise(cells, corner_names, limits, config, extracted, out, jobs=None):
     """Characterise every cell at every corner, all runs in parallel.
 
-    The searches of the latches go first, because each is a chain of runs.
+    The operating point of each start state is solved once, first, and every run of that state
+    starts from it. Then the searches of the latches go first, because each is a chain of runs.
     """
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -267,9 +281,11 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
     bias = Path(extracted) / "lutra_bias.spice"
     if not bias.is_file():
         raise CharacteriseError(f"no extracted lutra_bias at {bias}; run make extract")
+    jobs = jobs or cores()
 
+    # runs and searches of every cell and corner, with the start state of each
     ledger = run.Ledger()
-    chains, chain_keys, work, keys, contexts = [], [], [], [], {}
+    planned, contexts = [], {}
     for cell in cells:
         if cell not in setup.LOGIC:
             raise CharacteriseError(f"no logic is known for {cell}")
@@ -279,7 +295,6 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             raise CharacteriseError(f"no extracted netlist {netlist}; run make extract")
         ports = run.ports_of(netlist, cell)
         levels = setup.cell_levels(config, cell)
-        outputs = list(logic.outputs)
         netlists = {"cell": netlist, "bias": bias}
         for name in corner_names:
             if name not in all_corners:
@@ -287,39 +302,71 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             corner = all_corners[name]
             header = corner.header(pdk_root)
             folder = Path(out) / cell / name
-
-            # a latch: the searches, then the timing runs
             if isinstance(logic, setup.Latch):
                 try:
                     values = {"data": setup.pair_levels(levels, logic.data, corner),
                               "clock": setup.pair_levels(levels, logic.clock, corner)}
                 except setup.SetupError as error:
                     raise CharacteriseError(f"{cell}: {error}") from None
-                contexts[(cell, name)] = (corner, logic, values)
-                context = (cell, name, ports, fixture, logic, values, outputs, netlists, header, spiceinit, ledger)
-                for clock_slew, data_slew, rising, load in latch.searches():
-                    place = folder / (f"search_{'rise' if rising else 'fall'}_c{clock_slew / PICO:g}ps"
-                                      f"_d{data_slew / PICO:g}ps_l{load / FEMTO:g}ff")
-                    chains.append(search_work(context, place, clock_slew, data_slew, rising, load))
-                    chain_keys.append((cell, name, (clock_slew, data_slew, rising, load)))
-                for job in latch.plan(cell, name):
-                    text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic)
-                    work.append(lambda f=folder / job.name, t=text, n=netlists, h=header, k=(cell, name):
-                                run.simulate(f, t, n, h, spiceinit, ledger, k))
-                    keys.append(job)
-                continue
-
-            pair = logic.pairs[0]
-            values = [setup.evaluate(level, corner.names()) for level in levels[pair[0]]]
-            if len(values) != 2 or values[0] >= values[1]:
-                raise CharacteriseError(f"{cell}: levels of {pair[0]} must be [low, high]")
+                pairs = {logic.data: values["data"], logic.clock: values["clock"]}
+                runs = latch.plan(cell, name)
+                searches = latch.searches()
+                states = [run.start_state(job, latch=logic) for job in runs]
+                states += [run.start_state(Job(cell, name, "capture", rising), latch=logic)
+                           for _, _, rising, _ in searches]
+            else:
+                pair = logic.pairs[0]
+                values = tuple(setup.evaluate(level, corner.names()) for level in levels[pair[0]])
+                if len(values) != 2 or values[0] >= values[1]:
+                    raise CharacteriseError(f"{cell}: levels of {pair[0]} must be [low, high]")
+                pairs = {tuple(pair): values}
+                runs, searches = plan(cell, name), []
+                states = [run.start_state(job, pair=pair) for job in runs]
             contexts[(cell, name)] = (corner, logic, values)
-            for job in plan(cell, name):
-                text, _ = run.deck(job, ports, fixture, pair, values, outputs, RATE_SLEW, logic.settle)
-                work.append(lambda f=folder / job.name, t=text, n=netlists, h=header, k=(cell, name):
-                            run.simulate(f, t, n, h, spiceinit, ledger, k))
-                keys.append(job)
-    jobs = jobs or cores()
+            planned.append({"cell": cell, "name": name, "logic": logic, "ports": ports, "values": values,
+                            "pairs": pairs, "runs": runs, "searches": searches, "states": list(dict.fromkeys(states)),
+                            "netlists": netlists, "header": header, "folder": folder, "nodesets": {}})
+
+    # operating points, one per start state of each cell and corner
+    points, point_keys = [], []
+    for entry in planned:
+        for state in entry["states"]:
+            text = run.operating_point_deck(entry["cell"], entry["ports"], fixture, state, entry["pairs"])
+            points.append(operating_point_work(entry["folder"] / run.state_name(state), text, entry["netlists"],
+                                               entry["header"], spiceinit, ledger, (entry["cell"], entry["name"])))
+            point_keys.append((entry, state))
+    print(f"solving {len(points)} operating points on {jobs} workers", flush=True)
+    for (entry, state), path in zip(point_keys, run.run_all(points, jobs)):
+        entry["nodesets"][state] = path
+
+    # the searches, then every other run
+    chains, chain_keys, work, keys = [], [], [], []
+    for entry in planned:
+        cell, name, logic, folder = entry["cell"], entry["name"], entry["logic"], entry["folder"]
+        outputs = list(logic.outputs)
+        key = (cell, name)
+        if isinstance(logic, setup.Latch):
+            context = (cell, name, entry["ports"], fixture, logic, entry["values"], outputs, entry["netlists"],
+                       entry["header"], spiceinit, ledger, entry["nodesets"])
+            for clock_slew, data_slew, rising, load in entry["searches"]:
+                place = folder / (f"search_{'rise' if rising else 'fall'}_c{clock_slew / PICO:g}ps"
+                                  f"_d{data_slew / PICO:g}ps_l{load / FEMTO:g}ff")
+                chains.append(search_work(context, place, clock_slew, data_slew, rising, load))
+                chain_keys.append((cell, name, (clock_slew, data_slew, rising, load)))
+        for job in entry["runs"]:
+            if isinstance(logic, setup.Latch):
+                text, _ = run.deck(job, entry["ports"], fixture, None, entry["values"], outputs, latch=logic,
+                                   nodeset=True)
+                state = run.start_state(job, latch=logic)
+            else:
+                pair = logic.pairs[0]
+                text, _ = run.deck(job, entry["ports"], fixture, pair, entry["values"], outputs, RATE_SLEW,
+                                   logic.settle, nodeset=True)
+                state = run.start_state(job, pair=pair)
+            netlists = dict(entry["netlists"], nodeset=entry["nodesets"][state])
+            work.append(lambda f=folder / job.name, t=text, n=netlists, h=entry["header"], k=key:
+                        run.simulate(f, t, n, h, spiceinit, ledger, k))
+            keys.append(job)
     print(f"running {len(chains)} setup and hold searches of up to {2 * latch.SEARCH_STEPS + 2} runs each and "
           f"{len(work)} other ngspice runs on {jobs} workers", flush=True)
     finished = run.run_all(chains + work, jobs)

@@ -1,5 +1,6 @@
 """ngspice runs of the characteriser"""
 
+import math
 import os
 import re
 import shutil
@@ -22,11 +23,14 @@ RATE_CYCLES = 12
 RATE_MEASURED = 4
 RATE_POINTS = 200
 
-# latch timing run: each event ramps one pair, then waits LATCH_SETTLE; the clock starts high and
-# the data low, so the run begins in a transparent state with one solution
+# latch timing run: each event ramps one pair, then waits the settle time of its role; the clock
+# starts high and the data low, so the run begins in a transparent state with one solution
 LATCH_EVENTS = (("clock", False), ("data", True), ("clock", True), ("data", False),
                 ("data", True), ("clock", False), ("data", False), ("clock", True))
-LATCH_SETTLE = 150e-12
+# A clock edge moves the tail's collector and sets the tail current ringing. On the extracted ECL
+# latch at slow the low output still moves by 2 % of its swing over the last 50 ps of a 150 ps
+# wait, so clock events wait longer than data events.
+LATCH_SETTLE = {"clock": 200e-12, "data": 150e-12}
 LATCH_WINDOW = 50e-12
 
 # capture run: the clock's 50 % point falls at CAPTURE_CLOCK, the data's lies an offset before it,
@@ -129,9 +133,12 @@ def clock_sources(pair, low, high, job, slew):
 
 def event_times(slew):
     """Ramp start of every event of a latch timing run, and the run's end."""
-    phase = slew / SLEW_SPAN + LATCH_SETTLE
-    starts = [EDGE_START + index * phase for index in range(len(LATCH_EVENTS))]
-    return starts, starts[-1] + phase
+    ramp = slew / SLEW_SPAN
+    starts, time = [], EDGE_START
+    for role, _ in LATCH_EVENTS:
+        starts.append(time)
+        time += ramp + LATCH_SETTLE[role]
+    return starts, time
 
 
 def pair_sources(pair, low, high, points):
@@ -179,10 +186,12 @@ def capture_sources(latch, levels, job):
     return sources, stop
 
 
-def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle=SETTLE, latch=None):
+def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle=SETTLE, latch=None,
+         nodeset=False):
     """Text of one deck, with the probes in the order of probes(inputs, outputs).
 
-    For a latch, levels holds the (low, high) of its "data" and "clock" pairs.
+    For a latch, levels holds the (low, high) of its "data" and "clock" pairs. With nodeset, the deck
+    includes nodeset.spice, the operating point of its start state.
     """
     step = MAX_STEP
     if job.kind == "edge":
@@ -198,9 +207,10 @@ def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle
         raise RunError(f"unknown run kind {job.kind!r}")
     loads = "".join(f"cload_{pin.lower()} {pin.lower()} 0 {job.load:.6e}\n" for pin in outputs)
     names = probes(latch.inputs() if latch else pair, outputs)
+    start = ".include nodeset.spice\n" if nodeset else ""
     return (f"* {job.cell} {job.name} at {job.corner}\n"
             ".include header.spice\n.include cell.spice\n.include bias.spice\n"
-            f"{OPTIONS}\n"
+            f"{start}{OPTIONS}\n"
             f"{instance(job.cell, cell_ports)}"
             "vvcc vcc 0 {vdd}\nvvee vee 0 0\n"
             f"{fixture}\n{sources}{loads}"
@@ -208,6 +218,74 @@ def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle
             f"tran {step / 10:.6e} {stop:.6e} 0 {step:.6e}\n"
             f"wrdata wave.txt {' '.join(names)}\n"
             ".endc\n.end\n"), stop
+
+
+def start_state(job, pair=None, latch=None):
+    """The input pairs of a run, each with whether its true pin is high at the start, where ngspice
+    solves the operating point."""
+    if job.kind == "edge":
+        return ((tuple(pair), not job.rising),)
+    if job.kind == "rate":
+        return ((tuple(pair), False),)
+    if job.kind == "sequence":
+        return ((latch.clock, True), (latch.data, False))
+    if job.kind == "capture":
+        return ((latch.clock, True), (latch.data, not job.rising))
+    raise RunError(f"unknown run kind {job.kind!r}")
+
+
+def state_name(state):
+    """Folder name of a start state, such as op_clk_high_d_low."""
+    return "op_" + "_".join(f"{pair[0].lower()}_{'high' if high else 'low'}" for pair, high in state)
+
+
+def operating_point_deck(cell, cell_ports, fixture, state, levels):
+    """Text of a deck that solves the operating point of a start state and writes every node to
+    nodes.txt; levels maps each pair to its (low, high)."""
+    sources = ""
+    for pair, high in state:
+        low_level, high_level = levels[pair]
+        true, complement = (high_level, low_level) if high else (low_level, high_level)
+        sources += f"v{pair[0].lower()} {pair[0].lower()} 0 {true:.6f}\n"
+        sources += f"v{pair[1].lower()} {pair[1].lower()} 0 {complement:.6f}\n"
+    return (f"* {cell} {state_name(state)}\n"
+            ".include header.spice\n.include cell.spice\n.include bias.spice\n"
+            f"{OPTIONS}\n"
+            f"{instance(cell, cell_ports)}"
+            "vvcc vcc 0 {vdd}\nvvee vee 0 0\n"
+            f"{fixture}\n{sources}"
+            ".control\nset num_threads=1\nset numdgt=12\nop\nprint all > nodes.txt\n.endc\n.end\n")
+
+
+def nodeset_of(path):
+    """.nodeset lines for every node voltage that an operating-point run printed.
+
+    Each run then starts its own operating point from this one, which it reaches in a few Newton
+    steps instead of stepping gmin from scratch, and ends at the same solution.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"the operating-point run wrote no {path}")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise RunError(f"{path}:{number}: expected NAME = VALUE, got {line.strip()!r}")
+        name, value = words[0], words[2]
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise RunError(f"{path}:{number}: {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise RunError(f"{path}:{number}: {name} is not finite")
+        if name.endswith("#branch"):
+            continue
+        lines.append(f".nodeset v({name})={value}")
+    if not lines:
+        raise RunError(f"{path} holds no node voltage")
+    return "\n".join(lines) + "\n"
 
 
 def probes(inputs, outputs):
@@ -225,6 +303,8 @@ def simulate(folder, text, netlists, header, spiceinit, ledger=None, key=None):
     (folder / "header.spice").write_text(header)
     shutil.copy(netlists["cell"], folder / "cell.spice")
     shutil.copy(netlists["bias"], folder / "bias.spice")
+    if "nodeset" in netlists:
+        shutil.copy(netlists["nodeset"], folder / "nodeset.spice")
     shutil.copy(spiceinit, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
 
