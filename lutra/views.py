@@ -39,10 +39,17 @@ LATCHES = {
                                           "npn13G2 between the clock pair and the tail keeps the tail inside its "
                                           "Vce window.")),
     "lutra_latch_e2cl": ("an E2CL D-latch with D at L0 and CLK at L2, transparent while CLK is high, a 1.5 mA "
-                         "core and four 1.0 mA followers at tt",
+                         "core, two 0.13 mA keep-alive resistors and four 1.0 mA followers at tt",
                          LATCH.format(core="Four internal emitter followers shift D and the fed-back outputs "
                                            "to L1 for the data and storage pairs, whose collectors reach the "
-                                           "rsil loads through common-base npn13G2 with their bases at VCC.")),
+                                           "rsil loads through common-base npn13G2 with their bases at VCC. "
+                                           "Two rppd resistors keep a small current in the data pair and in "
+                                           "the storage pair while the clock has switched them off, which "
+                                           "holds their emitters near the on level and keeps the falling "
+                                           "clock's kick on the low output small. While the latch holds, the "
+                                           "data pair's keep-alive current still follows D, so a D against "
+                                           "the held value pulls both outputs toward each other by the "
+                                           "feedthrough in the table below.")),
 }
 DESCRIPTIONS.update(LATCHES)
 SUPPLIES = [("VCC", "supply", "3.6 V", "positive supply"), ("VEE", "supply", "0 V", "ground and substrate")]
@@ -366,6 +373,8 @@ def latch_sheet(cell, results, summary, behaviour, corners):
     add("CLK high level (V)", [f"{results[n]['input_levels_v']['CLK'][1]:.3f}" for n in corners])
     for pin in ("Q", "Q_N"):
         add(f"{pin} swing (mV)", [f"{results[n]['swing_mv'][pin]:.0f}" for n in corners])
+    add("feedthrough, output move while D is against the held value (mV)",
+        [f"{results[n]['feedthrough_mv']:.1f}" for n in corners])
     for related in ("CLK", "D"):
         for pin in ("Q", "Q_N"):
             for edge in ("rise", "fall"):

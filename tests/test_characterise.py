@@ -1089,8 +1089,10 @@ def latch_code(slew, load, pin, related, rising):
             + (3 if related == "D" else 0))
 
 
-def latch_events(job):
-    """Events of a timing run of the ideal latch, each delay naming its point."""
+def latch_events(job, moves=None):
+    """Events of a timing run of the ideal latch, each delay naming its point; moves gives the settled
+    move of Q and Q_N by the index of an event that holds."""
+    moves = moves or {}
     events, value = [], 0
     for (role, rises), (clock, data, after) in zip(run.LATCH_EVENTS, latch.expected()):
         related = "CLK" if role == "clock" else "D"
@@ -1107,6 +1109,8 @@ def latch_events(job):
                 event["outputs"][pin] = {"delay": code * PICO, "slew": (code + 10) * PICO, "rising": pin_rises,
                                          "before": 3.3 if pin_rises else 3.6, "after": 3.6 if pin_rises else 3.3}
             event["crossing"] = (6.0 if after else 5.5) * PICO
+        else:
+            event["held_move"] = dict(zip(LATCH_OUTPUTS, moves.get(len(events), (0.0, 0.0))))
         value = after
         events.append(event)
     return events
@@ -1170,6 +1174,37 @@ def test_latch_collect_figures():
                                                  "!CLK & !D": 1.4005})
     assert result["swing_mv"] == pytest.approx({"Q": 300.0, "Q_N": 300.0})
     assert result["input_levels_v"] == {"D": list(DATA_LEVELS), "CLK": list(CLOCK_LEVELS)}
+
+
+@pytest.mark.parametrize("moves, expected", [({1: (0.012, -0.02), 6: (-0.03, 0.005)}, 30.0),
+                                             ({1: (-0.03, 0.005), 6: (0.012, -0.02)}, 30.0),
+                                             ({0: (0.04, 0.04), 1: (0.001, -0.002)}, 2.0)])
+def test_latch_collect_feedthrough(moves, expected):
+    print(f"check: the feedthrough is the largest settled move of an output while D turns against the held "
+          f"value ({expected:g} mV), whichever event holds it, and a clock event's move is left out")
+    sequences = {job: latch_events(job, moves) for job in latch.plan("lutra_latch_ecl", "tt")}
+    assert collected(sequences)["feedthrough_mv"] == pytest.approx(expected)
+
+
+def test_latch_collect_no_held_data_event():
+    print("check: a capacitance run whose data never changes on a held value fails")
+    sequences = {job: latch_events(job) for job in latch.plan("lutra_latch_ecl", "tt")}
+    slow = next(job for job in sequences if job.slew == latch.CAP_SLEW)
+    for event in sequences[slow]:
+        if event["role"] == "data":
+            event.pop("held_move", None)
+    assert "changes D on no held value" in stops(latch.LatchError, lambda: collected(sequences))
+
+
+def test_read_sequence_held_moves(tmp_path):
+    print("check: every event that holds records the settled move of each output, 20 mV on Q after a first "
+          "event that leaves it 20 mV away and none in the later holds")
+    events = latch.read_sequence(SEQUENCE_JOB, latch_wave(tmp_path, settle_off=0.02), LATCH, LATCH_OUTPUTS)
+    held = [index for index, event in enumerate(events) if "held_move" in event]
+    assert held == [0, 1, 5, 6]
+    assert events[0]["held_move"]["Q"] == pytest.approx(0.02, abs=1e-4)
+    assert all(abs(events[index]["held_move"]["Q_N"]) < 1e-4 for index in held)
+    assert all(abs(move) < 1e-4 for index in held[2:] for move in events[index]["held_move"].values())
 
 
 def test_latch_collect_missing():
@@ -1530,8 +1565,62 @@ def test_check_crossing_slack(offset, inside):
     if inside:
         measure.check_crossing(crossing, arcs, OUTPUTS, "case")
     else:
-        assert "outside their 50 % points" in stops(
+        assert "outside the times" in stops(
             measure.MeasureError, lambda: measure.check_crossing(crossing, arcs, OUTPUTS, "case"))
+
+
+def mirrored_edges(before, after, begin=START, ramp_time=10 * PICO):
+    """Q ramps from before[0] to after[0] and Q_N from before[1] to after[1] over the same time."""
+    return {pin: ramp(TIMES, begin, begin + ramp_time, first, last)
+            for pin, first, last in zip(("Q", "Q_N"), before, after)}
+
+
+def arcs_of(responses):
+    return {pin: {"before": values[0], "after": values[-1]} for pin, values in responses.items()}
+
+
+def test_meeting_delays_equal_midpoints():
+    print("check: outputs whose midpoints agree meet at their own 50 % points")
+    responses = mirrored_edges((3.3, 3.6), (3.6, 3.3))
+    found = measure.meeting_delays(TIMES, responses, arcs_of(responses), START, START)
+    assert found["Q"] == pytest.approx(5 * PICO, abs=1e-15) and found["Q_N"] == pytest.approx(5 * PICO, abs=1e-15)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_meeting_delays_held_start(order):
+    print("check: outputs that start 20 mV inside their settled levels meet when each has covered 46.5 % of "
+          f"its swing, in either order of the pins ({order})")
+    starts, ends = (3.3177, 3.5798), (3.5994, 3.2976)
+    before = tuple(starts[index] for index in order)
+    after = tuple(ends[index] for index in order)
+    responses = mirrored_edges(before, after)
+    found = measure.meeting_delays(TIMES, responses, arcs_of(responses), START, START)
+    level = (sum(before) + sum(after)) / 4
+    for pin, first, last in zip(("Q", "Q_N"), before, after):
+        assert found[pin] == pytest.approx(10 * PICO * (level - first) / (last - first), abs=1e-15)
+        assert found[pin] < 5 * PICO
+
+
+def test_meeting_delays_no_overlap():
+    print("check: outputs whose levels never reach a common level fail")
+    responses = {"Q": ramp(TIMES, START, START + 10 * PICO, 3.3, 3.4),
+                 "Q_N": ramp(TIMES, START, START + 10 * PICO, 3.6, 3.5)}
+    assert "never passes" in stops(measure.MeasureError, lambda: measure.meeting_delays(
+        TIMES, responses, arcs_of(responses), START, START))
+
+
+@pytest.mark.parametrize("offset, inside", [(0.19, True), (0.21, False), (-0.19, True), (-0.21, False)])
+def test_check_crossing_meeting_times(offset, inside):
+    print(f"check: with meeting times of 2.5 and 3 ps (50 % points 3 and 4 ps, slews 5 ps), a crossing "
+          f"{offset:+.2f} ps beyond them {'passes' if inside else 'fails'}")
+    arcs = {"Y": {"delay": 3 * PICO, "slew": 5 * PICO}, "Y_N": {"delay": 4 * PICO, "slew": 5 * PICO}}
+    meeting = {"Y": 2.5 * PICO, "Y_N": 3 * PICO}
+    crossing = (3 + offset if offset > 0 else 2.5 + offset) * PICO
+    if inside:
+        measure.check_crossing(crossing, arcs, OUTPUTS, "case", meeting)
+    else:
+        assert "outside the times" in stops(
+            measure.MeasureError, lambda: measure.check_crossing(crossing, arcs, OUTPUTS, "case", meeting))
 
 
 def test_check_crossing_share_of_slew():

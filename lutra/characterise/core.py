@@ -53,7 +53,9 @@ def read_edge(job, wave, pair, outputs, vdd):
         raise measure.MeasureError(f"{wave}: the outputs never cross")
     figures["crossing"] = crossing - middle
 
-    measure.check_crossing(figures["crossing"], figures["outputs"], outputs, wave)
+    meeting = measure.meeting_delays(times, {pin: columns[f"v({pin.lower()})"] for pin in outputs},
+                                     figures["outputs"], start, middle)
+    measure.check_crossing(figures["crossing"], figures["outputs"], outputs, wave, meeting)
     if figures["supply_before"] <= 0 or figures["supply_after"] <= 0:
         raise measure.MeasureError(f"{wave}: the cell draws no supply current")
     return figures

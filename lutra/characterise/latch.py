@@ -93,16 +93,20 @@ def read_sequence(job, wave, latch, outputs):
                 if crossing is None:
                     raise measure.MeasureError("the outputs never cross")
                 event["crossing"] = crossing - middle
-                measure.check_crossing(event["crossing"], event["outputs"], outputs, where)
+                meeting = measure.meeting_delays(part_times, {pin: part[f"v({pin.lower()})"] for pin in outputs},
+                                                 event["outputs"], start, middle)
+                measure.check_crossing(event["crossing"], event["outputs"], outputs, where, meeting)
             else:
                 # a fast clock edge kicks the outputs while the current changes pairs, so only the
                 # settled level and the sign of Q - Q_N are held to the stored value
+                event["held_move"] = {}
                 for pin in outputs:
                     values = part[f"v({pin.lower()})"]
-                    moved = abs(values[-1] - measure.value_at(part_times, values, start))
-                    if moved >= measure.LEAST_SWING:
-                        raise measure.MeasureError(f"{pin} settles {moved * 1e3:.1f} mV away while the "
+                    moved = values[-1] - measure.value_at(part_times, values, start)
+                    if abs(moved) >= measure.LEAST_SWING:
+                        raise measure.MeasureError(f"{pin} settles {abs(moved) * 1e3:.1f} mV away while the "
                                                    f"latch should hold")
+                    event["held_move"][pin] = moved
                 true, complement = (part[f"v({pin.lower()})"] for pin in outputs)
                 sign = 1 if value else -1
                 if any(sign * (a - b) <= 0 for a, b in zip(true, complement)):
@@ -276,6 +280,13 @@ def collect(cell, corner, latch, sequences, constraints, levels):
             result["swing_mv"][pin] = abs(arc["after"] - arc["before"]) * 1e3
     result["capacitance_ff"] = {pin: {edge: sum(values) / len(values) for edge, values in edges.items()}
                                 for pin, edges in charges.items()}
+
+    # settled move of the outputs when D turns against the held value
+    moves = [abs(move) for event in slow[0] if event["role"] == "data" and "held_move" in event
+             for move in event["held_move"].values()]
+    if not moves:
+        raise LatchError(f"{cell} {corner.name}: the capacitance run changes D on no held value")
+    result["feedthrough_mv"] = max(moves) * 1e3
     result["supply_ma"] = {state: sum(values) / len(values) * 1e3 for state, values in supplies.items()}
     if len(result["supply_ma"]) != 4 or set(result["swing_mv"]) != set(outputs):
         raise LatchError(f"{cell} {corner.name}: the capacitance run does not give every state")

@@ -113,13 +113,33 @@ def arc(times, stimulus, response, start, settle_from):
             "before": out_before, "after": out_after}
 
 
-def check_crossing(crossing, arcs, outputs, where):
-    """The outputs cross between their own 50 % points, give or take a share of their slew."""
-    halves = [arcs[pin]["delay"] for pin in outputs]
+def meeting_delays(times, responses, arcs, start, reference):
+    """Time from reference at which each output passes the mean of the outputs' four levels.
+
+    Two mirrored edges meet at that level. Where the outputs' midpoints agree it is each output's
+    own 50 % point, but where both start inside their settled levels (a held E2CL latch whose data
+    pair's keep-alive current pulls both outputs toward each other) the edges meet before them.
+    """
+    level = sum(arcs[pin]["before"] + arcs[pin]["after"] for pin in responses) / (2 * len(responses))
+    found = {}
+    for pin, values in responses.items():
+        arc = arcs[pin]
+        share = (level - arc["before"]) / (arc["after"] - arc["before"])
+        if not 0 < share < 1:
+            raise MeasureError(f"{pin} never passes the outputs' mean level {level:.4f} V")
+        found[pin] = level_time(times, values, arc["before"], arc["after"], share, start) - reference
+    return found
+
+
+def check_crossing(crossing, arcs, outputs, where, meeting=None):
+    """The outputs cross between the times at which each passes their mean level (meeting, by pin),
+    by default their own 50 % points, give or take a share of their slew."""
+    halves = [(meeting or {}).get(pin, arcs[pin]["delay"]) for pin in outputs]
     slack = max(CROSSING_SLACK, CROSSING_SHARE * max(arcs[pin]["slew"] for pin in outputs))
     if not min(halves) - slack <= crossing <= max(halves) + slack:
-        raise MeasureError(f"{where}: the outputs cross at {crossing / 1e-12:.2f} ps, outside their 50 % "
-                           f"points ({min(halves) / 1e-12:.2f} to {max(halves) / 1e-12:.2f} ps)")
+        raise MeasureError(f"{where}: the outputs cross at {crossing / 1e-12:.2f} ps, outside the times at "
+                           f"which they pass their mean level ({min(halves) / 1e-12:.2f} to "
+                           f"{max(halves) / 1e-12:.2f} ps)")
 
 
 def charge(times, current, start, middle):
