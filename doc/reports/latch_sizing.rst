@@ -8,7 +8,9 @@ L0. The ECL latch takes D at L0 and CLK at L1, with one diode-connected
 npn13G2 between the clock pair and the tail. The E2CL latch takes D at L0 too,
 shifts data and feedback to L1 in four internal emitter followers of 1.0 mA,
 cascodes its top pairs with common-base npn13G2 whose bases sit at VCC, and
-takes CLK at L2. Its stack is three Vbe deep and has no headroom element. The
+takes CLK at L2. Its stack is three Vbe deep and has no headroom element, and
+an rppd bridge between the emitters of its two top pairs keeps the clock edge
+from kicking the outputs (section "Clock kick"). The
 schematics are ``cells/lutra_latch_ecl.spice`` and
 ``cells/lutra_latch_e2cl.spice``.
 
@@ -21,7 +23,10 @@ lutra_bias on VB, run from a clean folder with PDK_ROOT set::
     .venv/bin/python benches/latch/run.py variants --out build/latch
 
 The first command ran on commit f50d258 (about 50 minutes on 6 workers), the
-second and third on commit 7d3c94b (about 12 and 3 minutes). The variants run
+second and third on commit 7d3c94b (about 12 and 3 minutes). After RK was
+added, the E2CL rows of the second and third were made again on commit
+95fd2b0 with ``--latch e2cl`` (about 8 minutes on 3 workers), and the dcop
+tables below are still those of the E2CL latch without RK. The variants run
 was made with the same runner before commit f50d258 on the working tree that
 became it, and takes about 1.5 minutes. Each writes ``summary_STUDIES.txt``
 and ``results_STUDIES.json`` in the output folder, and exits non-zero when a
@@ -67,6 +72,7 @@ RE             rppd 3.3 x 1.28 um                    TE to VEE            1.494 
 QFD1, QFD2     npn13G2 Nx=2, collector at VCC        VCC, D/D_N, DF/DF_N  1.060       data followers, 0.5 mA per Nx as lutra_ef1
 QFQ1, QFQ2     npn13G2 Nx=2, collector at VCC        VCC, Q/Q_N, QF/QF_N  1.060       feedback followers
 RFD*, RFQ*     rppd 1.0 x 9.845 um                   DF, DF_N, QF, QF_N   1.060       the pull-down of lutra_ef1 (1.0 mA at mid L1)
+RK             rppd 3 x (0.5 x 3.0 um), serpentine   SD to SS             0.041       emitter bridge, see Clock kick
 =============  ====================================  ===================  ==========  =================================================
 
 QD1 and QS1 share the collector net (Q_N in the ECL latch, X_N in the E2CL
@@ -292,12 +298,15 @@ latch    corner  swing Q, Q_N (mV)  CLK-to-Q, Q rising   CLK-to-Q, Q falling  D-
 =======  ======  =================  ===================  ===================  ===========
 ECL      tt      299.5, 298.7       4.22, 5.89           5.89, 4.23           4.40
 ECL      slow    277.1, 275.3       6.26, 8.42           8.43, 6.25           6.14
-E2CL     tt      297.9, 299.3       5.27, 7.27           6.92, 5.21           5.03
-E2CL     slow    266.4, 269.2       7.66, 10.55          10.12, 7.59          6.61
+E2CL     tt      292.7, 296.9       5.20, 6.26           6.29, 5.19           4.94
+E2CL     slow    260.5, 267.2       7.57, 9.06           9.04, 7.57           6.48
 =======  ======  =================  ===================  ===================  ===========
 
-The falling output is the slower one, by 1.7 ps (ECL, tt) to 2.9 ps (E2CL,
-slow).
+The falling output is the slower one, by 1.1 ps (E2CL, tt) to 2.2 ps (ECL,
+slow). Before RK the E2CL latch's falling output lagged by 2.0 ps at tt and
+2.9 ps at slow, and its setup was 0.6 ps (tt) and 0.8 ps (slow) shorter,
+because RK's current in the storage pair now opposes a new value while the
+latch is transparent.
 
 Setup is the least time from the data crossing to the falling clock crossing
 at which the latch still stores the new value, read 180 ps after the edge as
@@ -312,13 +321,83 @@ latch    corner  setup (ps)  hold (ps)
 =======  ======  ==========  =========
 ECL      tt      +1.61       -1.60
 ECL      slow    +2.25       -2.24
-E2CL     tt      +2.31       -2.31
-E2CL     slow    +3.10       -3.09
+E2CL     tt      +2.95       -2.94
+E2CL     slow    +3.92       -3.91
 =======  ======  ==========  =========
 
 The figures for a stored 1 and a stored 0 agree to the last digit. With ideal
 edges setup and hold meet at one boundary, so each hold is the negative of the
 setup of the opposite data edge, within one bisection step.
+
+Clock kick
+----------
+
+While the clock switches the tail from the data pair to the storage pair, the
+emitters of the storage pair (SS) must fall from where the off pair left
+them, about 0.33 V above their on level in the E2CL latch at slow, and that
+charge is drawn through the clock pair instead of the load. The clock pair's
+own emitter node (SC) dips at the same time by half the clock swing less
+VT ln 2. Both take current from the low output's load for a few picoseconds,
+so the low output rises toward the high one. In the E2CL latch without a
+remedy the rise reached 45 % to 51 % of the swing with 2 fF on each output,
+and the hold search of the characteriser found no hold time at slow, because
+the clock edge alone moved the output by half its swing.
+
+The E2CL latch therefore carries RK, three rppd strips of 0.5 x 3.0 um in
+series between SD and SS. The pair that the clock has switched off keeps 30 uA
+to 40 uA through RK, so its emitters stay within about 0.1 V of their on
+level. RK adds no supply current, and in steady state the current through RK
+flows to the same output as the tail's, so the swing is unchanged. The price
+is the data's feedthrough in hold: when D moves to the other value while the
+latch holds, the data pair steers RK's current to the other output, and the
+held swing drops by 13 mV at tt and 16 mV at slow. Halving RK (strips of
+1.5 um) lowers the kick at slow and 10 ps only from 36.5 % to 34.9 % and
+drops the held swing to 241 mV, and doubling it (6 um) raises the kick to
+38.2 % with 259 mV held, so RK was sized to hold at least 250 mV at slow with
+the data moved. Those two variants are the schematic with RK's strip length
+changed, run with ``--latch e2cl`` and ``--netlist e2cl:NAME=PATH`` on the
+same commit.
+
+Study ``kick`` drives the clock at the latch's own level with a falling edge
+of 2, 5 or 10 ps (20 % to 80 %, straight ramp) whose 50 % point lies at 100 ps,
+with D low, and 2 fF on each output. The kick is the largest rise of Q from
+90 ps to 150 ps over its level at 90 ps, as a share of the static difference
+of Q and Q_N, and each run also reads the peak with ngspice's own ``meas``
+and fails when the two differ by more than 0.5 mV. At 150 ps D moves to the
+other value, and the held swing is Q_N - Q at 400 ps. The command was::
+
+    .venv/bin/python benches/latch/run.py kick --out build/latch_kick --jobs 3 \
+      --netlist e2cl:extracted=build/extracted/lutra_latch_e2cl.spice \
+      --netlist ecl:extracted=build/extracted/lutra_latch_ecl.spice \
+      --netlist e2cl:extracted_b0a2dd8=EXTRACTED_B0A2DD8
+
+on commit 95fd2b0. The extracted netlists are those of ``make cells`` and
+``make extract`` at that commit. EXTRACTED_B0A2DD8 is the E2CL latch drawn and
+extracted the same way at commit b0a2dd8, before RK, and the netlist
+``schematic_no_bridge`` is the schematic with RK left out.
+
+=======  ====================  ======  ===================================  ==========  ================
+latch    netlist               corner  kick at 2, 5, 10 ps (% of swing)     swing (mV)  held swing (mV)
+=======  ====================  ======  ===================================  ==========  ================
+E2CL     schematic             tt      26.2, 34.6, 30.3                     299.7       286.8
+E2CL     schematic             slow    23.4, 34.2, 36.5                     269.0       252.6
+E2CL     extracted             tt      21.7, 30.1, 29.0                     299.7       286.8
+E2CL     extracted             slow    20.5, 28.5, 33.3                     269.0       252.6
+E2CL     schematic, no RK      tt      44.9, 48.8, 46.9                     299.7       299.8
+E2CL     schematic, no RK      slow    45.1, 49.1, 50.7                     269.0       268.6
+E2CL     extracted, b0a2dd8    tt      43.6, 45.8, 45.7                     299.7       299.8
+E2CL     extracted, b0a2dd8    slow    44.4, 46.2, 47.8                     269.0       268.5
+ECL      schematic             tt      26.3, 34.5, 35.4                     300.4       299.8
+ECL      schematic             slow    25.0, 29.4, 36.1                     278.5       276.8
+ECL      extracted             tt      32.5, 37.8, 40.3                     300.4       299.6
+ECL      extracted             slow    31.5, 33.2, 39.8                     278.5       276.6
+=======  ====================  ======  ===================================  ==========  ================
+
+The ECL latch has no RK. Its kick comes mostly from SC, below which the
+headroom diode QH sits, and the same bridge in its schematic lowered the kick
+at slow and 10 ps only from 36.1 % to 31.7 % while it cost 17 mV of held
+swing (the same command with ``--latch ecl`` and the ECL schematic with the
+three RK strips added between SD and SS), so the ECL latch is left as it is.
 
 Divider check
 -------------
@@ -338,8 +417,8 @@ latch    corner  highest rate that divides    first rate that     self-oscillati
 =======  ======  ===========================  ==================  ===========================
 ECL      tt      70, 70                       80                  19.71 GHz
 ECL      slow    40, 40                       50                  14.12 GHz
-E2CL     tt      60, 60                       70                  17.18 GHz
-E2CL     slow    40, 40                       50                  12.09 GHz
+E2CL     tt      60, 60                       70                  17.14 GHz
+E2CL     slow    40, 40                       50                  12.04 GHz
 =======  ======  ===========================  ==================  ===========================
 
 The rates were run at 20, 30, 40, ... 100 GHz, and every rate below the one
@@ -385,7 +464,7 @@ latch   stack, bottom up                                                        
 ======  ===============================================================================  ===============================
 ECL     [QT, RE], [QH], [QC1, QC2], [QS1, QD1, QD2, QS2], [RL1, RL2]                     SD, SS, SC; D, CLK, Q and
                                                                                          their _N
-E2CL    core [QT, RE], [QC1, QC2], [QS1, QD1, QD2, QS2], [QK1, QK2], [RL1, RL2];         SD, SS, SC; X, X_N, DF, DF_N,
+E2CL    core [QT, RE], [RK, QC1, QC2], [QS1, QD1, QD2, QS2], [QK1, QK2], [RL1, RL2];     SD, SS, SC; X, X_N, DF, DF_N,
         followers [RFD1, RFD2], [QFD1, QFD2] and [RFQ1, RFQ2], [QFQ1, QFQ2]              QF, QF_N and the ports
 ======  ===============================================================================  ===============================
 
