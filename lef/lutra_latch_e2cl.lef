@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO lutra_latch_e2cl
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 68.160 BY 50.400 ;
+  SIZE 65.280 BY 50.400 ;
   SYMMETRY X Y ;
   PIN D
     DIRECTION INPUT ;
@@ -44,7 +44,7 @@ MACRO lutra_latch_e2cl
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 66.720 32.920 68.160 33.320 ;
+        RECT 63.840 32.920 65.280 33.320 ;
     END
   END Q
   PIN Q_N
@@ -52,7 +52,7 @@ MACRO lutra_latch_e2cl
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 66.720 34.360 68.160 34.760 ;
+        RECT 63.840 34.360 65.280 34.760 ;
     END
   END Q_N
   PIN VB
@@ -60,7 +60,7 @@ MACRO lutra_latch_e2cl
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 68.160 6.240 ;
+        RECT 0.000 5.280 65.280 6.240 ;
     END
   END VB
   PIN VCC
@@ -69,7 +69,7 @@ MACRO lutra_latch_e2cl
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 68.160 50.400 ;
+        RECT 0.000 46.560 65.280 50.400 ;
     END
   END VCC
   PIN VEE
@@ -78,16 +78,16 @@ MACRO lutra_latch_e2cl
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 68.160 3.840 ;
+        RECT 0.000 0.000 65.280 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 68.160 50.400 ;
+      RECT 0.000 0.000 65.280 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 68.160 50.400 ;
+      RECT 0.000 0.000 65.280 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 66.720 46.320 ;
+      RECT 1.440 6.480 63.840 46.320 ;
   END
 END lutra_latch_e2cl
 

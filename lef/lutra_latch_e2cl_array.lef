@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO lutra_latch_e2cl_array
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 204.480 BY 50.400 ;
+  SIZE 195.840 BY 50.400 ;
   SYMMETRY X Y ;
   PIN D1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 203.040 21.400 204.480 21.800 ;
+        RECT 194.400 21.400 195.840 21.800 ;
     END
   END D1
   PIN D1_N
@@ -20,7 +20,7 @@ MACRO lutra_latch_e2cl_array
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 203.040 22.840 204.480 23.240 ;
+        RECT 194.400 22.840 195.840 23.240 ;
     END
   END D1_N
   PIN CLK1
@@ -28,7 +28,7 @@ MACRO lutra_latch_e2cl_array
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 203.040 14.200 204.480 14.600 ;
+        RECT 194.400 14.200 195.840 14.600 ;
     END
   END CLK1
   PIN CLK1_N
@@ -36,7 +36,7 @@ MACRO lutra_latch_e2cl_array
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 203.040 15.640 204.480 16.040 ;
+        RECT 194.400 15.640 195.840 16.040 ;
     END
   END CLK1_N
   PIN Q0
@@ -60,7 +60,7 @@ MACRO lutra_latch_e2cl_array
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.280 204.480 6.240 ;
+        RECT 0.000 5.280 195.840 6.240 ;
     END
   END VB
   PIN VCC
@@ -69,7 +69,7 @@ MACRO lutra_latch_e2cl_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.560 204.480 50.400 ;
+        RECT 0.000 46.560 195.840 50.400 ;
     END
   END VCC
   PIN VEE
@@ -78,16 +78,16 @@ MACRO lutra_latch_e2cl_array
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.000 204.480 3.840 ;
+        RECT 0.000 0.000 195.840 3.840 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 204.480 50.400 ;
+      RECT 0.000 0.000 195.840 50.400 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 204.480 50.400 ;
+      RECT 0.000 0.000 195.840 50.400 ;
     LAYER Metal3 ;
-      RECT 1.440 6.480 203.040 46.320 ;
+      RECT 1.440 6.480 194.400 46.320 ;
   END
 END lutra_latch_e2cl_array
 
