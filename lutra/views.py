@@ -39,17 +39,17 @@ LATCHES = {
                                           "npn13G2 between the clock pair and the tail keeps the tail inside its "
                                           "Vce window.")),
     "lutra_latch_e2cl": ("an E2CL D-latch with D at L0 and CLK at L2, transparent while CLK is high, a 1.5 mA "
-                         "core, two 0.13 mA keep-alive resistors and four 1.0 mA followers at tt",
+                         "core and four 1.0 mA followers at tt",
                          LATCH.format(core="Four internal emitter followers shift D and the fed-back outputs "
                                            "to L1 for the data and storage pairs, whose collectors reach the "
                                            "rsil loads through common-base npn13G2 with their bases at VCC. "
-                                           "Two rppd resistors keep a small current in the data pair and in "
-                                           "the storage pair while the clock has switched them off, which "
-                                           "holds their emitters near the on level and keeps the falling "
-                                           "clock's kick on the low output small. While the latch holds, the "
-                                           "data pair's keep-alive current still follows D, so a D against "
-                                           "the held value pulls both outputs toward each other by the "
-                                           "feedthrough in the table below.")),
+                                           "An rppd resistor between the emitters of the data and storage "
+                                           "pairs keeps a small current in the pair that the clock has "
+                                           "switched off, which holds its emitters near the on level and "
+                                           "keeps the falling clock's kick on the low output small. While the "
+                                           "latch holds, that current in the data pair still follows D, so a "
+                                           "D against the held value pulls both outputs toward each other by "
+                                           "the feedthrough in the table below.")),
 }
 DESCRIPTIONS.update(LATCHES)
 SUPPLIES = [("VCC", "supply", "3.6 V", "positive supply"), ("VEE", "supply", "0 V", "ground and substrate")]
@@ -402,11 +402,24 @@ def latch_sheet(cell, results, summary, behaviour, corners):
     lines += table_rows(header, rows)
     search = results["tt"]["search"]
     after, before = search["bounds_ps"]
+
+    # level that a standing output must not cross, below VCC
+    middles = set()
+    for name in corners:
+        result = results[name]
+        found = {round(result["vdd"] - sum(result["output_levels_v"][pin]) / 2, 6) for pin in ("Q", "Q_N")}
+        if len(found) != 1:
+            raise ViewError(f"{cell} {name}: Q and Q_N have different logic levels")
+        middles |= found
+    if len(middles) != 1:
+        raise ViewError(f"{cell}: the middle of the output levels moves against VCC between corners")
+    middle = middles.pop()
     lines += ["", "Setup is the least time from D's 50 % point to the falling CLK's 50 % point at which "
               "the latch still stores the new value, read "
               f"{search['verdict_ps']:g} ps after the clock as the sign of Q - Q_N with at least half of its "
               "static difference. Hold is the least time from the falling CLK's 50 % point to D's at which "
-              "neither output ever moves from its level by half of that difference. The kick that the "
+              f"neither output ever crosses VCC - {middle:.2f} V, the middle between the highest low level "
+              "and the lowest high level of the outputs that signoff holds them to. The kick that the "
               "falling clock itself gives the low output counts too, so hold can be positive where the "
               "stored value would survive an earlier change of D. Both come from one search of the "
               f"data-to-clock time between {-after:g} ps after and {before:g} ps before the clock, which "

@@ -724,12 +724,17 @@ def test_area_of_garbled(case, words):
 
 
 def test_committed_libraries():
-    print("check: the committed libraries read, each with every characterised cell and both outputs")
+    print("check: the committed libraries read, each with every characterised cell and both outputs, and "
+          "each latch with its latch group and its setup and hold")
     for name in ("tt", "slow"):
-        cells = liberty.read(ROOT / "lib" / f"lutra_{name}.lib")
+        cells = liberty.read_library(ROOT / "lib" / f"lutra_{name}.lib")
         assert set(cells) == set(command.default_cells(CONFIG))
-        for pins in cells.values():
-            assert set(pins) == {"Y", "Y_N"}
+        for cell, found in cells.items():
+            logic = setup.LOGIC[cell]
+            assert set(found["outputs"]) == set(logic.outputs)
+            if isinstance(logic, setup.Latch):
+                assert found["latch"] == {"states": ["IQ", "IQN"], "enable": "CLK", "data_in": "D"}
+                assert {entry["type"] for entry in found["constraints"]["D"]} == {"setup_falling", "hold_falling"}
 
 
 # follower model of the largest rate
@@ -968,31 +973,64 @@ def capture_job(rising):
     return Job("lutra_latch_ecl", "tt", "capture", rising, 10 * PICO, latch.CAPTURE_LOAD, data_slew=10 * PICO)
 
 
+# highest low and lowest high level of Q and Q_N at vdd 3.6 V, so the middle lies at 3.45 V
+OUTPUT_LEVELS = {"Q": (3.4, 3.5), "Q_N": (3.4, 3.5)}
+
+
+def read_capture(rising, wave, levels=OUTPUT_LEVELS):
+    return latch.read_capture(capture_job(rising), wave, LATCH, LATCH_OUTPUTS, levels)
+
+
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("end_share, moved_share, outcome", [
     (0.51, 0.0, "new"), (0.49, 0.0, "neither"), (-1.0, 0.49, "old"), (-1.0, 0.51, "neither"),
 ])
 def test_read_capture(tmp_path, rising, end_share, moved_share, outcome):
     print(f"check: data {'rise' if rising else 'fall'}, Q - Q_N ending at {end_share:+.2f} of the new value and "
-          f"an output moving {moved_share:.0%} of the difference gives {outcome}")
-    found, moved = latch.read_capture(capture_job(rising), capture_wave(tmp_path, rising, end_share, moved_share),
-                                      LATCH, LATCH_OUTPUTS)
+          f"the low output rising by {moved_share:.0%} of 300 mV, {'below' if moved_share < 0.5 else 'past'} the "
+          f"middle of its levels at 3.45 V, gives {outcome}")
+    found, reach = read_capture(rising, capture_wave(tmp_path, rising, end_share, moved_share))
     assert found == outcome
-    # an output that changes value moves by the whole difference
-    assert moved == pytest.approx(moved_share if end_share < 0 else 1.0, abs=0.02)
+    # the low output starts 100 mV under its highest low level, and one that changes value goes on
+    # to its high level 100 mV over the lowest high level
+    assert reach == pytest.approx((0.3 * moved_share - 0.1) / 0.1 if end_share < 0 else 2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("levels, outcome", [((3.35, 3.5), "neither"), ((3.4, 3.55), "old")])
+def test_read_capture_by_levels(tmp_path, levels, outcome):
+    print(f"check: a kick of 45 % of 300 mV on the low output crosses the middle of levels {levels} "
+          f"({(levels[0] + levels[1]) / 2:.3f} V) or not, and gives {outcome}")
+    found, _ = read_capture(True, capture_wave(tmp_path, True, -1.0, 0.45), {"Q": levels, "Q_N": levels})
+    assert found == outcome
+
+
+@pytest.mark.parametrize("levels, words", [({"Q": (3.4, 3.5)}, "no logic levels for output Q_N"),
+                                           ({"Q": (3.5, 3.4), "Q_N": (3.5, 3.4)}, "are not [low, high]"),
+                                           ({"Q": (3.2, 3.65), "Q_N": (3.2, 3.65)}, "between its levels")])
+def test_read_capture_bad_levels(tmp_path, levels, words):
+    print(f"check: output levels that are missing, reversed or that hold an output between them fail ({words})")
+    wave = capture_wave(tmp_path, True, -1.0, 0.2)
+    assert words in stops(measure.MeasureError, lambda: read_capture(True, wave, levels))
+
+
+@pytest.mark.parametrize("start, levels, expected", [(3.3, (3.4, 3.5), 0.5), (3.6, (3.4, 3.5), 0.5),
+                                                      (3.3, (3.3, 3.5), 0.75)])
+def test_excursion(start, levels, expected):
+    print(f"check: an output that starts at {start} V and moves 150 mV toward its other level reaches "
+          f"{expected:.2f} of the band between {levels}")
+    step = 0.15 if start < levels[0] + 1e-9 else -0.15
+    values = [start, start + step / 2, start + step, start]
+    assert measure.excursion(values, levels) == pytest.approx(expected)
 
 
 def test_read_capture_garbled(tmp_path):
     print("check: a capture run that starts on the new value, starts balanced or ends before the verdict fails")
     wave = capture_wave(tmp_path, True, 1.0, 0.0, start_share=-1.0)
-    assert "does not start with the old value" in stops(
-        measure.MeasureError, lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
+    assert "does not start with the old value" in stops(measure.MeasureError, lambda: read_capture(True, wave))
     wave = capture_wave(tmp_path, True, 1.0, 0.0, start_share=0.0)
-    assert "holds no value" in stops(measure.MeasureError,
-                                     lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
+    assert "holds no value" in stops(measure.MeasureError, lambda: read_capture(True, wave))
     wave = capture_wave(tmp_path, True, 1.0, 0.0, stop=run.CAPTURE_CLOCK + run.CAPTURE_VERDICT - 5 * PICO)
-    assert "ends before the verdict" in stops(
-        measure.MeasureError, lambda: latch.read_capture(capture_job(True), wave, LATCH, LATCH_OUTPUTS))
+    assert "ends before the verdict" in stops(measure.MeasureError, lambda: read_capture(True, wave))
 
 
 @pytest.mark.parametrize("difference, value", [(0.151, 1), (0.149, None), (-0.149, None), (-0.151, 0)])
@@ -1072,7 +1110,7 @@ def test_search_names_the_clock_kick():
     print("check: where the outputs never stand, the search names the move that the clock alone gives")
     message = stops(measure.MeasureError, lambda: latch.search(
         lambda job, number: ("new", 1.0) if job.offset > 0 else ("neither", 0.512), 10 * PICO, 10 * PICO, False))
-    assert "still moves by 51.2% of the static difference" in message and "clock edge alone" in message
+    assert "still reaches 51.2% of the way to its other level" in message and "clock edge alone" in message
 
 
 @pytest.mark.parametrize("value, rounded", [(0.703125, 0.704), (-0.15625, -0.156), (1.25, 1.25),
@@ -1130,7 +1168,7 @@ def collected(sequences=None, constraints=None):
     sequences = sequences or {job: latch_events(job) for job in latch.plan("lutra_latch_ecl", "tt")}
     constraints = constraints or latch_constraints()
     return latch.collect("lutra_latch_ecl", CORNER, LATCH, sequences, constraints,
-                         {"data": DATA_LEVELS, "clock": CLOCK_LEVELS})
+                         {"data": DATA_LEVELS, "clock": CLOCK_LEVELS, "outputs": OUTPUT_LEVELS})
 
 
 def test_latch_collect_tables():
@@ -1174,6 +1212,7 @@ def test_latch_collect_figures():
                                                  "!CLK & !D": 1.4005})
     assert result["swing_mv"] == pytest.approx({"Q": 300.0, "Q_N": 300.0})
     assert result["input_levels_v"] == {"D": list(DATA_LEVELS), "CLK": list(CLOCK_LEVELS)}
+    assert result["output_levels_v"] == {pin: list(OUTPUT_LEVELS[pin]) for pin in LATCH_OUTPUTS}
 
 
 @pytest.mark.parametrize("moves, expected", [({1: (0.012, -0.02), 6: (-0.03, 0.005)}, 30.0),
@@ -1482,7 +1521,7 @@ def test_pair_levels():
           "differ or lack levels fails")
     levels = {"CLK": ["vdd - vbe_ef - 0.3", "vdd - vbe_ef"], "CLK_N": ["vdd - vbe_ef - 0.3", "vdd - vbe_ef"]}
     assert setup.pair_levels(levels, ("CLK", "CLK_N"), CORNER) == pytest.approx((2.455, 2.755))
-    assert "no levels for input CLK_N" in stops(setup.SetupError, lambda: setup.pair_levels(
+    assert "no levels for CLK_N" in stops(setup.SetupError, lambda: setup.pair_levels(
         {"CLK": levels["CLK"]}, ("CLK", "CLK_N"), CORNER))
     assert "different levels" in stops(setup.SetupError, lambda: setup.pair_levels(
         dict(levels, CLK_N=["vdd - 0.3", "vdd"]), ("CLK", "CLK_N"), CORNER))
@@ -1539,7 +1578,7 @@ def test_latch_against_the_sizing_study(tmp_path):
         capture = Job("lutra_latch_ecl", "tt", "capture", capture.rising, capture.slew, STUDY_LOAD,
                       data_slew=capture.data_slew, offset=capture.offset)
         return latch.read_capture(capture, study_run(tmp_path / f"step{number:02d}", capture), LATCH,
-                                  LATCH_OUTPUTS)
+                                  LATCH_OUTPUTS, {pin: (3.4, 3.5) for pin in LATCH_OUTPUTS})
 
     found = latch.search(trial_run, STUDY_SLEW, STUDY_SLEW, True)
     print(f"  setup {found['setup'] / PICO:+.3f} ps against +1.61 ps")

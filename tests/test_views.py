@@ -297,8 +297,23 @@ def test_latch_verilog_no_complement():
 
 def latch_results():
     typical, slow = latch_result(), latch_result()
-    slow.update(corner="slow", vdd=3.42, temp=85.0)
+    slow.update(corner="slow", vdd=3.42, temp=85.0, output_levels_v={"Q": [3.22, 3.32], "Q_N": [3.22, 3.32]})
     return {"tt": typical, "slow": slow}
+
+
+def test_latch_datasheet_hold_level():
+    print("check: the datasheet gives the level that an output must not cross while it stands, 0.15 V under VCC")
+    assert "neither output ever crosses VCC - 0.15 V" in views.datasheet(LATCH_CELL, latch_results())
+
+
+@pytest.mark.parametrize("corner, levels, words", [
+    ("tt", {"Q": [3.4, 3.5], "Q_N": [3.41, 3.5]}, "Q and Q_N have different logic levels"),
+    ("slow", {"Q": [3.23, 3.33], "Q_N": [3.23, 3.33]}, "moves against VCC between corners")])
+def test_latch_datasheet_hold_level_differs(corner, levels, words):
+    print(f"check: output levels that differ between Q and Q_N, or move against VCC between corners, fail")
+    results = latch_results()
+    results[corner]["output_levels_v"] = levels
+    assert words in fails(lambda: views.datasheet(LATCH_CELL, results))
 
 
 def test_latch_datasheet_rows():

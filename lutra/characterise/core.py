@@ -234,7 +234,7 @@ def trial_runner(context, folder):
         text, _ = run.deck(job, ports, fixture, None, values, outputs, latch=logic, nodeset=True)
         given = dict(netlists, nodeset=nodesets[run.start_state(job, latch=logic)])
         wave = run.simulate(folder / f"step{number:02d}", text, given, header, spiceinit, ledger, (cell, name))
-        return latch.read_capture(job, wave, logic, outputs)
+        return latch.read_capture(job, wave, logic, outputs, values["outputs"])
 
     return trial_run
 
@@ -307,7 +307,8 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             if isinstance(logic, setup.Latch):
                 try:
                     values = {"data": setup.pair_levels(levels, logic.data, corner),
-                              "clock": setup.pair_levels(levels, logic.clock, corner)}
+                              "clock": setup.pair_levels(levels, logic.clock, corner),
+                              "outputs": {pin: setup.pin_levels(levels, pin, corner) for pin in logic.outputs}}
                 except setup.SetupError as error:
                     raise CharacteriseError(f"{cell}: {error}") from None
                 pairs = {logic.data: values["data"], logic.clock: values["clock"]}

@@ -123,10 +123,11 @@ def read_sequence(job, wave, latch, outputs):
     return events
 
 
-def read_capture(job, wave, latch, outputs):
-    """Outcome of one capture run and the largest move of an output from its start, as a share of
-    the static difference of the outputs. The outcome is "new" where Q - Q_N ends at the new value,
-    "old" where no output ever moves by half of that difference, else "neither"."""
+def read_capture(job, wave, latch, outputs, levels):
+    """Outcome of one capture run and the farthest excursion of an output toward its other logic
+    level (measure.excursion), levels giving each output's (highest low, lowest high). The outcome
+    is "new" where Q - Q_N ends at the new value, "old" where no output ever crosses the middle of
+    its levels, else "neither"."""
     times, columns = measure.read_columns(wave, run.probes(latch.inputs(), outputs))
     true, complement = (columns[f"v({pin.lower()})"] for pin in outputs)
     full = abs(true[0] - complement[0])
@@ -135,19 +136,24 @@ def read_capture(job, wave, latch, outputs):
         raise measure.MeasureError(f"{wave}: the run does not start with the old value")
     if times[-1] < run.CAPTURE_CLOCK + run.CAPTURE_VERDICT * 0.999:
         raise measure.MeasureError(f"{wave}: the run ends before the verdict")
-    moved = max(measure.moved(columns[f"v({pin.lower()})"]) for pin in outputs) / full
+    try:
+        reach = max(measure.excursion(columns[f"v({pin.lower()})"], levels[pin]) for pin in outputs)
+    except KeyError as missing:
+        raise measure.MeasureError(f"no logic levels for output {missing.args[0]}") from None
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{wave}: {error}") from None
     if measure.stored(true[-1] - complement[-1], full) == new:
-        return "new", moved
-    if moved < measure.STAND_SHARE:
-        return "old", moved
-    return "neither", moved
+        return "new", reach
+    if reach < measure.STAND_SHARE:
+        return "old", reach
+    return "neither", reach
 
 
 def search(trial_run, clock_slew, data_slew, rising, load=CAPTURE_LOAD):
     """Setup and hold of one data edge at one pair of slews, by a fixed count of bisection steps.
 
     trial_run(job, number) simulates the capture run of a job and returns its outcome and the
-    largest move of an output. The setup is the least time from the data's 50 % point to the
+    farthest excursion of an output toward its other level. The setup is the least time from the data's 50 % point to the
     clock's at which the new value is stored; the hold is the least time from the clock's 50 %
     point to the data's at which the outputs stand on the old value.
     """
@@ -164,8 +170,8 @@ def search(trial_run, clock_slew, data_slew, rising, load=CAPTURE_LOAD):
     except measure.MeasureError as error:
         if OLD_BOUND in trials and trials[OLD_BOUND][0] != "old":
             raise measure.MeasureError(
-                f"{error}: with the data {-OLD_BOUND / PICO:g} ps after the clock an output still moves by "
-                f"{trials[OLD_BOUND][1]:.1%} of the static difference, so the clock edge alone disturbs it"
+                f"{error}: with the data {-OLD_BOUND / PICO:g} ps after the clock an output still reaches "
+                f"{trials[OLD_BOUND][1]:.1%} of the way to its other level, so the clock edge alone disturbs it"
             ) from None
         raise
     return {"setup": new, "hold": -old, "trials": [[offset / PICO, outcome, round(moved, 4)]
@@ -191,13 +197,15 @@ def collect(cell, corner, latch, sequences, constraints, levels):
     """Tables and figures of one latch at one corner, in ps, fF, mA and mV.
 
     sequences maps each timing run to its events, constraints maps (clock slew, data slew, data
-    rising, load) to its search.
+    rising, load) to its search, and levels holds the (low, high) of the "data" and "clock" pairs
+    and of each output under "outputs".
     """
     outputs = list(latch.outputs)
     data, clock = latch.data[0], latch.clock[0]
     result = {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "kind": "latch",
               "slews_ps": [s / PICO for s in SLEWS], "loads_ff": [c / FEMTO for c in LOADS],
               "input_levels_v": {data: list(levels["data"]), clock: list(levels["clock"])},
+              "output_levels_v": {pin: list(levels["outputs"][pin]) for pin in outputs},
               "latch": {"enable": clock, "data_in": data, "states": list(latch.states)},
               "arcs": {}, "capacitance_ff": {}, "supply_ma": {}, "swing_mv": {}, "crossing_ps": {}}
 

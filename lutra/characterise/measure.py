@@ -180,8 +180,9 @@ def window(times, columns, begin, end):
                                                  for name, values in columns.items()}
 
 
-# a stored value must reach this share of the static difference of the outputs, and an output that
-# stands must stay within this share of that difference
+# A stored value must reach this share of the static difference of the outputs. An output that
+# stands must stay on its own side of the middle of its logic levels (the highest low level and
+# the lowest high level of the signoff configuration), as signoff's arcs check holds it.
 STORED_SHARE = 0.5
 STAND_SHARE = 0.5
 
@@ -198,9 +199,17 @@ def stored(difference, full):
     return None
 
 
-def moved(values):
-    """Largest distance of a pin from its first value."""
-    return max(abs(value - values[0]) for value in values)
+def excursion(values, levels):
+    """Farthest reach of an output toward its other logic level, as a share of the band between its
+    levels: 0 at the level it starts beyond, 1 at the other and 0.5 in the middle."""
+    low, high = levels
+    if not low < high:
+        raise MeasureError(f"output levels {low:g} V and {high:g} V are not [low, high]")
+    if low < values[0] < high:
+        raise MeasureError(f"the output starts at {values[0]:.4f} V, between its levels")
+    if values[0] <= low:
+        return (max(values) - low) / (high - low)
+    return (high - min(values)) / (high - low)
 
 
 def boundaries(trial, new_bound, old_bound, steps):

@@ -189,17 +189,21 @@ def cell_levels(config, cell):
     return levels
 
 
+def pin_levels(levels, pin, corner):
+    """Low and high level of one pin at a corner: an input's drive, an output's highest low and
+    lowest high level."""
+    if pin not in levels:
+        raise SetupError(f"no levels for {pin}")
+    given = levels[pin]
+    found = [evaluate(level, corner.names()) for level in given] if isinstance(given, list) else []
+    if len(found) != 2 or found[0] >= found[1]:
+        raise SetupError(f"levels of {pin} must be [low, high]")
+    return tuple(found)
+
+
 def pair_levels(levels, pair, corner):
     """Low and high level of an input pair at a corner; both pins of the pair must have them."""
-    values = []
-    for pin in pair:
-        if pin not in levels:
-            raise SetupError(f"no levels for input {pin}")
-        given = levels[pin]
-        found = [evaluate(level, corner.names()) for level in given] if isinstance(given, list) else []
-        if len(found) != 2 or found[0] >= found[1]:
-            raise SetupError(f"levels of {pin} must be [low, high]")
-        values.append(tuple(found))
+    values = [pin_levels(levels, pin, corner) for pin in pair]
     if values[0] != values[1]:
         raise SetupError(f"{pair[0]} and {pair[1]} have different levels")
     return values[0]
