@@ -48,8 +48,8 @@ LATCHES = {
                                            "switched off, which holds its emitters near the on level and "
                                            "keeps the falling clock's kick on the low output small. While the "
                                            "latch holds, that current in the data pair still follows D, so a "
-                                           "D against the held value pulls both outputs toward each other by "
-                                           "the feedthrough in the table below.")),
+                                           "D against the held value pulls both outputs toward each other and "
+                                           "the held swing is less than the swing.")),
 }
 DESCRIPTIONS.update(LATCHES)
 SUPPLIES = [("VCC", "supply", "3.6 V", "positive supply"), ("VEE", "supply", "0 V", "ground and substrate")]
@@ -373,8 +373,7 @@ def latch_sheet(cell, results, summary, behaviour, corners):
     add("CLK high level (V)", [f"{results[n]['input_levels_v']['CLK'][1]:.3f}" for n in corners])
     for pin in ("Q", "Q_N"):
         add(f"{pin} swing (mV)", [f"{results[n]['swing_mv'][pin]:.0f}" for n in corners])
-    add("feedthrough, output move while D is against the held value (mV)",
-        [f"{results[n]['feedthrough_mv']:.1f}" for n in corners])
+    add("held swing, D against the held value (mV)", [f"{results[n]['held_swing_mv']:.0f}" for n in corners])
     for related in ("CLK", "D"):
         for pin in ("Q", "Q_N"):
             for edge in ("rise", "fall"):

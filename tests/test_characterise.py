@@ -1127,10 +1127,10 @@ def latch_code(slew, load, pin, related, rising):
             + (3 if related == "D" else 0))
 
 
-def latch_events(job, moves=None):
-    """Events of a timing run of the ideal latch, each delay naming its point; moves gives the settled
-    move of Q and Q_N by the index of an event that holds."""
-    moves = moves or {}
+def latch_events(job, differences=None):
+    """Events of a timing run of the ideal latch, each delay naming its point; differences gives the
+    settled output difference by the index of an event that holds (290 mV where it is not given)."""
+    differences = differences or {}
     events, value = [], 0
     for (role, rises), (clock, data, after) in zip(run.LATCH_EVENTS, latch.expected()):
         related = "CLK" if role == "clock" else "D"
@@ -1148,7 +1148,7 @@ def latch_events(job, moves=None):
                                          "before": 3.3 if pin_rises else 3.6, "after": 3.6 if pin_rises else 3.3}
             event["crossing"] = (6.0 if after else 5.5) * PICO
         else:
-            event["held_move"] = dict(zip(LATCH_OUTPUTS, moves.get(len(events), (0.0, 0.0))))
+            event["held_difference"] = differences.get(len(events), 0.29)
         value = after
         events.append(event)
     return events
@@ -1215,14 +1215,13 @@ def test_latch_collect_figures():
     assert result["output_levels_v"] == {pin: list(OUTPUT_LEVELS[pin]) for pin in LATCH_OUTPUTS}
 
 
-@pytest.mark.parametrize("moves, expected", [({1: (0.012, -0.02), 6: (-0.03, 0.005)}, 30.0),
-                                             ({1: (-0.03, 0.005), 6: (0.012, -0.02)}, 30.0),
-                                             ({0: (0.04, 0.04), 1: (0.001, -0.002)}, 2.0)])
-def test_latch_collect_feedthrough(moves, expected):
-    print(f"check: the feedthrough is the largest settled move of an output while D turns against the held "
-          f"value ({expected:g} mV), whichever event holds it, and a clock event's move is left out")
-    sequences = {job: latch_events(job, moves) for job in latch.plan("lutra_latch_ecl", "tt")}
-    assert collected(sequences)["feedthrough_mv"] == pytest.approx(expected)
+@pytest.mark.parametrize("differences, expected", [({1: 0.262, 6: 0.27}, 262.0), ({1: 0.27, 6: 0.262}, 262.0),
+                                                   ({0: 0.2, 5: 0.21, 1: 0.28, 6: 0.285}, 280.0)])
+def test_latch_collect_held_swing(differences, expected):
+    print(f"check: the held swing is the least settled output difference while D turns against the held "
+          f"value ({expected:g} mV), whichever event holds it, and a clock event's difference is left out")
+    sequences = {job: latch_events(job, differences) for job in latch.plan("lutra_latch_ecl", "tt")}
+    assert collected(sequences)["held_swing_mv"] == pytest.approx(expected)
 
 
 def test_latch_collect_no_held_data_event():
@@ -1231,19 +1230,28 @@ def test_latch_collect_no_held_data_event():
     slow = next(job for job in sequences if job.slew == latch.CAP_SLEW)
     for event in sequences[slow]:
         if event["role"] == "data":
-            event.pop("held_move", None)
+            event.pop("held_difference", None)
     assert "changes D on no held value" in stops(latch.LatchError, lambda: collected(sequences))
 
 
-def test_read_sequence_held_moves(tmp_path):
-    print("check: every event that holds records the settled move of each output, 20 mV on Q after a first "
-          "event that leaves it 20 mV away and none in the later holds")
-    events = latch.read_sequence(SEQUENCE_JOB, latch_wave(tmp_path, settle_off=0.02), LATCH, LATCH_OUTPUTS)
-    held = [index for index, event in enumerate(events) if "held_move" in event]
+def test_latch_collect_swing_from_data():
+    print("check: the swing comes from D while the latch is transparent, not from a clock edge that starts "
+          "from a held state with the outputs pulled together")
+    sequences = {job: latch_events(job) for job in latch.plan("lutra_latch_ecl", "tt")}
+    slow = next(job for job in sequences if job.slew == latch.CAP_SLEW)
+    for event in sequences[slow]:
+        if event["role"] == "clock":
+            for arc in event["outputs"].values():
+                arc["before"] += 0.02 if arc["rising"] else -0.02
+    assert collected(sequences)["swing_mv"] == pytest.approx({"Q": 300.0, "Q_N": 300.0})
+
+
+def test_read_sequence_held_difference(tmp_path):
+    print("check: every event that holds records the settled output difference, 300 mV in the ideal latch")
+    events = latch.read_sequence(SEQUENCE_JOB, latch_wave(tmp_path), LATCH, LATCH_OUTPUTS)
+    held = [index for index, event in enumerate(events) if "held_difference" in event]
     assert held == [0, 1, 5, 6]
-    assert events[0]["held_move"]["Q"] == pytest.approx(0.02, abs=1e-4)
-    assert all(abs(events[index]["held_move"]["Q_N"]) < 1e-4 for index in held)
-    assert all(abs(move) < 1e-4 for index in held[2:] for move in events[index]["held_move"].values())
+    assert all(events[index]["held_difference"] == pytest.approx(0.3, abs=1e-4) for index in held)
 
 
 def test_latch_collect_missing():

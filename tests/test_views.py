@@ -331,7 +331,7 @@ def test_latch_datasheet_rows():
     assert row(text, "CLK high level (V)") == ["2.755", "2.755"]
     assert row(text, "CLK_N capacitance (fF)") == ["14.00", "14.00"]
     assert row(text, "supply current (mA)") == ["1.511", "1.511"]
-    assert row(text, "feedthrough, output move while D is against the held value (mV)") == ["0.0", "0.0"]
+    assert row(text, "held swing, D against the held value (mV)") == ["290", "290"]
     assert row(text, "largest clock amplitude (mV, single-ended)") == ["400", "400"]
     assert "CLK    input      L1" in text
 
@@ -342,7 +342,7 @@ def test_latch_datasheet_kind():
     assert "not those of a gate" in fails(lambda: views.datasheet(CELL, latch_results()))
 
 
-@pytest.mark.parametrize("figure", ["constraints", "crossing_ps", "capacitance_ff", "feedthrough_mv"])
+@pytest.mark.parametrize("figure", ["constraints", "crossing_ps", "capacitance_ff", "held_swing_mv"])
 def test_latch_datasheet_lacks_figure(figure):
     print(f"check: latch results without {figure} fail with the generator's own error")
     results = latch_results()

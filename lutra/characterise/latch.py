@@ -99,19 +99,18 @@ def read_sequence(job, wave, latch, outputs):
             else:
                 # a fast clock edge kicks the outputs while the current changes pairs, so only the
                 # settled level and the sign of Q - Q_N are held to the stored value
-                event["held_move"] = {}
                 for pin in outputs:
                     values = part[f"v({pin.lower()})"]
-                    moved = values[-1] - measure.value_at(part_times, values, start)
-                    if abs(moved) >= measure.LEAST_SWING:
-                        raise measure.MeasureError(f"{pin} settles {abs(moved) * 1e3:.1f} mV away while the "
+                    moved = abs(values[-1] - measure.value_at(part_times, values, start))
+                    if moved >= measure.LEAST_SWING:
+                        raise measure.MeasureError(f"{pin} settles {moved * 1e3:.1f} mV away while the "
                                                    f"latch should hold")
-                    event["held_move"][pin] = moved
                 true, complement = (part[f"v({pin.lower()})"] for pin in outputs)
                 sign = 1 if value else -1
                 if any(sign * (a - b) <= 0 for a, b in zip(true, complement)):
                     raise measure.MeasureError(f"{outputs[0]} - {outputs[1]} changes sign while the latch "
                                                f"should hold")
+                event["held_difference"] = abs(true[-1] - complement[-1])
             for pin in pair:
                 event["charge"][pin] = -measure.charge(part_times, part[f"i(v{pin.lower()})"], start, middle)
         except measure.MeasureError as error:
@@ -284,17 +283,20 @@ def collect(cell, corner, latch, sequences, constraints, levels):
                 raise LatchError(f"{cell} {corner.name}: pin {pin} takes a negative charge")
             charges.setdefault(pin, {}).setdefault("rise" if pin_rises else "fall", []).append(value / FEMTO)
         supplies.setdefault(event["state"], []).append(event["supply"])
-        for pin, arc in event["outputs"].items():
-            result["swing_mv"][pin] = abs(arc["after"] - arc["before"]) * 1e3
+
+        # Take the swing from D while the latch is transparent. A clock edge may start from a held
+        # state in which D was against the value, with both outputs pulled toward each other.
+        if event["role"] == "data":
+            for pin, arc in event["outputs"].items():
+                result["swing_mv"][pin] = abs(arc["after"] - arc["before"]) * 1e3
     result["capacitance_ff"] = {pin: {edge: sum(values) / len(values) for edge, values in edges.items()}
                                 for pin, edges in charges.items()}
 
-    # settled move of the outputs when D turns against the held value
-    moves = [abs(move) for event in slow[0] if event["role"] == "data" and "held_move" in event
-             for move in event["held_move"].values()]
-    if not moves:
+    # least output difference while D is against the held value
+    held = [event["held_difference"] for event in slow[0] if event["role"] == "data" and "held_difference" in event]
+    if not held:
         raise LatchError(f"{cell} {corner.name}: the capacitance run changes D on no held value")
-    result["feedthrough_mv"] = max(moves) * 1e3
+    result["held_swing_mv"] = min(held) * 1e3
     result["supply_ma"] = {state: sum(values) / len(values) * 1e3 for state, values in supplies.items()}
     if len(result["supply_ma"]) != 4 or set(result["swing_mv"]) != set(outputs):
         raise LatchError(f"{cell} {corner.name}: the capacitance run does not give every state")
