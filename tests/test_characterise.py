@@ -1,5 +1,6 @@
 """Characteriser tests on synthetic waveforms and hand-written cases"""
 
+import dataclasses
 import math
 import os
 import re
@@ -568,9 +569,16 @@ def test_cell_levels_missing(tmp_path):
 
 
 def test_logic_senses():
-    print("check: every gate output's sense matches its function of the related pin, and every latch "
-          "output's sense from data matches the state it gives")
+    print("check: every gate output's sense matches its function of the related pin, every latch "
+          "output's sense from data matches the state it gives, and each divider output low at power-up "
+          "takes state 0")
     for cell, logic in setup.LOGIC.items():
+        if isinstance(logic, setup.Divider):
+            for low in logic.outputs:
+                functions = dataclasses.replace(logic, low=low).functions()
+                assert functions[low] == logic.states[0], f"{cell}/{low}"
+                assert sorted(functions.values()) == sorted(logic.states), cell
+            continue
         if isinstance(logic, setup.Latch):
             state, complement = logic.states
             for pin, (sense, function) in logic.outputs.items():

@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 from .. import cores
-from . import latch, measure, run, setup
+from . import divider, latch, measure, run, setup
 from .grid import CAP_LOAD, CAP_SLEW, LOADS, NOMINAL_LOAD, NOMINAL_SLEW, SLEWS
 from .run import FEMTO, PICO, Job
 
@@ -304,7 +304,18 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             corner = all_corners[name]
             header = corner.header(pdk_root)
             folder = Path(out) / cell / name
-            if isinstance(logic, setup.Latch):
+            if isinstance(logic, setup.Divider):
+                try:
+                    low, held = setup.start_levels(config, cell, logic, corner)
+                    logic = dataclasses.replace(logic, low=low)
+                    values = {"clock": setup.pair_levels(levels, logic.clock, corner),
+                              "outputs": {pin: setup.pin_levels(levels, pin, corner) for pin in logic.outputs}}
+                except setup.SetupError as error:
+                    raise CharacteriseError(f"{cell}: {error}") from None
+                pairs = {logic.clock: values["clock"], logic.outputs: held}
+                runs, searches = divider.plan(cell, name), []
+                states = [run.start_state(job, latch=logic) for job in runs]
+            elif isinstance(logic, setup.Latch):
                 try:
                     values = {"data": setup.pair_levels(levels, logic.data, corner),
                               "clock": setup.pair_levels(levels, logic.clock, corner),
@@ -357,7 +368,7 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
                 chains.append(search_work(context, place, clock_slew, data_slew, rising, load))
                 chain_keys.append((cell, name, (clock_slew, data_slew, rising, load)))
         for job in entry["runs"]:
-            if isinstance(logic, setup.Latch):
+            if isinstance(logic, (setup.Latch, setup.Divider)):
                 text, _ = run.deck(job, entry["ports"], fixture, None, entry["values"], outputs, latch=logic,
                                    nodeset=True)
                 state = run.start_state(job, latch=logic)
@@ -379,7 +390,13 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
     for (cell, name), (corner, logic, values) in contexts.items():
         outputs = list(logic.outputs)
         runs = [(job, wave) for job, wave in zip(keys, waves) if (job.cell, job.corner) == (cell, name)]
-        if isinstance(logic, setup.Latch):
+        if isinstance(logic, setup.Divider):
+            try:
+                sequences = {job: divider.read_sequence(job, wave, logic, outputs) for job, wave in runs}
+                result = divider.collect(cell, corner, logic, sequences, values)
+            except (measure.MeasureError, divider.DividerError) as error:
+                raise CharacteriseError(str(error)) from None
+        elif isinstance(logic, setup.Latch):
             sequences = {}
             for job, wave in runs:
                 try:

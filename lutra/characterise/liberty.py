@@ -115,10 +115,16 @@ def cell_lines(cell, result, corner, area, template, constraint):
         lines.append(f'    leakage_power () {{ when : "{state}"; value : {power[state]:.5g}; }}')
     lines += ["    pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }",
               "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }"]
-    latch = result.get("latch")
+    latch, flop = result.get("latch"), result.get("divider")
+    clock = None
     if latch:
         lines += [f"    latch ({', '.join(latch['states'])}) {{", f'      enable : "{latch["enable"]}";',
                   f'      data_in : "{latch["data_in"]}";', "    }"]
+        clock = latch["enable"]
+    if flop:
+        lines += [f"    ff ({', '.join(flop['states'])}) {{", f'      clocked_on : "{flop["clocked_on"]}";',
+                  f'      next_state : "{flop["next_state"]}";', "    }"]
+        clock = flop["clocked_on"].lstrip("!")
     lines.append("    pin (VB) { direction : input; }")
     constraints = {}
     for kind, entry in (result.get("constraints") or {}).items():
@@ -126,7 +132,7 @@ def cell_lines(cell, result, corner, area, template, constraint):
     for pin, capacitance in sorted(result["capacitance_ff"].items()):
         mean = (capacitance["rise"] + capacitance["fall"]) / 2
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if latch and pin == latch["enable"]:
+        if pin == clock:
             lines.append("      clock : true;")
         lines += [f"      capacitance : {mean:.4g};",
                   f"      rise_capacitance : {capacitance['rise']:.4g};",
@@ -250,7 +256,7 @@ def checked_tables(timing, kinds, shapes, where):
 
 def read_library(path):
     """Cells of a library: per output pin its arcs, per input pin its setup and hold groups, and
-    the latch group where there is one."""
+    the latch or ff group where there is one."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file {path}")
@@ -283,6 +289,16 @@ def read_library(path):
             if len(states) != 2 or not all(states) or not enable or not data_in:
                 raise LibertyError(f"{path}: the latch group of {cell[1]} needs two states, enable and data_in")
             latch = {"states": states, "enable": enable, "data_in": data_in}
+        flops = children(cell, "ff")
+        flop = None
+        if len(flops) > 1 or (flops and latches):
+            raise LibertyError(f"{path}: {cell[1]} has more than one latch or ff group")
+        if flops:
+            states = [state.strip() for state in flops[0][1].split(",")]
+            clocked_on, next_state = flops[0][2].get("clocked_on"), flops[0][2].get("next_state")
+            if len(states) != 2 or not all(states) or not clocked_on or not next_state:
+                raise LibertyError(f"{path}: the ff group of {cell[1]} needs two states, clocked_on and next_state")
+            flop = {"states": states, "clocked_on": clocked_on, "next_state": next_state}
         for pin in children(cell, "pin"):
             where = f"{path}: {cell[1]}/{pin[1]}"
             if pin[2].get("direction") == "input":
@@ -317,7 +333,7 @@ def read_library(path):
                     "function": pin[2].get("function"), "tables": tables})
         if latch and not constraints:
             raise LibertyError(f"{path}: the latch {cell[1]} has no setup or hold")
-        cells[cell[1]] = {"outputs": pins, "constraints": constraints, "latch": latch}
+        cells[cell[1]] = {"outputs": pins, "constraints": constraints, "latch": latch, "ff": flop}
     if not cells:
         raise LibertyError(f"{path} holds no cell")
     return cells

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure
+from . import measure, setup
 
 PICO, FEMTO = 1e-12, 1e-15
 SLEW_SPAN = measure.HIGH - measure.LOW
@@ -31,6 +31,12 @@ LATCH_EVENTS = (("clock", False), ("data", True), ("clock", True), ("data", Fals
 # latch at slow the low output still moves by 2 % of its swing over the last 50 ps of a 150 ps
 # wait, so clock events wait longer than data events.
 LATCH_SETTLE = {"clock": 200e-12, "data": 150e-12}
+# divider timing run: it starts with the clock high in state 0, so the first fall toggles the
+# outputs, the rise must leave them standing and the second fall toggles them back. After a falling
+# clock the schematic ECL divider's low output rings at slow with a period near 120 ps, still by
+# 10 mV over the last 50 ps of a 200 ps wait, so each event waits 500 ps.
+DIVIDER_EVENTS = (("clock", False), ("clock", True), ("clock", False))
+DIVIDER_SETTLE = 500e-12
 LATCH_WINDOW = 50e-12
 
 # capture run: the clock's 50 % point falls at CAPTURE_CLOCK, the data's lies an offset before it,
@@ -131,13 +137,25 @@ def clock_sources(pair, low, high, job, slew):
     return text, RATE_CYCLES * period
 
 
-def event_times(slew):
-    """Ramp start of every event of a latch timing run, and the run's end."""
+def events_of(logic=None):
+    """The events of a timing run: a divider's, else a latch's."""
+    return DIVIDER_EVENTS if isinstance(logic, setup.Divider) else LATCH_EVENTS
+
+
+def roles_of(logic):
+    """Input pairs of a timing run by role."""
+    if isinstance(logic, setup.Divider):
+        return {"clock": logic.clock}
+    return {"clock": logic.clock, "data": logic.data}
+
+
+def event_times(slew, logic=None):
+    """Ramp start of every event of a latch or divider timing run, and the run's end."""
     ramp = slew / SLEW_SPAN
     starts, time = [], EDGE_START
-    for role, _ in LATCH_EVENTS:
+    for role, _ in events_of(logic):
         starts.append(time)
-        time += ramp + LATCH_SETTLE[role]
+        time += ramp + (DIVIDER_SETTLE if isinstance(logic, setup.Divider) else LATCH_SETTLE[role])
     return starts, time
 
 
@@ -150,14 +168,14 @@ def pair_sources(pair, low, high, points):
 
 
 def sequence_sources(latch, levels, slew):
-    """Clock and data ramps of a latch timing run, in the order of LATCH_EVENTS."""
-    starts, stop = event_times(slew)
+    """Input ramps of a latch or divider timing run, in the order of its events."""
+    starts, stop = event_times(slew, latch)
     ramp = slew / SLEW_SPAN
     text = ""
-    for role, pair in (("clock", latch.clock), ("data", latch.data)):
+    for role, pair in roles_of(latch).items():
         state = role == "clock"
         points = [(0, state)]
-        for start, (which, rises) in zip(starts, LATCH_EVENTS):
+        for start, (which, rises) in zip(starts, events_of(latch)):
             if which != role:
                 continue
             if rises == state:
@@ -190,8 +208,9 @@ def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle
          nodeset=False):
     """Text of one deck, with the probes in the order of probes(inputs, outputs).
 
-    For a latch, levels holds the (low, high) of its "data" and "clock" pairs. With nodeset, the deck
-    includes nodeset.spice, the operating point of its start state.
+    For a latch, levels holds the (low, high) of its "data" and "clock" pairs, and for a divider that
+    of its "clock" pair. With nodeset, the deck includes nodeset.spice, the operating point of its
+    start state.
     """
     step = MAX_STEP
     if job.kind == "edge":
@@ -222,7 +241,12 @@ def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle
 
 def start_state(job, pair=None, latch=None):
     """The input pairs of a run, each with whether its true pin is high at the start, where ngspice
-    solves the operating point."""
+    solves the operating point. A divider's output pair comes last, with whether its true pin is high
+    in state 0."""
+    if isinstance(latch, setup.Divider):
+        if job.kind != "sequence":
+            raise RunError(f"a divider has no {job.kind} run")
+        return ((latch.clock, True), (latch.outputs, latch.high_in(latch.outputs[0], 0)))
     if job.kind == "edge":
         return ((tuple(pair), not job.rising),)
     if job.kind == "rate":
@@ -241,7 +265,9 @@ def state_name(state):
 
 def operating_point_deck(cell, cell_ports, fixture, state, levels):
     """Text of a deck that solves the operating point of a start state and writes every node to
-    nodes.txt; levels maps each pair to its (low, high)."""
+    nodes.txt; levels maps each pair to its (low, high). A divider's outputs are held at their levels
+    here, so that the operating point has one solution, and each run started from it finds the state
+    that they were held in."""
     sources = ""
     for pair, high in state:
         low_level, high_level = levels[pair]

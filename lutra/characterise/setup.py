@@ -159,6 +159,32 @@ class Latch:
         return [pin for pair in self.pairs for pin in pair]
 
 
+@dataclass(frozen=True)
+class Divider:
+    """A static divide-by-2 with no reset: a master latch transparent while the clock is high and a
+    slave latch, which drives the outputs, transparent while it is low, so the outputs toggle as the
+    clock falls. low names the output that is low at power-up, in state 0."""
+    clock: tuple = ("CLK", "CLK_N")
+    outputs: tuple = ("Q", "Q_N")
+    states: tuple = ("IQ", "IQN")
+    low: str = "Q"
+
+    @property
+    def pairs(self):
+        return (self.clock,)
+
+    def inputs(self):
+        return list(self.clock)
+
+    def functions(self):
+        """Liberty function of each output: the state that is 0 at power-up drives the low output."""
+        return {pin: self.states[0] if pin == self.low else self.states[1] for pin in self.outputs}
+
+    def high_in(self, pin, value):
+        """Whether an output is high in state value (0 or 1)."""
+        return (pin == self.low) == (value == 1)
+
+
 # outputs: pin -> (related pin, sense, Liberty function)
 LOGIC = {
     "lutra_buf_x1": Logic(pairs=(("A", "A_N"),),
@@ -175,18 +201,42 @@ LOGIC = {
                                 "Y_N": ("A", "negative_unate", "!A")}, follower=True),
     "lutra_latch_ecl": Latch(),
     "lutra_latch_e2cl": Latch(),
+    "lutra_div2_ecl": Divider(),
+    "lutra_div2_e2cl": Divider(),
 }
+
+
+def cell_entry(config, cell):
+    entries = [entry for entry in read_toml(config).get("cell", []) if entry.get("name") == cell]
+    if not entries:
+        raise SetupError(f"{config} has no [[cell]] {cell}")
+    return entries[0]
 
 
 def cell_levels(config, cell):
     """Return the levels of a cell's pins from the signoff configuration."""
-    entries = [entry for entry in read_toml(config).get("cell", []) if entry.get("name") == cell]
-    if not entries:
-        raise SetupError(f"{config} has no [[cell]] {cell}")
-    levels = entries[0].get("levels")
+    levels = cell_entry(config, cell).get("levels")
     if not levels:
         raise SetupError(f"{config}: cell {cell} has no levels")
     return levels
+
+
+def start_levels(config, cell, divider, corner):
+    """The output of a divider that is low at power-up, and the low and high levels of its outputs
+    then, from the start of its [[cell]] (or of the library), which signoff takes as state 0."""
+    start = cell_entry(config, cell).get("start") or read_toml(config).get("library", {}).get("start")
+    if not isinstance(start, dict) or not start:
+        raise SetupError(f"{config}: cell {cell} has no start")
+    given = {str(net).upper(): level for net, level in start.items()}
+    missing = [pin for pin in divider.outputs if pin.upper() not in given]
+    if missing:
+        raise SetupError(f"{config}: the start of {cell} gives no level for {missing[0]}")
+    values = {pin: evaluate(given[pin.upper()], corner.names()) for pin in divider.outputs}
+    first, second = divider.outputs
+    if values[first] == values[second]:
+        raise SetupError(f"{config}: the start of {cell} puts {first} and {second} at one level")
+    low = first if values[first] < values[second] else second
+    return low, (min(values.values()), max(values.values()))
 
 
 def pin_levels(levels, pin, corner):
