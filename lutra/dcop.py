@@ -37,6 +37,12 @@ UNITS = {"vce_max_v": "V", "vbc_max_v": "V", "vbc_min_v": "V", "ic_nx_max_ma": "
 SEQUENCE_POINTS = 20
 WRITTEN_LEAST = 0.1
 HELD_SHARE = 0.5
+# A port that a step releases is held to its source through a conductance that falls from
+# PIN_SIEMENS by RELEASE_DECADES over the step and is exactly zero at its end, so that the cell
+# takes the port over gradually and every later point sees no source on it.
+RELEASE = "open"
+PIN_SIEMENS = 1.0
+RELEASE_DECADES = 9
 
 BIAS = "lutra_bias"
 LOAD = "lutra_tail"
@@ -90,7 +96,8 @@ class Device:
 
 @dataclass
 class State:
-    """Drives of one logic state; a stored state also has later steps, each changing some drives."""
+    """Drives of one logic state; a stored state also has later steps, each changing some drives or
+    releasing them."""
     drives: dict = field(default_factory=dict)
     steps: list = field(default_factory=list)
 
@@ -98,9 +105,17 @@ class State:
     def label(self):
         if not self.drives:
             return "no input driven"
-        parts = [", ".join(f"{port} at {expression}" for port, expression in step.items())
+        parts = [", ".join(f"{port} released" if expression == RELEASE else f"{port} at {expression}"
+                           for port, expression in step.items())
                  for step in [self.drives, *self.steps]]
         return ", then ".join(parts)
+
+    @property
+    def releases(self):
+        """The step (1 for the first later step) in which each released port, by upper-case name,
+        is let go."""
+        return {port.upper(): number for number, step in enumerate(self.steps, 1)
+                for port, expression in step.items() if expression == RELEASE}
 
 
 @dataclass(frozen=True)
@@ -326,19 +341,34 @@ def parse_state(text):
     """Read a state such as A=vdd,A_N=vdd-0.3, or a stored state whose steps are separated by
     semicolons, such as "CLK=vdd-vbe_ef,CLK_N=vdd-vbe_ef-0.3,D=vdd,D_N=vdd-0.3 ;
     CLK=vdd-vbe_ef-0.3,CLK_N=vdd-vbe_ef". The first step drives every port of the state, and each
-    later one changes some of them."""
+    later one changes some of them. A later step may release a port (Q=open), which is then an
+    output of the cell and is driven no more."""
     steps = [parse_drives(text, part) for part in text.split(";")]
+    for step in steps:
+        for port, expression in step.items():
+            if expression.lower() == RELEASE:
+                step[port] = RELEASE
     spelled = {port.upper(): port for port in steps[0]}
+    first_released = [port for port, expression in steps[0].items() if expression == RELEASE]
+    if first_released:
+        raise DcopError(f"state {text!r}: the first step releases {first_released[0]}, which only a later "
+                        "step can do")
+    released = set()
     for step in steps[1:]:
         extra = [port for port in step if port.upper() not in spelled]
         if extra:
             raise DcopError(f"state {text!r}: a later step drives {extra[0]}, which the first step does not")
+        again = [port for port in step if port.upper() in released]
+        if again:
+            raise DcopError(f"state {text!r}: a later step drives {again[0]} after its release")
+        released |= {port.upper() for port, expression in step.items() if expression == RELEASE}
     return State(steps[0], [{spelled[port.upper()]: value for port, value in step.items()} for step in steps[1:]])
 
 
 def output_pairs(state, ports):
-    """Pairs of ports (X, X_N) that the state leaves undriven and the testbench leaves open."""
-    driven = {port.upper() for port in state.drives}
+    """Pairs of ports (X, X_N) that the state leaves undriven or releases, and the testbench leaves
+    open."""
+    driven = {port.upper() for port in state.drives} - set(state.releases)
     known = {port.upper(): port for port in ports}
     pairs = []
     for port in ports:
@@ -363,6 +393,10 @@ def check_states(states, ports):
     driven = [sorted(port.upper() for port in state.drives) for state in states]
     if any(ports_driven != driven[0] for ports_driven in driven):
         raise DcopError("the states drive different sets of ports")
+    # the nets of the cell under test are named once for every state
+    released = [sorted(state.releases) for state in states]
+    if any(ports_released != released[0] for ports_released in released):
+        raise DcopError("the states release different sets of ports")
     for state in states:
         if state.steps and not output_pairs(state, ports):
             raise DcopError(f"the stored state {state.label} leaves no output pair (X and X_N) to hold")
@@ -379,26 +413,31 @@ def sequence_levels(state, vdd, params):
     names = dict(params, vdd=vdd)
     levels = [drive_levels(state, vdd, params)]
     for step in state.steps:
-        changed = {port: evaluate(expression, names) for port, expression in step.items()}
+        changed = {port: evaluate(expression, names) for port, expression in step.items()
+                   if expression != RELEASE}
         levels.append(dict(levels[-1], **changed))
     return levels
 
 
 # deck
-def node_of(port, drives, suffix=""):
+def node_of(port, drives, suffix="", released=()):
+    """Net of a cell's port: shared, driven, or open; a released port's source drives in_PORT and
+    the cell's port is open_PORT."""
     upper = port.upper()
     if upper == "T":
         return f"t{suffix}"
     if upper in SHARED:
         return SHARED[upper]
+    if upper in released:
+        return f"open_{port.lower()}"
     if any(upper == driven.upper() for driven in drives):
         return f"in_{port.lower()}"
     return f"open_{port.lower()}"
 
 
-def instance(name, cell, ports, drives=(), suffix=""):
+def instance(name, cell, ports, drives=(), suffix="", released=()):
     """One instance line, with the diode that feeds its T port where it has one."""
-    line = f"{name} {' '.join(node_of(port, drives, suffix) for port in ports)} {cell}"
+    line = f"{name} {' '.join(node_of(port, drives, suffix, released) for port in ports)} {cell}"
     if any(port.upper() == "T" for port in ports):
         line = TOP.format(name=suffix, node=f"t{suffix}") + "\n" + line
     return line
@@ -419,23 +458,44 @@ def last_index(levels):
     return (len(levels) - 1) * SEQUENCE_POINTS
 
 
-def sequence_probes(setup, levels, pairs):
+def written_index(pair, releases=None):
+    """Point at which an output pair's written value is read: the end of the first step, or for a
+    released pair the last point at which its sources still hold it."""
+    steps = [(releases or {}).get(port.upper(), 1) for port in pair]
+    return (max(steps) - 1) * SEQUENCE_POINTS
+
+
+def sequence_probes(setup, levels, pairs, releases=None):
     """The printed vectors of a stored state: every probe at the last point, then each output
-    pair at the first and the last point, without repeats."""
+    pair at its written and its last point, without repeats."""
     last = last_index(levels)
+    released = set(releases or {})
     printed = [f"{probe}[{last}]" for probe in setup.probes]
     for pair in pairs:
         for port in pair:
-            for index in (0, last):
-                name = f"v({node_of(port, levels[0])})[{index}]"
+            for index in (written_index(pair, releases), last):
+                name = f"v({node_of(port, levels[0], released=released)})[{index}]"
                 if name not in printed:
                     printed.append(name)
     return printed
 
 
-def deck_text(setup, run, levels, options=SOLVES[0], pairs=()):
+def release_points(step, last):
+    """pwl points of the conductance that holds a port released in a step (1 for the first later
+    step) to its source."""
+    begin = (step - 1) * SEQUENCE_POINTS
+    points = {0: PIN_SIEMENS, begin: PIN_SIEMENS}
+    for index in range(1, SEQUENCE_POINTS):
+        points[begin + index] = PIN_SIEMENS * 10 ** (-RELEASE_DECADES * index / (SEQUENCE_POINTS - 1))
+    points[begin + SEQUENCE_POINTS] = 0.0
+    points[max(last, begin + SEQUENCE_POINTS)] = 0.0
+    return ", ".join(f"{index}, {value:.6e}" for index, value in points.items())
+
+
+def deck_text(setup, run, levels, options=SOLVES[0], pairs=(), releases=None):
     """An operating point at one set of levels, or, given a list of sets, a DC sweep through them
-    in which each point starts from the one before."""
+    in which each point starts from the one before and the ports in releases are let go in their
+    steps."""
     sequence = isinstance(levels, list)
     lines = [f"* dcop {setup.cell} at {run.label}",
              ".include header.spice"]
@@ -461,26 +521,32 @@ def deck_text(setup, run, levels, options=SOLVES[0], pairs=()):
     # would start each step afresh and could settle on either stored value
     last = last_index(levels)
     lines.append("VSTEP step 0 0")
+    releases = releases or {}
     for port in levels[0]:
         points = ", ".join(f"{index * SEQUENCE_POINTS}, {step[port]:.6f}" for index, step in enumerate(levels))
         lines.append(f"BIN_{port.upper()} in_{port.lower()} 0 V = pwl(v(step), {points})")
-    lines.append(instance("XDUT", setup.cell, setup.ports, levels[0]))
+        if port.upper() in releases:
+            source, node = f"in_{port.lower()}", f"open_{port.lower()}"
+            lines.append(f"BPIN_{port.upper()} {source} {node} I = (v({source}) - v({node})) * "
+                         f"pwl(v(step), {release_points(releases[port.upper()], last)})")
+    lines.append(instance("XDUT", setup.cell, setup.ports, levels[0], released=set(releases)))
     currents = " ".join(device.current_probe for device in setup.devices)
     lines += ["", ".control", "set num_threads=1", f"save all {currents}", f"dc VSTEP 0 {last} 1",
               f"echo {BEGIN}"]
-    lines += [f"print {probe}" for probe in sequence_probes(setup, levels, pairs)]
+    lines += [f"print {probe}" for probe in sequence_probes(setup, levels, pairs, releases)]
     lines += [f"echo {END}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def held_values(values, levels, pairs):
+def held_values(values, levels, pairs, releases=None):
     """Written and held difference of each output pair of a stored state, from the printed values."""
     last = last_index(levels)
+    released = set(releases or {})
     found = {}
     for true, complement in pairs:
-        nodes = [node_of(port, levels[0]) for port in (true, complement)]
+        nodes = [node_of(port, levels[0], released=released) for port in (true, complement)]
         found[(true, complement)] = tuple(values[f"v({nodes[0]})[{index}]"] - values[f"v({nodes[1]})[{index}]"]
-                                          for index in (0, last))
+                                          for index in (written_index((true, complement), releases), last))
     return found
 
 
@@ -660,7 +726,8 @@ def prepare(args, netlist, header_path, out, states):
     spelling, ports, _ = subckts[cell.lower()]
     check_states(states, ports)
     drives = states[0].drives if states else {}
-    nets = {port.lower(): node_of(port, drives) for port in ports}
+    released = set(states[0].releases) if states else set()
+    nets = {port.lower(): node_of(port, drives, released=released) for port in ports}
     devices = devices_of(subckts, cell, "xdut", "", nets)
     if not devices:
         raise DcopError(f"{cell} in {netlist} holds no npn13G2")
@@ -717,7 +784,7 @@ def run_one(setup, run, state):
     pairs = output_pairs(state, setup.ports) if state.steps else ()
     if state.steps:
         levels = sequence_levels(state, run.point.vdd, setup.params)
-        printed = sequence_probes(setup, levels, pairs)
+        printed = sequence_probes(setup, levels, pairs, state.releases)
     else:
         levels = drive_levels(state, run.point.vdd, setup.params)
         printed = setup.probes
@@ -725,7 +792,7 @@ def run_one(setup, run, state):
 
     # try the Newton settings in turn while ngspice only misses the operating point
     for attempt, options in enumerate(SOLVES):
-        (folder / "dcop.cir").write_text(deck_text(setup, run, levels, options, pairs))
+        (folder / "dcop.cir").write_text(deck_text(setup, run, levels, options, pairs, state.releases))
         try:
             process = subprocess.run(["ngspice", "-b", "dcop.cir"], cwd=folder, env=env,
                                      capture_output=True, text=True)
@@ -747,7 +814,7 @@ def run_one(setup, run, state):
         raise DcopError(f"{error} at {run.label}; see {folder / 'ngspice.log'}") from None
     held = None
     if state.steps:
-        held = held_values(values, levels, pairs)
+        held = held_values(values, levels, pairs, state.releases)
         check_held(held, f"{run.label} (see {folder / 'ngspice.log'})")
         last = last_index(levels)
         values = {probe.lower(): values[f"{probe}[{last}]".lower()] for probe in setup.probes}

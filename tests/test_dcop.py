@@ -518,3 +518,102 @@ def test_state_that_writes_nothing_fails(tmp_path, capsys):
     result = run_dcop(tmp_path, capsys, "latch_no_storage.spice", "--state",
                       f"{CLOSE},D=vdd,D_N=vdd-0.3 ; D=vdd-0.3,D_N=vdd", bench=None)
     assert "writes no value" in failed_run(result)
+
+
+# released outputs of a divider
+DIVIDER_PORTS = ["CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"]
+CLOCK_LOW = "CLK=vdd-vbe_ef-0.3,CLK_N=vdd-vbe_ef"
+HOLD_HIGH, HOLD_LOW, RELEASE = "Q=vdd,Q_N=vdd-0.3", "Q=vdd-0.3,Q_N=vdd", "Q=open,Q_N=open"
+HELD_CLOCK_HIGH = f"{TRANSPARENT},{HOLD_LOW} ; {RELEASE}"
+PASSED_CLOCK_LOW = f"{TRANSPARENT},{HOLD_LOW} ; {CLOCK_LOW} ; {HOLD_HIGH} ; {RELEASE}"
+
+
+def test_released_state_steps():
+    print("check: a state that releases Q and Q_N in its third later step names them released, keeps "
+          "their last levels and holds them as its output pair")
+    state = dcop.parse_state(PASSED_CLOCK_LOW)
+    assert state.releases == {"Q": 3, "Q_N": 3}
+    assert state.label.endswith("then Q at vdd, Q_N at vdd-0.3, then Q released, Q_N released")
+    levels = dcop.sequence_levels(state, 3.6, {"vbe_ef": 0.845})
+    assert [step["Q"] for step in levels] == pytest.approx([3.3, 3.3, 3.6, 3.6])
+    assert [step["CLK"] for step in levels] == pytest.approx([2.755, 2.455, 2.455, 2.455])
+    assert dcop.output_pairs(state, DIVIDER_PORTS) == [("Q", "Q_N")]
+    assert dcop.parse_state(f"{TRANSPARENT},{HOLD_LOW} ; Q=OPEN,Q_N=Open").releases == {"Q": 1, "Q_N": 1}
+
+
+@pytest.mark.parametrize("text, words", [
+    (f"{TRANSPARENT},Q=open,Q_N=vdd ; {RELEASE}", "the first step releases Q"),
+    (f"{TRANSPARENT},{HOLD_LOW} ; {RELEASE} ; {HOLD_HIGH}", "drives Q after its release"),
+    (f"{TRANSPARENT},{HOLD_LOW} ; {RELEASE} ; {RELEASE}", "drives Q after its release"),
+])
+def test_released_state_garbled(text, words):
+    print(f"check: the state {text!r} stops with '{words}'")
+    assert words in fails(lambda: dcop.parse_state(text))
+
+
+def test_states_release_the_same_ports():
+    print("check: states that release different ports stop, because the cell's nets are named once")
+    states = [dcop.parse_state(HELD_CLOCK_HIGH), dcop.parse_state(f"{TRANSPARENT},{HOLD_LOW} ; Q=open")]
+    assert "release different sets of ports" in fails(lambda: dcop.check_states(states, DIVIDER_PORTS))
+    dcop.check_states([dcop.parse_state(HELD_CLOCK_HIGH), dcop.parse_state(PASSED_CLOCK_LOW)], DIVIDER_PORTS)
+
+
+@pytest.mark.parametrize("step, last", [(1, 20), (3, 60), (2, 80)])
+def test_release_points(step, last):
+    print(f"check: a port released in step {step} of a sweep to {last} is held through 1 ohm to the step's "
+          "start, loses nine decades over it and has no source from its end")
+    points = [float(word) for word in dcop.release_points(step, last).split(",")]
+    pairs = dict(zip(points[0::2], points[1::2]))
+    begin = (step - 1) * dcop.SEQUENCE_POINTS
+    assert list(pairs) == sorted(pairs)
+    assert pairs[0] == pairs[begin] == dcop.PIN_SIEMENS
+    assert pairs[begin + 1] < dcop.PIN_SIEMENS and pairs[begin + 19] == pytest.approx(1e-9)
+    assert pairs[begin + 20] == 0 and pairs[last] == 0
+    assert dcop.written_index(("Q", "Q_N"), {"Q": step, "Q_N": step}) == begin
+    assert dcop.written_index(("Q", "Q_N"), {}) == 0
+
+
+def test_released_state_deck():
+    print("check: a released port's source drives in_Q through a falling conductance into the cell's open_Q, "
+          "and its pair is printed where it was last held and at the end")
+    devices = [dcop.Device("XSQS1", "xdut.xsqs1", "open_q_n", "open_q", "xdut.sss", 1.0)]
+    setup = dcop.Setup("lutra_div2_ecl", DIVIDER_PORTS, devices, dcop.probes_of(devices), [], None, None, 0,
+                       "", {}, None, None)
+    state = dcop.parse_state(PASSED_CLOCK_LOW)
+    levels = dcop.sequence_levels(state, 3.6, {"vbe_ef": 0.845})
+    run = dcop.Run(dcop.Point("hbt_typ", "res_typ", 27, 3.6), 0, 0, state.label)
+    lines = dcop.deck_text(setup, run, levels, pairs=[("Q", "Q_N")], releases=state.releases).splitlines()
+    assert "XDUT in_clk in_clk_n open_q open_q_n vb vcc 0 lutra_div2_ecl" in lines
+    assert "BIN_Q in_q 0 V = pwl(v(step), 0, 3.300000, 20, 3.300000, 40, 3.600000, 60, 3.600000)" in lines
+    [pin] = [line for line in lines if line.startswith("BPIN_Q ")]
+    assert pin.startswith("BPIN_Q in_q open_q I = (v(in_q) - v(open_q)) * pwl(v(step), 0, 1.000000e+00, "
+                          "40, 1.000000e+00, 41, ")
+    assert pin.endswith("59, 1.000000e-09, 60, 0.000000e+00)")
+    assert "dc VSTEP 0 60 1" in lines
+    assert "print v(open_q)[40]" in lines and "print v(open_q)[60]" in lines and "print v(open_q)[0]" not in lines
+
+
+def test_divider_states_on_the_schematic(tmp_path, capsys):
+    print("check: the ECL divider schematic held with Q low and released holds it while CLK is high, and "
+          "with CLK low passes on the master's value, whatever Q was before; each within 5 % of its write")
+    states = [HELD_CLOCK_HIGH, PASSED_CLOCK_LOW, f"{TRANSPARENT},{HOLD_HIGH} ; {CLOCK_LOW} ; {HOLD_LOW} ; {RELEASE}"]
+    result = run_dcop(tmp_path, capsys, ROOT / "cells" / "lutra_div2_ecl.spice",
+                      *[word for state in states for word in ("--state", state)], bench=None)
+    assert result.status == 0
+    held = held_by_state(result)
+    low, high, back = (held[dcop.parse_state(state).label] for state in states)
+    assert low[1] < -250 and high[0] > 250 and back[1] < -250
+    for values in (low, high, back):
+        assert values[0] == pytest.approx(values[3], rel=0.05)
+    assert set(result.figures) == set(dcop.FIGURES)
+
+
+def test_divider_whose_slave_does_not_pass_fails(tmp_path, capsys):
+    print("check: a divider whose slave data pair sits at VCC holds while CLK is high but leaves Q and Q_N "
+          "balanced when CLK is low, which fails with one line naming the state")
+    case = "div2_slave_open.spice"
+    result = run_dcop(tmp_path, capsys, case, "--state", HELD_CLOCK_HIGH, bench=None)
+    assert result.status == 0
+    result = run_dcop(tmp_path, capsys, case, "--state", PASSED_CLOCK_LOW, bench=None)
+    error = failed_run(result)
+    assert "Q is not held" in error and "then Q released, Q_N released" in error
