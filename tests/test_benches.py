@@ -336,3 +336,32 @@ def test_swing_by_hand(schematic_run):
           f"(load {load_ohm:.1f} ohm)")
     assert measured_mv == pytest.approx(expected_mv, rel=TOLERANCE)
     assert schematic_run["swing_buf_x1"]["swing_max_mv"] == pytest.approx(expected_mv, rel=TOLERANCE)
+
+
+@pytest.fixture(scope="module")
+def divider_run(tmp_path_factory):
+    """swing_div2_ecl on the schematics at tt, 27 C, 3.6 V, run by signoff sim."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    out = tmp_path_factory.mktemp("sim")
+    command = ["signoff", "sim", "signoff/lutra.toml", "swing_div2_ecl", "--schematic", "--corner", "tt",
+               "--at", "temp=27", "--at", "vdd=3.6", "--out", str(out)]
+    print(f"\nrunning {' '.join(command)}")
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(process.stdout + process.stderr)
+    assert process.returncode in (0, 1), f"signoff sim exited {process.returncode}"
+    [post] = list((out / "spec" / "swing_div2_ecl").glob("*/post.log"))
+    return {name: float(value) for name, value in (line.split(" = ") for line in post.read_text().splitlines())}
+
+
+def test_divider_swing_by_hand(divider_run):
+    # the divider's tails are three times the reference in Nx and in degeneration width
+    current = 3 * VBE / series_ohm("lutra_bias", "XRREF")
+    load_ohm = series_ohm("lutra_div2_ecl", "XSRL1")
+    expected_mv = 1e3 * current * load_ohm
+    print(f"check: lutra_div2_ecl swing {divider_run['swing_min_mv']:.1f} to {divider_run['swing_max_mv']:.1f} mV, "
+          f"Q held by the slave against Q passed on from the master, against {expected_mv:.1f} mV by hand "
+          f"(load {load_ohm:.1f} ohm), and a supply of two such tails")
+    assert divider_run["swing_min_mv"] == pytest.approx(expected_mv, rel=TOLERANCE)
+    assert divider_run["swing_max_mv"] == pytest.approx(expected_mv, rel=TOLERANCE)
+    assert divider_run["supply_ma"] == pytest.approx(2e3 * current, rel=TOLERANCE)
