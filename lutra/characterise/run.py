@@ -32,11 +32,12 @@ LATCH_EVENTS = (("clock", False), ("data", True), ("clock", True), ("data", Fals
 # wait, so clock events wait longer than data events.
 LATCH_SETTLE = {"clock": 200e-12, "data": 150e-12}
 # divider timing run: it starts with the clock high in state 0, so the first fall toggles the
-# outputs, the rise must leave them standing and the second fall toggles them back. After a falling
-# clock the schematic ECL divider's low output rings at slow with a period near 120 ps, still by
-# 10 mV over the last 50 ps of a 200 ps wait, so each event waits 500 ps.
+# outputs, the rise must leave them standing and the second fall toggles them back. After a 40 ps
+# clock edge the schematic ECL divider's outputs ring at slow with a period near 120 ps, and still
+# move by 10 mV over the last 50 ps of a 200 ps wait and by 2.6 mV of a 300 ps wait, so each event
+# waits 400 ps.
 DIVIDER_EVENTS = (("clock", False), ("clock", True), ("clock", False))
-DIVIDER_SETTLE = 500e-12
+DIVIDER_SETTLE = 400e-12
 LATCH_WINDOW = 50e-12
 
 # capture run: the clock's 50 % point falls at CAPTURE_CLOCK, the data's lies an offset before it,
