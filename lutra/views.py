@@ -5,12 +5,13 @@ import json
 import sys
 from pathlib import Path
 
-from .characterise import core, latch, liberty
+from .characterise import core, latch, liberty, run
 from .characterise.run import FEMTO, PICO
 
 MADE_BY = "python -m lutra.views"
 NOMINAL_SLEW_PS, NOMINAL_LOAD_FF = core.NOMINAL_SLEW / PICO, core.NOMINAL_LOAD / FEMTO
 CAPTURE_LOAD_FF = latch.CAPTURE_LOAD / FEMTO
+SETTLE_PS = run.DIVIDER_SETTLE / PICO
 LARGEST_INPUT_MV = 400
 CORNER_NAMES = {"tt": "typical", "slow": "slow"}
 
@@ -552,12 +553,15 @@ def divider_sheet(cell, results, summary, behaviour, corners):
               "elsewhere.", "",
               "Characterisation", "----------------", "",
               "The figures below come from ngspice on the netlist that ``signoff extract`` writes, "
-              "with the extracted lutra_bias on VB and IREF open (no trim). Each timing run starts with CLK high "
-              "in state 0 and lets CLK fall, rise and fall again, so every output rises and falls once. Delays "
-              "run from CLK's 50 % point to the output's 50 % point, each output at 50 % of its own swing, and "
-              "slews are 20 % to 80 % of the output's own swing. Delays and slews are given at "
-              f"{NOMINAL_SLEW_PS:g} ps clock slew and {NOMINAL_LOAD_FF:g} fF on each output. The Liberty files "
-              "hold the full tables.", ""]
+              "with the extracted lutra_bias on VB and IREF open (no trim). Each timing run starts in the "
+              "power-up state with CLK low, and CLK rises, falls, rises and falls again, one edge every "
+              f"{SETTLE_PS:g} ps, so every output rises and falls once. Delays run from CLK's 50 % point to the "
+              "output's 50 % point, each output at 50 % of its own swing, and slews are 20 % to 80 % of the "
+              f"output's own swing. Delays and slews are given at {NOMINAL_SLEW_PS:g} ps clock slew and "
+              f"{NOMINAL_LOAD_FF:g} fF on each output. The Liberty files hold the full tables.", "",
+              "The npn13G2 model heats itself with a thermal time constant of a few nanoseconds, so a delay "
+              "depends on how long the clock stood before the edge. A divider that has stood for a long time "
+              "with CLK high is slower on its first falling edge than the tables give.", ""]
     header = ["figure"] + [f"{name} ({results[name]['vdd']:g} V, {results[name]['temp']:g} C)"
                            for name in corners]
     rows = []

@@ -732,14 +732,17 @@ def test_area_of_garbled(case, words):
 
 
 def test_committed_libraries():
-    print("check: the committed libraries read, each with every characterised cell and both outputs, and "
-          "each latch with its latch group and its setup and hold")
+    print("check: the committed libraries read, each with every characterised cell and both outputs, "
+          "each latch with its latch group and its setup and hold, and each divider with its ff group")
     for name in ("tt", "slow"):
         cells = liberty.read_library(ROOT / "lib" / f"lutra_{name}.lib")
         assert set(cells) == set(command.default_cells(CONFIG))
         for cell, found in cells.items():
             logic = setup.LOGIC[cell]
             assert set(found["outputs"]) == set(logic.outputs)
+            if isinstance(logic, setup.Divider):
+                assert found["ff"] == {"states": ["IQ", "IQN"], "clocked_on": "!CLK", "next_state": "IQN"}
+                assert found["constraints"] == {}
             if isinstance(logic, setup.Latch):
                 assert found["latch"] == {"states": ["IQ", "IQN"], "enable": "CLK", "data_in": "D"}
                 assert {entry["type"] for entry in found["constraints"]["D"]} == {"setup_falling", "hold_falling"}

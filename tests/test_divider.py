@@ -25,6 +25,7 @@ SLEW = 10 * PICO
 TAU = 4 * PICO
 SAMPLE = 0.2 * PICO
 SEQUENCE_JOB = Job("lutra_div2_ecl", "tt", "sequence", slew=SLEW, load=10 * FEMTO)
+START = (("Q", 3.3), ("Q_N", 3.6), ("MQ", 3.3), ("MQ_N", 3.6))
 
 
 # power-up state from the configuration
@@ -37,17 +38,17 @@ def config_with(tmp_path, start, where="cell"):
     return path
 
 
-@pytest.mark.parametrize("start, where, low, levels", [
-    ('{Q = "vdd - 0.3", Q_N = "vdd"}', "cell", "Q", (3.3, 3.6)),
-    ('{Q = "vdd", Q_N = "vdd - 0.3"}', "cell", "Q_N", (3.3, 3.6)),
-    ('{q = "vdd - 0.25", q_n = 3.6}', "cell", "Q", (3.35, 3.6)),
-    ('{Q = "vdd - 0.3", Q_N = "vdd"}', "library", "Q", (3.3, 3.6)),
+@pytest.mark.parametrize("start, where, low, nets", [
+    ('{Q = "vdd - 0.3", Q_N = "vdd"}', "cell", "Q", {"Q": 3.3, "Q_N": 3.6}),
+    ('{Q = "vdd", Q_N = "vdd - 0.3"}', "cell", "Q_N", {"Q": 3.6, "Q_N": 3.3}),
+    ('{q = "vdd - 0.25", q_n = 3.6, MQ = "vdd - 0.25"}', "cell", "Q", {"q": 3.35, "q_n": 3.6, "MQ": 3.35}),
+    ('{Q = "vdd - 0.3", Q_N = "vdd"}', "library", "Q", {"Q": 3.3, "Q_N": 3.6}),
 ])
-def test_start_levels(tmp_path, start, where, low, levels):
-    print(f"check: start {start} in the {where} puts {low} low at power-up, at {levels} V")
-    found_low, found_levels = setup.start_levels(config_with(tmp_path, start, where), "lutra_div2_ecl",
-                                                 DIVIDER, CORNER)
-    assert found_low == low and found_levels == pytest.approx(levels)
+def test_start_levels(tmp_path, start, where, low, nets):
+    print(f"check: start {start} in the {where} puts {low} low at power-up and holds {nets}")
+    found_low, found_nets = setup.start_levels(config_with(tmp_path, start, where), "lutra_div2_ecl",
+                                               DIVIDER, CORNER)
+    assert found_low == low and dict(found_nets) == pytest.approx(nets)
 
 
 @pytest.mark.parametrize("start, words", [
@@ -70,14 +71,10 @@ def test_divider_functions():
 
 
 # decks
-@pytest.mark.parametrize("low, q_high", [("Q", False), ("Q_N", True)])
-def test_divider_start_state(low, q_high):
-    print(f"check: a divider with {low} low at power-up starts its runs with CLK high and Q "
-          f"{'high' if q_high else 'low'}")
-    logic = dataclasses.replace(DIVIDER, low=low)
-    assert run.start_state(SEQUENCE_JOB, latch=logic) == ((("CLK", "CLK_N"), True), (("Q", "Q_N"), q_high))
-    assert run.state_name(run.start_state(SEQUENCE_JOB, latch=logic)) == \
-        f"op_clk_high_q_{'high' if q_high else 'low'}"
+def test_divider_start_state():
+    print("check: a divider starts its runs with CLK low, as signoff powers it up")
+    assert run.start_state(SEQUENCE_JOB, latch=DIVIDER) == ((("CLK", "CLK_N"), False),)
+    assert run.state_name(run.start_state(SEQUENCE_JOB, latch=DIVIDER)) == "op_clk_low"
 
 
 def test_divider_start_state_of_other_runs():
@@ -87,26 +84,29 @@ def test_divider_start_state_of_other_runs():
 
 
 def test_divider_sequence_sources():
-    print("check: a divider run drives only the clock pair: high, then a fall, a rise and a fall, each "
-          f"followed by {run.DIVIDER_SETTLE / PICO:g} ps")
+    print("check: a divider run drives only the clock pair: low, then a rise, a fall, a rise and a fall, "
+          f"each followed by {run.DIVIDER_SETTLE / PICO:g} ps")
     text, stop = run.sequence_sources(DIVIDER, {"clock": CLOCK_LEVELS}, SLEW)
     assert [line.split()[0] for line in text.splitlines()] == ["vclk", "vclk_n"]
     starts, end = run.event_times(SLEW, DIVIDER)
     ramp = SLEW / run.SLEW_SPAN
-    assert stop == end == pytest.approx(run.EDGE_START + 3 * (ramp + run.DIVIDER_SETTLE))
-    assert starts == pytest.approx([run.EDGE_START + index * (ramp + run.DIVIDER_SETTLE) for index in range(3)])
+    assert stop == end == pytest.approx(run.EDGE_START + 4 * (ramp + run.DIVIDER_SETTLE))
+    assert starts == pytest.approx([run.EDGE_START + index * (ramp + run.DIVIDER_SETTLE) for index in range(4)])
     clock = text.splitlines()[0]
-    assert f"{starts[0]:.6e} 2.755000 {starts[0] + ramp:.6e} 2.455000" in clock
-    assert f"{starts[1]:.6e} 2.455000 {starts[1] + ramp:.6e} 2.755000" in clock
+    assert clock.startswith("vclk clk 0 pwl(0.000000e+00 2.455000")
+    assert f"{starts[0]:.6e} 2.455000 {starts[0] + ramp:.6e} 2.755000" in clock
+    assert f"{starts[1]:.6e} 2.755000 {starts[1] + ramp:.6e} 2.455000" in clock
 
 
-def test_divider_operating_point_holds_the_outputs():
-    print("check: the operating point of a divider's start state holds Q and Q_N at their start levels")
+def test_divider_operating_point_holds_the_start():
+    print("check: the operating point of a divider's start state holds every start net, ports by name and "
+          "inner nets inside the cell, with CLK low")
     state = run.start_state(SEQUENCE_JOB, latch=DIVIDER)
     text = run.operating_point_deck("lutra_div2_ecl", PORTS, "xbias IREF_FIXTURE VB VCC VEE lutra_bias", state,
-                                    {("CLK", "CLK_N"): CLOCK_LEVELS, ("Q", "Q_N"): (3.3, 3.6)})
+                                    {("CLK", "CLK_N"): CLOCK_LEVELS}, START)
     lines = text.splitlines()
-    for line in ("vclk clk 0 2.755000", "vclk_n clk_n 0 2.455000", "vq q 0 3.300000", "vq_n q_n 0 3.600000"):
+    for line in ("vclk clk 0 2.455000", "vclk_n clk_n 0 2.755000", "vstart_q q 0 3.300000",
+                 "vstart_q_n q_n 0 3.600000", "vstart_mq xdut.mq 0 3.300000", "vstart_mq_n xdut.mq_n 0 3.600000"):
         assert line in lines
     assert "xdut clk clk_n q q_n vb vcc_dut vee lutra_div2_ecl" in lines
 
@@ -118,7 +118,7 @@ def clock_share(times, slew=SLEW):
     ramp = slew / run.SLEW_SPAN
     values = []
     for time in times:
-        value = 1.0
+        value = 0.0
         for start, (_, rises) in zip(starts, run.DIVIDER_EVENTS):
             if time > start:
                 share = min((time - start) / ramp, 1.0)
@@ -131,9 +131,9 @@ def divider_wave(tmp_path, extra=(0.5 * PICO, 1.5 * PICO), start_q=3.3, kick=0.0
                  charges=None, supplies=None, swap=False, q_sign=1):
     """An ideal divider run from state 0 (Q low): each output steps with TAU at the end of a falling
     clock ramp, plus its own extra delay; start_q is Q's first sample only; a kick of the given
-    height on the low output during the rising clock; settle_off leaves Q that much away by the end
-    of the rising clock's event; swap exchanges Q and Q_N 50 ps after the first fall; q_sign -1
-    moves Q the wrong way; charges in fF per clock pin and supplies in mA per clock level."""
+    height on the low output during the second rising clock; settle_off leaves Q that much away by
+    the end of that event; swap exchanges Q and Q_N 50 ps after the first fall; q_sign -1 moves Q
+    the wrong way; charges in fF per clock pin and supplies in mA per clock level."""
     starts, stop = run.event_times(SLEW, DIVIDER)
     ramp = SLEW / run.SLEW_SPAN
     times = [index * SAMPLE for index in range(int(stop / SAMPLE) + 1)]
@@ -155,11 +155,11 @@ def divider_wave(tmp_path, extra=(0.5 * PICO, 1.5 * PICO), start_q=3.3, kick=0.0
             if time > toggles[0] + 50 * PICO:
                 columns["Q"][index], columns["Q_N"][index] = columns["Q_N"][index], columns["Q"][index]
     for index, time in enumerate(times):
-        if starts[1] < time < starts[2]:
+        if starts[2] < time <= starts[3]:
             low = "Q" if columns["Q"][index] < columns["Q_N"][index] else "Q_N"
-            share = max(0.0, 1 - abs(time - starts[1] - ramp - 2.5 * PICO) / (2.5 * PICO))
+            share = max(0.0, 1 - abs(time - starts[2] - ramp - 2.5 * PICO) / (2.5 * PICO))
             columns[low][index] += kick * share
-            columns["Q"][index] += settle_off * min(max((time - starts[1]) / (20 * PICO), 0.0), 1.0)
+            columns["Q"][index] += settle_off * min(max((time - starts[2]) / (20 * PICO), 0.0), 1.0)
     columns["Q"][0] = start_q
 
     charges = charges or {"CLK": 26.0, "CLK_N": 27.0}
@@ -184,8 +184,9 @@ def read(wave, logic=DIVIDER):
 
 
 def test_divider_expected_states():
-    print("check: from state 0 the divider toggles on each falling clock and holds on the rising one")
-    assert divider.expected() == [(False, 1), (True, 1), (False, 0)]
+    print("check: from state 0 with the clock low the divider holds on each rising clock and toggles on each "
+          "falling one")
+    assert divider.expected() == [(True, 0), (False, 1), (True, 1), (False, 0)]
 
 
 def test_read_divider_sequence(tmp_path):
@@ -193,20 +194,20 @@ def test_read_divider_sequence(tmp_path):
           "50 % point, the clock charges, the supply per clock level and the settled levels")
     events = read(divider_wave(tmp_path))
     assert [(event["rises"], event["value"], bool(event["outputs"])) for event in events] == \
-        [(False, 1, True), (True, 1, False), (False, 0, True)]
+        [(True, 0, False), (False, 1, True), (True, 1, False), (False, 0, True)]
     ramp = SLEW / run.SLEW_SPAN
-    for event in (events[0], events[2]):
+    for event in (events[1], events[3]):
         for pin, extra in (("Q", 0.5 * PICO), ("Q_N", 1.5 * PICO)):
             arc = event["outputs"][pin]
             assert arc["rising"] == ((pin == "Q") == (event["value"] == 1))
             assert arc["delay"] == pytest.approx(ramp / 2 + extra + TAU * math.log(2), abs=0.05 * PICO)
             assert arc["slew"] == pytest.approx(TAU * math.log(4), abs=0.05 * PICO)
-    assert [event["state"] for event in events] == ["!CLK", "CLK", "!CLK"]
-    assert [event["supply"] for event in events] == pytest.approx([3.1e-3, 3.0e-3, 3.1e-3])
-    assert events[0]["charge"]["CLK"] == pytest.approx(-26.0 * FEMTO * 0.3, rel=0.01)
-    assert events[1]["charge"]["CLK_N"] == pytest.approx(-27.0 * FEMTO * 0.3, rel=0.01)
-    assert events[0]["before"] == pytest.approx({"Q": 3.3, "Q_N": 3.6}, abs=1e-6)
-    assert events[0]["after"] == pytest.approx({"Q": 3.6, "Q_N": 3.3}, abs=1e-4)
+    assert [event["state"] for event in events] == ["CLK", "!CLK", "CLK", "!CLK"]
+    assert [event["supply"] for event in events] == pytest.approx([3.0e-3, 3.1e-3, 3.0e-3, 3.1e-3])
+    assert events[0]["charge"]["CLK"] == pytest.approx(26.0 * FEMTO * 0.3, rel=0.01)
+    assert events[1]["charge"]["CLK_N"] == pytest.approx(27.0 * FEMTO * 0.3, rel=0.01)
+    assert events[0]["after"] == pytest.approx({"Q": 3.3, "Q_N": 3.6}, abs=1e-6)
+    assert events[1]["after"] == pytest.approx({"Q": 3.6, "Q_N": 3.3}, abs=1e-4)
 
 
 @pytest.mark.parametrize("low, passes", [("Q", True), ("Q_N", False)])
@@ -297,11 +298,10 @@ def divider_events(job, levels=None):
     levels = levels or {(True, 0): (3.31, 3.59), (False, 1): (3.605, 3.295), (True, 1): (3.58, 3.32),
                         (False, 0): (3.298, 3.602)}
     events, value = [], 0
-    before = dict(zip(OUTPUTS, levels[(True, 0)]))
     low, high = CLOCK_LEVELS
     for rises, after in divider.expected():
         event = {"role": "clock", "rises": rises, "state": "CLK" if rises else "!CLK", "value": after,
-                 "outputs": {}, "supply": (3.0 + 0.1 * (not rises)) * 1e-3, "before": before,
+                 "outputs": {}, "supply": (3.0 + 0.1 * (not rises)) * 1e-3,
                  "charge": {pin: size * FEMTO * (high - low) * (1 if rises == (number == 0) else -1)
                             for number, (pin, size) in enumerate((("CLK", 26.0), ("CLK_N", 27.0)))}}
         if after != value:
@@ -312,7 +312,6 @@ def divider_events(job, levels=None):
                                          "before": 3.3 if pin_rises else 3.6, "after": 3.6 if pin_rises else 3.3}
             event["crossing"] = (6.0 if after else 5.5) * PICO
         event["after"] = dict(zip(OUTPUTS, levels[(rises, after)]))
-        before = event["after"]
         value = after
         events.append(event)
     return events
@@ -534,8 +533,8 @@ def test_divider_datasheet_refuses():
 
 # one run of the ECL divider schematic
 def test_divider_schematic_run(tmp_path):
-    print("check: on the ECL divider schematic at tt the pinned operating point starts the timing run in "
-          "state 0, which toggles twice, with each output's delay between 3 and 12 ps and a supply of "
+    print("check: on the ECL divider schematic at tt the operating point with the start nets held starts "
+          "the timing run in state 0, which toggles twice, with each output's delay between 3 and 12 ps and a supply of "
           "two 1.5 mA latches within 5 %")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -548,8 +547,8 @@ def test_divider_schematic_run(tmp_path):
     ports = run.ports_of(netlist, "lutra_div2_ecl")
     fixture = setup.fixture(CONFIG)
     state = run.start_state(SEQUENCE_JOB, latch=DIVIDER)
-    point = run.operating_point_deck("lutra_div2_ecl", ports, fixture, state,
-                                     {("CLK", "CLK_N"): CLOCK_LEVELS, ("Q", "Q_N"): (3.3, 3.6)})
+    point = run.operating_point_deck("lutra_div2_ecl", ports, fixture, state, {("CLK", "CLK_N"): CLOCK_LEVELS},
+                                     START)
     run.simulate(tmp_path / "op", point, netlists, header, spiceinit)
     (tmp_path / "nodeset.spice").write_text(run.nodeset_of(tmp_path / "op" / "nodes.txt"))
     text, _ = run.deck(SEQUENCE_JOB, ports, fixture, None, {"clock": CLOCK_LEVELS}, OUTPUTS, latch=DIVIDER,
@@ -557,7 +556,7 @@ def test_divider_schematic_run(tmp_path):
     wave = run.simulate(tmp_path / "run", text, dict(netlists, nodeset=tmp_path / "nodeset.spice"), header,
                         spiceinit)
     events = read(wave)
-    for event in (events[0], events[2]):
+    for event in (events[1], events[3]):
         for pin, arc in event["outputs"].items():
             print(f"  CLK to {pin} {'rise' if arc['rising'] else 'fall'}: {arc['delay'] / PICO:.2f} ps")
             assert 3 * PICO < arc["delay"] < 12 * PICO

@@ -306,13 +306,13 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
             folder = Path(out) / cell / name
             if isinstance(logic, setup.Divider):
                 try:
-                    low, held = setup.start_levels(config, cell, logic, corner)
-                    logic = dataclasses.replace(logic, low=low)
+                    low, start = setup.start_levels(config, cell, logic, corner)
+                    logic = dataclasses.replace(logic, low=low, start=start)
                     values = {"clock": setup.pair_levels(levels, logic.clock, corner),
                               "outputs": {pin: setup.pin_levels(levels, pin, corner) for pin in logic.outputs}}
                 except setup.SetupError as error:
                     raise CharacteriseError(f"{cell}: {error}") from None
-                pairs = {logic.clock: values["clock"], logic.outputs: held}
+                pairs = {logic.clock: values["clock"]}
                 runs, searches = divider.plan(cell, name), []
                 states = [run.start_state(job, latch=logic) for job in runs]
             elif isinstance(logic, setup.Latch):
@@ -345,7 +345,8 @@ def characterise(cells, corner_names, limits, config, extracted, out, jobs=None)
     points, point_keys = [], []
     for entry in planned:
         for state in entry["states"]:
-            text = run.operating_point_deck(entry["cell"], entry["ports"], fixture, state, entry["pairs"])
+            held = entry["logic"].start if isinstance(entry["logic"], setup.Divider) else ()
+            text = run.operating_point_deck(entry["cell"], entry["ports"], fixture, state, entry["pairs"], held)
             points.append(operating_point_work(entry["folder"] / run.state_name(state), text, entry["netlists"],
                                                entry["header"], spiceinit, ledger, (entry["cell"], entry["name"])))
             point_keys.append((entry, state))

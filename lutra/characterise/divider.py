@@ -19,7 +19,7 @@ def plan(cell, corner):
 
 
 def expected():
-    """Clock and state after each event of a timing run, from state 0 with the clock high."""
+    """Clock and state after each event of a timing run, from state 0 with the clock low."""
     value, states = 0, []
     for _, rises in run.DIVIDER_EVENTS:
         if not rises:
@@ -44,7 +44,6 @@ def read_sequence(job, wave, divider, outputs):
     starts, _ = run.event_times(job.slew, divider)
     ends = starts[1:] + [times[-1]]
     events = []
-    levels = {pin: columns[f"v({pin.lower()})"][0] for pin in outputs}
     value = 0
     for (role, rises), start, end, (_, after) in zip(run.DIVIDER_EVENTS, starts, ends, expected()):
         part_times, part = measure.window(times, columns, start - run.LATCH_WINDOW, end)
@@ -52,7 +51,7 @@ def read_sequence(job, wave, divider, outputs):
         stimulus = part[f"v({divider.clock[0].lower()})"]
         where = f"{wave}: clock {'rise' if rises else 'fall'} at {start / PICO:.1f} ps"
         event = {"role": role, "rises": rises, "state": f"{'' if rises else '!'}{divider.clock[0]}", "value": after,
-                 "outputs": {}, "charge": {}, "supply": part["i(vdut)"][-1], "before": levels}
+                 "outputs": {}, "charge": {}, "supply": part["i(vdut)"][-1]}
         try:
             before, after_level = measure.edge(part_times, stimulus, start, settle_from)
             middle = measure.level_time(part_times, stimulus, before, after_level, measure.MIDDLE, start)
@@ -89,8 +88,7 @@ def read_sequence(job, wave, divider, outputs):
             raise measure.MeasureError(f"{where}: {error}") from None
         if event["supply"] <= 0:
             raise measure.MeasureError(f"{where}: the cell draws no supply current")
-        levels = {pin: part[f"v({pin.lower()})"][-1] for pin in outputs}
-        event["after"] = levels
+        event["after"] = {pin: part[f"v({pin.lower()})"][-1] for pin in outputs}
         value = after
         events.append(event)
     return events
@@ -165,11 +163,11 @@ def collect(cell, corner, divider, sequences, levels):
 
     # Take each output's swing between the two states at one clock level: while the clock is low
     # the slave passes the master's value on, and while it is high the slave holds.
-    if [(event["rises"], event["value"]) for event in slow[0]] != [(False, 1), (True, 1), (False, 0)]:
-        raise DividerError(f"{cell} {corner.name}: the capacitance run is not a fall, a rise and a fall")
-    toggled, held, back = slow[0]
+    if [(event["rises"], event["value"]) for event in slow[0]] != expected():
+        raise DividerError(f"{cell} {corner.name}: the capacitance run does not rise, fall, rise and fall")
+    opened, toggled, held, back = slow[0]
     for pin in outputs:
         result["swing_mv"][pin] = abs(back["after"][pin] - toggled["after"][pin]) * 1e3
-        result["held_swing_mv"][pin] = abs(toggled["before"][pin] - held["after"][pin]) * 1e3
+        result["held_swing_mv"][pin] = abs(opened["after"][pin] - held["after"][pin]) * 1e3
     result["nominal"] = {"slew_ps": NOMINAL_SLEW / PICO, "load_ff": NOMINAL_LOAD / FEMTO}
     return result

@@ -31,12 +31,12 @@ LATCH_EVENTS = (("clock", False), ("data", True), ("clock", True), ("data", Fals
 # latch at slow the low output still moves by 2 % of its swing over the last 50 ps of a 150 ps
 # wait, so clock events wait longer than data events.
 LATCH_SETTLE = {"clock": 200e-12, "data": 150e-12}
-# divider timing run: it starts with the clock high in state 0, so the first fall toggles the
-# outputs, the rise must leave them standing and the second fall toggles them back. After a 40 ps
+# divider timing run: it starts as signoff powers a divider up, with the clock low in state 0, and
+# the outputs stand as the clock rises, toggle as it falls, stand and toggle back. After a 40 ps
 # clock edge the schematic ECL divider's outputs ring at slow with a period near 120 ps, and still
 # move by 10 mV over the last 50 ps of a 200 ps wait and by 2.6 mV of a 300 ps wait, so each event
 # waits 400 ps.
-DIVIDER_EVENTS = (("clock", False), ("clock", True), ("clock", False))
+DIVIDER_EVENTS = (("clock", True), ("clock", False), ("clock", True), ("clock", False))
 DIVIDER_SETTLE = 400e-12
 LATCH_WINDOW = 50e-12
 
@@ -174,7 +174,8 @@ def sequence_sources(latch, levels, slew):
     ramp = slew / SLEW_SPAN
     text = ""
     for role, pair in roles_of(latch).items():
-        state = role == "clock"
+        # a latch's clock starts high, so that the run begins transparent
+        state = role == "clock" and isinstance(latch, setup.Latch)
         points = [(0, state)]
         for start, (which, rises) in zip(starts, events_of(latch)):
             if which != role:
@@ -242,12 +243,11 @@ def deck(job, cell_ports, fixture, pair, levels, outputs, rate_slew=None, settle
 
 def start_state(job, pair=None, latch=None):
     """The input pairs of a run, each with whether its true pin is high at the start, where ngspice
-    solves the operating point. A divider's output pair comes last, with whether its true pin is high
-    in state 0."""
+    solves the operating point. A divider starts with its clock low, in the state of its start."""
     if isinstance(latch, setup.Divider):
         if job.kind != "sequence":
             raise RunError(f"a divider has no {job.kind} run")
-        return ((latch.clock, True), (latch.outputs, latch.high_in(latch.outputs[0], 0)))
+        return ((latch.clock, False),)
     if job.kind == "edge":
         return ((tuple(pair), not job.rising),)
     if job.kind == "rate":
@@ -264,12 +264,17 @@ def state_name(state):
     return "op_" + "_".join(f"{pair[0].lower()}_{'high' if high else 'low'}" for pair, high in state)
 
 
-def operating_point_deck(cell, cell_ports, fixture, state, levels):
+def operating_point_deck(cell, cell_ports, fixture, state, levels, held=()):
     """Text of a deck that solves the operating point of a start state and writes every node to
-    nodes.txt; levels maps each pair to its (low, high). A divider's outputs are held at their levels
-    here, so that the operating point has one solution, and each run started from it finds the state
-    that they were held in."""
+    nodes.txt; levels maps each pair to its (low, high), and held gives the (net, volts) of nets
+    that are held, ports or nets inside the cell. A divider's start nets are held here, so that the
+    operating point has one solution, and each run started from it finds the state that they were
+    held in."""
     sources = ""
+    ports = {port.upper() for port in cell_ports}
+    for net, volts in held:
+        node = net.lower() if net.upper() in ports else f"xdut.{net.lower()}"
+        sources += f"vstart_{net.lower()} {node} 0 {volts:.6f}\n"
     for pair, high in state:
         low_level, high_level = levels[pair]
         true, complement = (high_level, low_level) if high else (low_level, high_level)

@@ -163,11 +163,13 @@ class Latch:
 class Divider:
     """A static divide-by-2 with no reset: a master latch transparent while the clock is high and a
     slave latch, which drives the outputs, transparent while it is low, so the outputs toggle as the
-    clock falls. low names the output that is low at power-up, in state 0."""
+    clock falls. low names the output that is low at power-up, in state 0, and start holds the
+    (net, volts) of every net that the power-up state sets."""
     clock: tuple = ("CLK", "CLK_N")
     outputs: tuple = ("Q", "Q_N")
     states: tuple = ("IQ", "IQN")
     low: str = "Q"
+    start: tuple = ()
 
     @property
     def pairs(self):
@@ -222,8 +224,8 @@ def cell_levels(config, cell):
 
 
 def start_levels(config, cell, divider, corner):
-    """The output of a divider that is low at power-up, and the low and high levels of its outputs
-    then, from the start of its [[cell]] (or of the library), which signoff takes as state 0."""
+    """The output of a divider that is low at power-up, and the (net, volts) of every net of its
+    start in the [[cell]] (or the library), which signoff takes as state 0."""
     start = cell_entry(config, cell).get("start") or read_toml(config).get("library", {}).get("start")
     if not isinstance(start, dict) or not start:
         raise SetupError(f"{config}: cell {cell} has no start")
@@ -231,12 +233,12 @@ def start_levels(config, cell, divider, corner):
     missing = [pin for pin in divider.outputs if pin.upper() not in given]
     if missing:
         raise SetupError(f"{config}: the start of {cell} gives no level for {missing[0]}")
-    values = {pin: evaluate(given[pin.upper()], corner.names()) for pin in divider.outputs}
+    nets = tuple((str(net), evaluate(level, corner.names())) for net, level in start.items())
+    values = {pin: dict((net.upper(), volts) for net, volts in nets)[pin.upper()] for pin in divider.outputs}
     first, second = divider.outputs
     if values[first] == values[second]:
         raise SetupError(f"{config}: the start of {cell} puts {first} and {second} at one level")
-    low = first if values[first] < values[second] else second
-    return low, (min(values.values()), max(values.values()))
+    return (first if values[first] < values[second] else second), nets
 
 
 def pin_levels(levels, pin, corner):
