@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
 CONFIG := signoff/lutra.toml
 
-.PHONY: demo cells lef lef-update check-layout extract characterise views views-update test signoff check clean pdk-root wiring
+.PHONY: demo cells lef lef-update check-layout extract characterise views views-update test signoff check clean pdk-root wiring sweep
 
 # create the Python 3.11 environment once
 $(INSTALLED): pyproject.toml
@@ -82,6 +82,10 @@ wiring: $(INSTALLED) pdk-root
 	$(PYTHON) benches/ring_buf/ring.py --checkout $(WIRING_CHECKOUT) --out build/ring_buf
 	$(PYTHON) -m lutra.wiring_report --checkout $(WIRING_CHECKOUT) --ring build/ring_buf/ring.json \
 	  --before doc/reports/wiring_before.json --out doc/reports/wiring.rst
+
+# divider sweeps and sensitivity curves on the schematics, for the ECL against E2CL report
+sweep: $(INSTALLED) pdk-root
+	$(PYTHON) benches/sweep/plot.py --out build/sweep --png doc/reports/ecl_vs_e2cl_sensitivity.png
 
 # tabulate the slices from the generator's report
 define report_script
