@@ -24,7 +24,7 @@ BENCHES = {"ecl": "sweep_div2_ecl", "e2cl": "sweep_div2_e2cl"}
 CORNERS = ("tt", "slow")
 
 # curve: least dividing amplitude at each rate, searched from 1 to 800 mVppd (400 mV on each
-# clock pin, the largest clock of the datasheets) in 8 halvings of the ratio, about 2.4 % apart
+# clock pin, the largest clock of the datasheets) in 8 halvings of the ratio, about 2.6 % apart
 CURVE_GHZ = (2, 3, 4, 5, 7, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 70, 80, 90, 100)
 LEAST_MVPPD = 1
 MOST_MVPPD = 800

@@ -55,6 +55,18 @@ Each abutment array is signed off as a cell of its own, with a bench named after
 
 The extraction holds no wire resistance, so at DC an array must match three lone slices up to the load on VB, and the limits are set at 1 % of current. These benches therefore show that every slice of an array is joined and works as the lone slice does, not what the resistance of the abutted rails costs.
 
+The dividers have the benches sweep_div2_ecl and sweep_div2_e2cl. Each drives the divider with a sine clock at its own level (L1 or L2), centred 150 mV below the high level, with the real lutra_bias on VB and 10 fF on each output, and runs one ngspice process per corner through a fixed plan: 400 mVppd at 21 rates from 2 GHz to 120 GHz, 14 amplitudes from 10 mVppd to 300 mVppd at 20 GHz, and a run with both clock inputs at the middle level. Every point runs 8 settling and 16 counted input periods. `benches/sweep/sweep.py` counts the output's rising edges, each once Q - Q_N has passed +100 mV from below -100 mV, and a point divides when exactly 8 of them fall in the counted periods and each lies within a tenth of an output period of a strict half-rate grid. It prints:
+
+| figure | meaning | limit |
+| --- | --- | --- |
+| divides | 1 when every rate from 2 GHz to the binding fmax divides at 400 mVppd | 1 |
+| fmax_ghz | top of the unbroken run of dividing rates at 400 mVppd that holds 20 GHz | 30 GHz (ECL), 40 GHz (E2CL) |
+| sens_mvppd_20g | least amplitude at 20 GHz from which every larger one divides | 300 mVppd |
+| sof_ghz | self-oscillation frequency with both clock inputs at the middle level, 0 when it does not last | reported |
+| supply_ma | current in the divider's own VCC lead at 20 GHz and 400 mVppd | reported |
+
+Until their layouts are drawn the dividers are no cells of signoff/lutra.toml, so `signoff sim` can't give the benches their schematics from it. `benches/sweep/schematic.py` writes a configuration that includes signoff/lutra.toml and lists the two dividers, and runs the benches on their schematics with `signoff sim --schematic`. `make sweep` runs it at tt and slow and then the sensitivity curves of the report "ECL against E2CL dividers".
+
 The project's own layout checker, `make check-layout`, judges what signoff does not: the template's wire and via rules, the mirror symmetry of every matched pair of devices, equal drawn length of the two nets of every differential pair, the current in every wire and via against the kit's JMAX (SG13G2 Process Specification, section "Maximum Current Densities"), and the 1.44 um edge band. It reads only the GDS and the generator's description of parts, nets, currents and pairs, never the solvers. A finding fails it unless a row `check:CELL:CHECK[:NET]` of signoff/pending holds it open, and a row that holds nothing open fails it too.
 
 ## Tools
@@ -65,6 +77,7 @@ The project's own layout checker, `make check-layout`, judges what signoff does 
 | klayout (Python package) | 0.30.12 | drawing the slices with the kit's PCells |
 | ortools | 9.15.6755 | placement and routing |
 | numpy | 2.4.6 | the routing solver's clearance tables |
+| matplotlib | 3.11.2 | the sensitivity plot of the divider report |
 | psutil | 7.2.2 | read by the kit's PCell library |
 | pytest | 9.2.0 | unit tests |
 | ngspice | 45 | benches and characterisation |
@@ -94,4 +107,5 @@ The Python packages are installed into .venv by make. klayout-pex is not needed 
 | signoff | `signoff run signoff/lutra.toml`, logged to build/signoff.log |
 | check | test, cells, check-layout, extract, characterise, views and signoff in that order, each timed |
 | wiring | the ring bench on the schematics and on build/extracted, then doc/reports/wiring.rst (run after extract) |
+| sweep | the divider sweep benches on the schematics at tt and slow, and the sensitivity curves of both dividers, into build/sweep and doc/reports/ecl_vs_e2cl_sensitivity.png |
 | clean | removes build/ |
