@@ -3,12 +3,14 @@
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 from .characterise import core, latch, liberty, run
 from .characterise.run import FEMTO, PICO
 
 MADE_BY = "python -m lutra.views"
+LIMITS = Path("signoff/lutra.limits.toml")
 NOMINAL_SLEW_PS, NOMINAL_LOAD_FF = core.NOMINAL_SLEW / PICO, core.NOMINAL_LOAD / FEMTO
 CAPTURE_LOAD_FF = latch.CAPTURE_LOAD / FEMTO
 SETTLE_PS = run.DIVIDER_SETTLE / PICO
@@ -329,7 +331,27 @@ def table_rows(header, rows):
     return lines
 
 
-def datasheet(cell, results):
+def sweep_rows(limits, bench):
+    """The least fmax (GHz) and the largest sensitivity at 20 GHz (mVppd) that the specification
+    asks of a divider's sweep bench, from the limits file."""
+    path = Path(limits)
+    if not path.is_file():
+        raise ViewError(f"no limits file {path}")
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise ViewError(f"{path}: {error}") from None
+    found = {}
+    for key, figure, bound in (("fmax_ghz", "fmax_ghz", "min"), ("sens_mvppd", "sens_mvppd_20g", "max")):
+        values = [row[bound] for row in rows if row.get("figure") == f"{bench}.{figure}"
+                  and not row.get("stretch") and bound in row]
+        if len(values) != 1:
+            raise ViewError(f"{path}: expected one binding {bound} row of {bench}.{figure}, found {len(values)}")
+        found[key] = values[0]
+    return found
+
+
+def datasheet(cell, results, limits=LIMITS):
     """Datasheet text of one cell from its characterisation at every corner."""
     if cell not in DESCRIPTIONS:
         raise ViewError(f"no description of {cell}")
@@ -343,7 +365,7 @@ def datasheet(cell, results):
         raise ViewError(f"{cell}: the results are not those of a {kind}")
     try:
         if kind == "divider":
-            return divider_sheet(cell, results, summary, behaviour, corners)
+            return divider_sheet(cell, results, summary, behaviour, corners, sweep_rows(limits, SWEEP_BENCHES[cell]))
         if kind == "latch":
             return latch_sheet(cell, results, summary, behaviour, corners)
         return sheet(cell, results, summary, behaviour, corners)
@@ -530,7 +552,7 @@ def latch_sheet(cell, results, summary, behaviour, corners):
     return "\n".join(lines)
 
 
-def divider_sheet(cell, results, summary, behaviour, corners):
+def divider_sheet(cell, results, summary, behaviour, corners, speed):
     title = f"{cell} datasheet"
     clock_level, clock_expression = CLOCK_LEVELS[cell]
     lows = {results[name]["divider"]["low_at_start"] for name in corners}
@@ -599,10 +621,13 @@ def divider_sheet(cell, results, summary, behaviour, corners):
               "amplitude starves the off branch of a clock pair and lifts the off transistor's Vce toward the "
               "1.40 V limit (\"lutra-slice architecture\", section \"Stacks and headroom\"). The "
               "characterisation drives 300 mV.", "",
-              "The highest input frequency at which the divider divides, its sensitivity at 20 GHz and its "
-              f"self-oscillation frequency come from the sweep bench {bench} of the sign-off configuration, "
-              "which prints them as fmax_ghz, sens_mvppd_20g and sof_ghz at both corners. That bench is not "
-              "written yet, so this sheet gives no speed limit.", ""]
+              "Speed", "-----", "",
+              "The specification asks the divider to divide a sine clock of 400 mVppd at every frequency from "
+              f"2 GHz up to at least {speed['fmax_ghz']:g} GHz, and a 20 GHz clock from {speed['sens_mvppd']:g} "
+              "mVppd up, at both corners on the netlist that ``signoff extract`` writes. signoff measures this "
+              f"with the bench {bench}, which prints fmax_ghz, sens_mvppd_20g and the self-oscillation "
+              "frequency sof_ghz. The report \"ECL against E2CL dividers\" gives these figures on the "
+              "schematics, with the sensitivity curves.", ""]
     return "\n".join(lines)
 
 
@@ -610,6 +635,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write Verilog models and datasheets.")
     parser.add_argument("--lib", default="lib/lutra_tt.lib", help="typical Liberty for the specify delays")
     parser.add_argument("--results", default="build/characterise/results.json")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the dividers' speed rows")
     parser.add_argument("--schematics", default="cells")
     parser.add_argument("--verilog", default="build/verilog")
     parser.add_argument("--datasheets", default="build/datasheets")
@@ -629,7 +655,7 @@ def main(argv=None):
             texts[Path(args.verilog) / f"{cell}.v"] = model_of(cell, ports, found, args.lib)
             if cell not in results:
                 raise ViewError(f"{results_path} has no results for {cell}")
-            texts[Path(args.datasheets) / f"{cell}.rst"] = datasheet(cell, results[cell])
+            texts[Path(args.datasheets) / f"{cell}.rst"] = datasheet(cell, results[cell], args.limits)
     except (ViewError, liberty.LibertyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
