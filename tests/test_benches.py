@@ -344,13 +344,17 @@ def divider_run(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     out = tmp_path_factory.mktemp("sim")
-    command = ["signoff", "sim", "signoff/lutra.toml", "swing_div2_ecl", "--schematic", "--corner", "tt",
-               "--at", "temp=27", "--at", "vdd=3.6", "--out", str(out)]
+
+    # list the divider beside the sign-off configuration, as the sweep benches do before its layout
+    config = out / "dividers.toml"
+    config.write_text(load("sweep_schematic", "benches/sweep/schematic.py").config_text())
+    command = ["signoff", "sim", str(config), "swing_div2_ecl", "--schematic", "--corner", "tt",
+               "--at", "temp=27", "--at", "vdd=3.6", "--out", str(out / "run")]
     print(f"\nrunning {' '.join(command)}")
     process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(process.stdout + process.stderr)
     assert process.returncode in (0, 1), f"signoff sim exited {process.returncode}"
-    [post] = list((out / "spec" / "swing_div2_ecl").glob("*/post.log"))
+    [post] = list((out / "run" / "spec" / "swing_div2_ecl").glob("*/post.log"))
     return {name: float(value) for name, value in (line.split(" = ") for line in post.read_text().splitlines())}
 
 
