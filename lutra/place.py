@@ -1,5 +1,8 @@
 """Slot placement on CP-SAT"""
 
+import itertools
+
+import klayout.db as db
 from ortools.sat.python import cp_model
 
 from . import template
@@ -74,16 +77,60 @@ def reach(spec, device):
     return min(ends), max(ends)
 
 
+def solved_stacks(spec, table, seed=1, limit=20.0):
+    """Length and part offsets of every reused stack, from one placement of its own slice.
+
+    A stack keeps its parts' x relative to its slot and takes the shortest slot that holds them
+    about their mirror axis, or around them where its pairs share no axis. A generator named
+    twice is placed once.
+    """
+    placed, found = {}, {}
+    slot = stack_of(spec)
+    for prefix, generator in spec.solved:
+        if generator not in placed:
+            lone = generator()
+            lone.build(db.Layout(), table)
+            placed[generator] = lone, place(lone, table, seed, limit)[1]
+        lone, origins = placed[generator]
+        x = {name: units(origin[0]) for name, origin in origins.items()}
+        for stack in lone.stacks:
+            names = [name for row in stack for name in row]
+            missing = [prefix + name for name in names if prefix + name not in slot]
+            if missing:
+                raise FloorplanError(f"{spec.name}: reused parts {', '.join(missing)} are not parts of the slice")
+            index = slot[prefix + names[0]]
+            if sorted(prefix + name for name in names) != sorted(name for name, at in slot.items() if at == index):
+                raise FloorplanError(f"{spec.name}: stack {index} is not one stack of {lone.name}")
+            boxes = [lone.box(lone.device(name)) for name in names]
+            lowest = min(x[name] + units(box.left) for name, box in zip(names, boxes))
+            highest = max(x[name] + units(box.right) for name, box in zip(names, boxes))
+            axes = {x[first] + x[second] for first, second in lone.mirrored if first in names}
+            if len(axes) == 1:
+                axis = axes.pop()
+                length = max(axis - 2 * lowest, 2 * highest - axis)
+                length += (axis - length) % 2
+                lowest = (axis - length) // 2
+            else:
+                length = highest - lowest
+            found[index] = (length, {prefix + name: x[name] - lowest for name in names})
+    if found and len(found) != len(spec.stacks):
+        raise FloorplanError(f"{spec.name}: some stacks are reused and some are not")
+    return found
+
+
 def place(spec, table, seed=1, limit=20.0):
     """Order the slots and set the parts' x in one dimension; rows and heights come from the stacks.
 
     The objective is the weighted horizontal extent of every signal and bias net, then the width.
+    A slice that reuses solved stacks only orders them.
     """
     slot = stack_of(spec)
     rise = heights(spec, table)
+    reused = solved_stacks(spec, table, seed, limit)
     gap = up(table.device_gap)
     kind = {device.name: device.kind for device in spec.devices}
     band = units(template.EDGE_BAND)
+    room = units(spec.slot_room)
     step = units(template.WIDTH_STEP)
     span = units(LARGEST)
 
@@ -102,7 +149,7 @@ def place(spec, table, seed=1, limit=20.0):
 
             # columns of the terminals stay out of the edge band too
             low, high = reach(spec, device)
-            model.Add(x[device.name] + low >= band)
+            model.Add(x[device.name] + low >= band + units(spec.jog_room))
             model.Add(x[device.name] + high <= width - band)
 
         # slots in a row across the slice, each holding its parts
@@ -112,11 +159,29 @@ def place(spec, table, seed=1, limit=20.0):
             high.append(model.NewIntVar(band, span, f"hi_{index}"))
             size = model.NewIntVar(0, span, f"size_{index}")
             end = model.NewIntVar(band, span + gap, f"end_{index}")
-            model.Add(end == high[index] + gap)
+            model.Add(end == high[index] + gap + room)
             model.Add(size == end - low[index])
             intervals.append(model.NewIntervalVar(low[index], size, end, f"slot_{index}"))
             model.Add(high[index] <= width - band)
         model.AddNoOverlap(intervals)
+
+        # Reused stacks are rigid and packed from the left, so the order of every two slots sets
+        # the placement. The solver decides those orders first and proves the optimum over them.
+        if reused:
+            start = max(band, *(band + units(spec.jog_room) - offset - reach(spec, spec.device(name))[0]
+                                for _, offsets in reused.values() for name, offset in offsets.items()))
+            before = {}
+            for first, second in itertools.combinations(range(len(spec.stacks)), 2):
+                before[first, second] = model.NewBoolVar(f"before_{first}_{second}")
+                before[second, first] = before[first, second].Not()
+            for index, (length, offsets) in reused.items():
+                model.Add(high[index] == low[index] + length)
+                model.Add(low[index] == start + sum((reused[other][0] + gap + room) * before[other, index]
+                                                    for other in reused if other != index))
+                for name, offset in offsets.items():
+                    model.Add(x[name] == low[index] + offset)
+            model.AddDecisionStrategy([before[pair] for pair in itertools.combinations(range(len(spec.stacks)), 2)],
+                                      cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
         for name, index in slot.items():
             model.Add(x[name] + left[name] >= low[index])
             model.Add(x[name] + right[name] <= high[index])

@@ -11,6 +11,8 @@ from .solve import solve
 
 UNIT = template.GRID
 LAYERS = ("Metal2", "Metal3")
+# shape pairs compared at once when two groups of options are checked against each other
+CLASH_BLOCK = 4_000_000
 
 
 def units(value):
@@ -40,6 +42,21 @@ class Option:
     cost: int = 0
     ends: dict = field(default_factory=dict)
     current: dict = field(default_factory=dict)
+    far_ends: dict = field(default_factory=dict)
+
+
+@dataclass
+class Piece:
+    """The columns, pads and segments of one track of a net."""
+    track: int
+    shapes: list = field(default_factory=list)
+    pads: list = field(default_factory=list)
+    spans: dict = field(default_factory=dict)
+    column_half: dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
+    segments: list = field(default_factory=list)
+    ends: tuple = (0, 0)
+    largest: float = 0.0
 
 
 class Router:
@@ -162,21 +179,92 @@ class Router:
             found.append(offset if self.lanes[net][1] == "left" else self.width - offset)
         return found
 
-    # one net on one track
-    def option(self, net, track, jog_x=None):
+    # one net on its track, or on two joined by a bridge
+    def option(self, net, track, jog_x=None, bridge=None, terminals=None):
+        """A net's columns and track, its jog to its lane, and with a bridge (height, x) the
+        terminals of its far parts on a second track at that height, joined to the first by a
+        Metal2 column at x. Given terminals, the option routes only those, with no bridge."""
         spec = self.spec
-        points = [(point.x, point.current) for point in self.terminals.get(net, [])]
-        jog = (jog_x,) + self.lanes[net] if net in self.lanes else None
-        if jog:
-            points.append((jog[0], spec.port_current(net)))
-        points.sort()
+        if terminals is not None:
+            near, far = terminals, []
+        else:
+            near, far = self.groups(net) if bridge else (self.terminals.get(net, []), [])
+        jog = (jog_x,) + self.lanes[net] if net in self.lanes and jog_x is not None else None
 
-        # track segments sized by the current that can cross them
+        # points that are no terminal: the jog on the track, the bridge on both tracks
+        joints = {track: []}
+        links = []
+        if jog:
+            joints[track].append((jog[0], spec.port_current(net)))
+            if jog[1] != track:
+                links.append((jog[0], jog[1], spec.port_current(net), False))
+        if bridge:
+            height, x = bridge
+            current = min(sum(point.current for point in near), sum(point.current for point in far))
+            joints[track].append((x, current))
+            joints[height] = [(x, current)]
+            links.append((x, height, current, True))
+        pieces = [self.piece(net, track, near, joints[track])]
+        if bridge:
+            pieces.append(self.piece(net, height, far, joints[height]))
+        shapes = [shape for piece in pieces for shape in piece.shapes]
+        pads = [pad for piece in pieces for pad in piece.pads]
+        spans = {}
+        for piece in pieces:
+            for key, found in piece.spans.items():
+                spans.setdefault(key, []).extend(found)
+
+        # columns from the track to the lane and to the second track
+        for x, other, current, bridged in links:
+            width = units(wire_width(current))
+            pads.append(self.crossing(net, x, track, current, width, pieces[0].widths[x]))
+            pads.append(self.crossing(net, x, other, current, width, pieces[1].widths[x] if bridged else width))
+            spans.setdefault(("Metal2", 2 * x), []).append((min(other, track), max(other, track)))
+        if jog:
+            x, lane, edge = jog
+            spans.setdefault(("Metal3", 2 * lane), []).append((0, x) if edge == "left" else (x, self.width))
+
+        # crossing pads on both metals, and the track ends over the outer ones
+        crossings = self.joined(pads)
+        if len(crossings) < len({(x, y) for _, x, y, _, _ in pads}) and net in self.paired:
+            return None
+        for _, at, y, extent, height in crossings:
+            shapes += [(layer, net, at - extent // 2, y - height // 2, at + extent // 2, y + height // 2,
+                        min(extent, height)) for layer in LAYERS]
+            for piece in pieces:
+                if y != piece.track:
+                    continue
+                for x in piece.column_half:
+                    if abs(at - x) * 2 <= extent:
+                        piece.column_half[x] = max(piece.column_half[x], at + extent // 2 - x, x - at + extent // 2)
+        for piece in pieces:
+            for left, right, width in piece.segments:
+                shapes.append(("Metal3", net, left - piece.column_half[left], piece.track - width // 2,
+                               right + piece.column_half[right], piece.track + width // 2, width))
+
+        # jog and bridge columns, and the lane piece to the edge
+        for x, other, current, _ in links:
+            width = units(wire_width(current))
+            shapes.append(("Metal2", net, x - width // 2, min(other, track) - width // 2, x + width // 2,
+                           max(other, track) + width // 2, width))
+        if jog:
+            x, lane, edge = jog
+            width = units(wire_width(spec.port_current(net)))
+            left, right = (0, x + width // 2) if edge == "left" else (x - width // 2, self.width)
+            shapes.append(("Metal3", net, left, lane - width // 2, right, lane + width // 2, width))
+        option = Option((net,), shapes, crossings, {net: self.measure(net, shapes, spans)}, {net: track}, {net: 0})
+        option.ends = {net: pieces[0].ends}
+        option.far_ends = {net: pieces[1].ends} if bridge else {}
+        option.current = {net: round(max(piece.largest for piece in pieces), 4)}
+        return option
+
+    def piece(self, net, track, terminals, joints):
+        """Columns from terminals to one track, and the track's segments sized by the current that
+        can cross them; joints are further points (x, current) on the track."""
+        points = sorted([(point.x, point.current) for point in terminals] + joints)
         total = sum(current for _, current in points)
-        shapes, passed = [], 0.0
-        widths = {}
+        passed, widths, segments = 0.0, {}, []
         xs = sorted({x for x, _ in points})
-        segments = []
         largest = max(current for _, current in points)
         for index, x in enumerate(xs[:-1]):
             passed += sum(current for at, current in points if at == x)
@@ -190,53 +278,26 @@ class Router:
 
         # columns from every terminal, with their crossings; a net whose columns share one x
         # joins on Metal2 alone
-        column_half, pads, spans = {}, [], {}
+        piece = Piece(track, widths=widths, segments=segments, ends=(xs[0], xs[-1]), largest=largest)
         if len(xs) > 1:
-            spans[("Metal3", 2 * track)] = [(xs[0], xs[-1])]
-        for point in self.terminals.get(net, []):
+            piece.spans[("Metal3", 2 * track)] = [(xs[0], xs[-1])]
+        for point in terminals:
             column = self.column(net, point, track, units(wire_width(point.current)), widths[point.x])
-            shapes.append(column)
-            column_half[point.x] = max(column_half.get(point.x, 0), column[6] // 2)
+            piece.shapes.append(column)
+            piece.column_half[point.x] = max(piece.column_half.get(point.x, 0), column[6] // 2)
             if len(xs) > 1:
-                pads.append(self.crossing(net, point.x, track, point.current, column[6], widths[point.x]))
-            spans.setdefault(("Metal2", 2 * point.x), []).append(self.column_span(net, point, column, track))
-        if jog:
-            x, lane, edge = jog
-            current = spec.port_current(net)
-            width = units(wire_width(current))
-            column_half[x] = max(column_half.get(x, 0), width // 2)
-            if lane != track:
-                pads.append(self.crossing(net, x, track, current, width, widths[x]))
-                pads.append(self.crossing(net, x, lane, current, width, width))
-                spans.setdefault(("Metal2", 2 * x), []).append((min(lane, track), max(lane, track)))
-            spans.setdefault(("Metal3", 2 * lane), []).append((0, x) if edge == "left" else (x, self.width))
+                piece.pads.append(self.crossing(net, point.x, track, point.current, column[6], widths[point.x]))
+            piece.spans.setdefault(("Metal2", 2 * point.x), []).append(self.column_span(net, point, column, track))
+        for x, current in joints:
+            piece.column_half[x] = max(piece.column_half.get(x, 0), units(wire_width(current)) // 2)
+        return piece
 
-        # crossing pads on both metals, and the track ends over the outer ones
-        crossings = self.joined(pads)
-        if len(crossings) < len({(x, y) for _, x, y, _, _ in pads}) and net in self.paired:
-            return None
-        for _, at, y, extent, height in crossings:
-            shapes += [(layer, net, at - extent // 2, y - height // 2, at + extent // 2, y + height // 2,
-                        min(extent, height)) for layer in LAYERS]
-            if y == track:
-                for x in column_half:
-                    if abs(at - x) * 2 <= extent:
-                        column_half[x] = max(column_half[x], at + extent // 2 - x, x - at + extent // 2)
-        for left, right, width in segments:
-            shapes.append(("Metal3", net, left - column_half[left], track - width // 2, right + column_half[right],
-                           track + width // 2, width))
-
-        # jog from the lane, and the lane piece to the edge
-        if jog:
-            if lane != track:
-                shapes.append(("Metal2", net, x - width // 2, min(lane, track) - width // 2, x + width // 2,
-                               max(lane, track) + width // 2, width))
-            left, right = (0, x + width // 2) if edge == "left" else (x - width // 2, self.width)
-            shapes.append(("Metal3", net, left, lane - width // 2, right, lane + width // 2, width))
-        option = Option((net,), shapes, crossings, {net: self.measure(net, shapes, spans)}, {net: track}, {net: 0})
-        option.ends = {net: (xs[0], xs[-1])}
-        option.current = {net: round(largest, 4)}
-        return option
+    def groups(self, net):
+        """Terminals of a split net on its own track and on the far parts' second track."""
+        parts = set(self.spec.split.get(net, ()))
+        terminals = self.terminals.get(net, [])
+        far = [point for point in terminals if point.name.rsplit(".", 1)[0] in parts]
+        return [point for point in terminals if point not in far], far
 
     def column_span(self, net, point, column, track):
         """Heights a column counts between its joints: its terminal, its track, and the centre line
@@ -329,29 +390,30 @@ class Router:
         shapes = self.arrays(option.shapes)
         return any(len(shapes[layer]) and self.clash(shapes[layer], shapes[layer]).any() for layer in LAYERS)
 
-    def tracks(self, net):
+    def tracks(self, net, terminals=None, lane=True):
         """Candidate track heights: on the routing grid, near the net's own terminals and lane."""
         step = units(template.TRACK_STEP)
         window = units(template.ROUTE_WINDOW)
-        heights = [point.y for point in self.terminals.get(net, [])]
-        if net in self.lanes:
+        lane = lane and net in self.lanes
+        heights = [point.y for point in (self.terminals.get(net, []) if terminals is None else terminals)]
+        if lane:
             heights.append(self.lanes[net][0])
         low = max(min(heights) - window, units(template.VEE_RAIL[1]))
         high = min(max(heights) + window, units(template.VCC_RAIL[0]))
         found = list(range(-(-low // step) * step, high + 1, step))
-        if net in self.lanes and self.lanes[net][0] not in found:
+        if lane and self.lanes[net][0] not in found:
             found.append(self.lanes[net][0])
         return sorted(found)
 
     def merged_jog(self, option):
-        """True when a jog's column runs into a terminal column of its own net at another x.
+        """True when a jog's or bridge's column runs into a terminal column of its own net at another x.
 
         The two would merge on Metal2 and share their crossing, which the length of the option
         does not count, so a pair takes another jog.
         """
         columns = [shape for shape in option.shapes if shape[0] == "Metal2"]
         for net in option.nets:
-            if net not in self.lanes:
+            if net not in self.lanes and net not in self.spec.split:
                 continue
             xs = {point.x for point in self.terminals.get(net, [])}
             own = [shape for shape in columns if shape[1] == net and (shape[2] + shape[4]) // 2 in xs]
@@ -364,29 +426,92 @@ class Router:
                         return True
         return False
 
+    # a split pair: its own tracks, second tracks and the bridges between them
+    def bridged_options(self, positive, negative, jogs):
+        """Options of a split pair: the near group on its cheapest heights, each with the jog
+        nearest the edge that routes there, the far group on every height where it routes, and
+        the two bridges half a pair pitch apart between the groups, where their columns fit."""
+        pitch, step = units(template.PAIR_PITCH), units(template.BRIDGE_STEP)
+        (near_p, far_p), (near_n, far_n) = self.groups(positive), self.groups(negative)
+
+        def alone(track, jog, terminals_p, terminals_n):
+            found = (self.option(positive, track, jog[0], terminals=terminals_p),
+                     self.option(negative, track + pitch, jog[1], terminals=terminals_n))
+            if all(option and self.fits(option) for option in found):
+                return sum(option.length[net] for option, net in zip(found, (positive, negative)))
+            return None
+
+        # heights of the near group with their jog, cheapest first, and of the far group
+        mains = []
+        for track in sorted(set(self.tracks(positive, near_p)) | set(self.tracks(negative, near_n))):
+            for jog in jogs:
+                length = alone(track, jog, near_p, near_n)
+                if length is not None:
+                    mains.append((length, track, jog))
+                    break
+        seconds = []
+        for height in sorted(set(self.tracks(positive, far_p, lane=False)) | set(self.tracks(negative, far_n, lane=False))):
+            length = alone(height, (None, None), far_p, far_n)
+            if length is not None:
+                seconds.append((length, height))
+        mains = sorted(mains)[:template.BRIDGE_TRACKS[0]]
+        seconds = [height for _, height in sorted(seconds)[:template.BRIDGE_TRACKS[1]]]
+
+        # bridges between the far and the near group, the N one toward the near group
+        near_x = [point.x for point in near_p + near_n]
+        far_x = [point.x for point in far_p + far_n]
+        toward = 1 if min(near_x) > max(far_x) else -1
+        low, high = sorted((min(max(far_x), max(near_x)), max(min(far_x), min(near_x))))
+        shift, apart = toward * pitch // 2, units(template.PAIR_TO_PAIR)
+        width = units(template.BASE_WIRE)
+        found = []
+        for _, track, jog in mains:
+            for height in seconds:
+                if abs(height - track) < apart:
+                    continue
+                for x in range(-(-low // step) * step, high + 1, step):
+                    columns = [("Metal2", net, at - width // 2, min(one, other) - width // 2, at + width // 2,
+                                max(one, other) + width // 2, width)
+                               for net, at, one, other in ((positive, x, height, track),
+                                                           (negative, x + shift, height + pitch, track + pitch))]
+                    if not self.legal(Option((positive, negative), columns)):
+                        continue
+                    found.append(self.pair_option(positive, negative, track, jog,
+                                                  bridges=((height, x), (height + pitch, x + shift))))
+        return found
+
+    def fits(self, option):
+        return self.legal(option) and not self.inner_clash(option)
+
     # a pair on neighbouring tracks with equal drawn length
-    def pair_option(self, positive, negative, track, jogs=(None, None), reverse=False):
-        first = self.option(positive, track, jogs[0])
-        second = self.option(negative, track + units(template.PAIR_PITCH), jogs[1])
+    def pair_option(self, positive, negative, track, jogs=(None, None), reverse=False, bridges=(None, None)):
+        first = self.option(positive, track, jogs[0], bridges[0])
+        second = self.option(negative, track + units(template.PAIR_PITCH), jogs[1], bridges[1])
         if first is None or second is None or self.merged_jog(first) or self.merged_jog(second):
             return None
         joined = Option((positive, negative), first.shapes + second.shapes, first.crossings + second.crossings,
                         {**first.length, **second.length}, {**first.track, **second.track},
                         {positive: 0, negative: 0}, ends={**first.ends, **second.ends},
-                        current={**first.current, **second.current})
+                        current={**first.current, **second.current}, far_ends={**first.far_ends, **second.far_ends})
         short = positive if first.length[positive] < second.length[negative] else negative
         missing = abs(first.length[positive] - second.length[negative])
         if missing:
             # Lengthen the shorter net's track at its far end, away from its lane, or at its left
             # end when reversed. The stub takes the height of the track there, not of a crossing
             # pad, and adds to the run that the end already makes past the last crossing.
-            y = joined.track[short]
+            y, ends = joined.track[short], joined.ends[short]
+            toward_left = (self.spec.lane_edge(short) == "right") != reverse
+
+            # A split pair takes the stub on its second track, away from the bridge, because its
+            # own track runs where the other core's output pair must pass.
+            bridge = bridges[0] if short == positive else bridges[1]
+            if bridge:
+                y, ends = bridge[0], joined.far_ends[short]
+                toward_left = bridge[1] >= ends[1]
             tracks = [shape for shape in joined.shapes if shape[0] == "Metal3" and shape[1] == short
                       and shape[3] + shape[5] == 2 * y and shape[2] != 0 and shape[4] != self.width]
             if not tracks:
                 return None
-            toward_left = (self.spec.lane_edge(short) == "right") != reverse
-            ends = joined.ends[short]
             if toward_left:
                 edge = min(shape[2] for shape in tracks)
                 over = ends[0] - edge
@@ -434,10 +559,13 @@ def route(spec, table, width, origins, seed=1, limit=20.0):
             jogs = list(zip(router.jog_choices(positive), router.jog_choices(negative, rank=1)))
         else:
             jogs = [(None, None)]
-        options = [router.pair_option(positive, negative, track, pair) for track in heights for pair in jogs]
+        if positive in spec.split:
+            options = router.bridged_options(positive, negative, jogs)
+        else:
+            options = [router.pair_option(positive, negative, track, pair) for track in heights for pair in jogs]
 
         # a pair with no lane whose stub finds no room at its right end may take it at the left end
-        if positive not in router.lanes:
+        if positive not in router.lanes and positive not in spec.split:
             options = [option or router.pair_option(positive, negative, track, reverse=True)
                        for option, track in zip(options, heights)]
         groups.append([option for option in options
@@ -450,10 +578,11 @@ def route(spec, table, width, origins, seed=1, limit=20.0):
     for literals in chosen:
         model.AddExactlyOne(literals)
     arrays = [[router.arrays(option.shapes) for option in options] for options in groups]
+    distinct = [{layer: _distinct(found, layer) for layer in LAYERS} for found in arrays]
     for first in range(len(groups)):
         for second in range(first + 1, len(groups)):
             for layer in LAYERS:
-                _exclude(model, router, arrays[first], arrays[second], chosen[first], chosen[second], layer)
+                _exclude(model, router, distinct[first][layer], distinct[second][layer], chosen[first], chosen[second])
 
     weights = [sum(spec.weight(net) * option.length[net] for net in option.nets)
                for options in groups for option in options]
@@ -465,20 +594,46 @@ def route(spec, table, width, origins, seed=1, limit=20.0):
     return Routing(router, picked)
 
 
-def _exclude(model, router, first, second, first_literals, second_literals, layer):
-    """Forbid every pair of options of two groups whose shapes on one layer break a space rule."""
-    rows_a = [(index, shapes[layer]) for index, shapes in enumerate(first) if len(shapes[layer])]
-    rows_b = [(index, shapes[layer]) for index, shapes in enumerate(second) if len(shapes[layer])]
-    if not rows_a or not rows_b:
+def _distinct(arrays, layer):
+    """The distinct shapes of a group's options on one layer, which options hold each, and their
+    bounding box; None when no option has a shape there.
+
+    Options of one group share most of their shapes, so each distinct shape is compared once.
+    """
+    rows = [(index, shapes[layer]) for index, shapes in enumerate(arrays) if len(shapes[layer])]
+    if not rows:
+        return None
+    owners = np.concatenate([np.full(len(shapes), index) for index, shapes in rows])
+    shapes, inverse = np.unique(np.concatenate([shapes for _, shapes in rows]), axis=0, return_inverse=True)
+    held = np.zeros((len(arrays), len(shapes)), dtype=np.float32)
+    held[owners, inverse.reshape(-1)] = 1
+    box = (shapes[:, 1].min(), shapes[:, 2].min(), shapes[:, 3].max(), shapes[:, 4].max())
+    return shapes, held, box
+
+
+def _exclude(model, router, first, second, first_literals, second_literals):
+    """Forbid every pair of options of two groups whose shapes on one layer break a space rule.
+
+    first and second are the groups' distinct shapes on that layer, as _distinct gives them.
+    """
+    if first is None or second is None:
         return
-    owner_a = np.concatenate([np.full(len(shapes), index) for index, shapes in rows_a])
-    owner_b = np.concatenate([np.full(len(shapes), index) for index, shapes in rows_b])
-    clash = router.clash(np.concatenate([shapes for _, shapes in rows_a]),
-                         np.concatenate([shapes for _, shapes in rows_b]))
-    hits = np.argwhere(clash)
-    pairs = {(int(owner_a[i]), int(owner_b[j])) for i, j in hits}
-    for a, b in sorted(pairs):
-        model.AddBoolOr([first_literals[a].Not(), second_literals[b].Not()])
+    (shapes_a, held_a, box_a), (shapes_b, held_b, box_b) = first, second
+    reach = max(router._space()[:2])
+    if box_a[0] >= box_b[2] + reach or box_b[0] >= box_a[2] + reach or \
+            box_a[1] >= box_b[3] + reach or box_b[1] >= box_a[3] + reach:
+        return
+
+    # compare in blocks, to keep the clash matrices small, and carry each clash to the options
+    # that hold its two shapes
+    block = max(1, CLASH_BLOCK // len(shapes_b))
+    clashing = np.zeros((len(held_a), len(held_b)), dtype=bool)
+    for start in range(0, len(shapes_a), block):
+        clash = router.clash(shapes_a[start:start + block], shapes_b).astype(np.float32)
+        if clash.any():
+            clashing |= (held_a[:, start:start + block] @ clash @ held_b.T) > 0
+    for a, b in np.argwhere(clashing):
+        model.AddBoolOr([first_literals[int(a)].Not(), second_literals[int(b)].Not()])
 
 
 class Routing:

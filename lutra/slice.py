@@ -33,7 +33,13 @@ class Slice:
 
     Each stack is a column of rows in circuit order, listed from the bottom up, and each row
     names its parts from left to right. A port named in lanes crosses its edge at the height
-    given there instead of on the template's P or N lane.
+    given there instead of on the template's P or N lane. Each entry (prefix, generator) of
+    solved reuses a placement: the parts named prefix plus a part of that generator's slice keep,
+    within each stack, the x that placement gives them in that slice. jog_room keeps that much
+    more of the left side clear of devices, for inputs that jog from their lanes down to tracks
+    far below. A net in split runs the terminals of the parts named there on a second track,
+    joined to its own by a Metal2 column, which stands in the slot_room kept between neighbouring
+    slots.
     """
     name: str
     parts: list
@@ -48,6 +54,10 @@ class Slice:
     signal_nets: list = field(default_factory=list)
     min_width: float = 0.0
     lanes: dict = field(default_factory=dict)
+    solved: list = field(default_factory=list)
+    jog_room: float = 0.0
+    split: dict = field(default_factory=dict)
+    slot_room: float = 0.0
 
     def build(self, layout, table):
         """Make the kit devices of every part, with access metal sized for each terminal's current."""

@@ -62,6 +62,10 @@ TRACK_STEP = 0.24
 ROUTE_WINDOW = 4.8
 # jog positions tried for each port, one routing step apart from the edge band inwards
 JOG_CHOICES = 6
+# A net split over two tracks tries bridges this far apart, on as many of the cheapest heights of
+# its own track and of its second track as given here.
+BRIDGE_STEP = 0.48
+BRIDGE_TRACKS = (6, 12)
 
 # lanes: the input lane at the left edge and the output lane at the right edge share
 # these heights, so that a slice's output meets the next slice's input by abutment.

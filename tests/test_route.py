@@ -2,9 +2,11 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from lutra import template
+from lutra import route, rules, template
+from lutra.route import Router
 from lutra.slice import wire_width
 
 BUFFERS = ["lutra_buf_x1", "lutra_buf_x2"]
@@ -123,3 +125,74 @@ def test_wire_width_carries_current(current):
 def test_wire_width_without_current():
     print("check: no current gets the 0.40 um base-current wire")
     assert wire_width(0.0) == 0.40
+
+
+# exclusion of clashing options
+class Clauses:
+    """Stands in for the CP-SAT model and keeps the pairs of options it is told to exclude."""
+
+    def __init__(self):
+        self.pairs = []
+
+    def AddBoolOr(self, literals):
+        self.pairs.append(tuple(literals))
+
+
+class Literal:
+    def __init__(self, number):
+        self.number = number
+
+    def Not(self):
+        return self.number
+
+
+def groups_of_options(seed, count):
+    """Options of two groups as Metal2 boxes, many shared between the options of a group."""
+    generator = np.random.default_rng(seed)
+    shared = [("Metal2", "A", x, y, x + 80, y + 400, 80) for x, y in generator.integers(0, 3000, (20, 2))]
+    groups = []
+    for net in ("A", "B"):
+        options = []
+        for _ in range(count):
+            own = [(layer, net, *box) for layer, _, *box in
+                   (shared[index] for index in generator.choice(len(shared), 4, replace=False))]
+            x, y = generator.integers(0, 3000, 2)
+            own.append(("Metal2", net, int(x), int(y), int(x) + 80, int(y) + 80, 80))
+            options.append(own)
+        groups.append(options)
+    return groups
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_exclusion_matches_every_pair_compared(seed):
+    print(f"check: exclusion over distinct shapes forbids exactly the pairs that a full comparison finds (seed {seed})")
+    router = Router.__new__(Router)
+    router.table = rules.load()
+    router.index = {"A": 0, "B": 1}
+    first, second = groups_of_options(seed, 30)
+    arrays = [[router.arrays(option) for option in group] for group in (first, second)]
+    expected = set()
+    for a, one in enumerate(arrays[0]):
+        for b, other in enumerate(arrays[1]):
+            if router.clash(one["Metal2"], other["Metal2"]).any():
+                expected.add((a, b))
+    clauses = Clauses()
+    route._exclude(clauses, router, route._distinct(arrays[0], "Metal2"), route._distinct(arrays[1], "Metal2"),
+                   [Literal(("a", number)) for number in range(30)], [Literal(("b", number)) for number in range(30)])
+    found = {(a[1], b[1]) for a, b in clauses.pairs}
+    print(f"  {len(expected)} of 900 pairs clash")
+    assert 0 < len(expected) < 900
+    assert found == expected and len(clauses.pairs) == len(found)
+
+
+def test_exclusion_of_far_groups_is_empty():
+    print("check: two groups whose shapes stand far apart exclude nothing")
+    router = Router.__new__(Router)
+    router.table = rules.load()
+    router.index = {"A": 0, "B": 1}
+    near = [[router.arrays([("Metal3", "A", 0, 0, 100, 100, 100)])]]
+    far = [[router.arrays([("Metal3", "B", 5000, 0, 5100, 100, 100)])]]
+    clauses = Clauses()
+    route._exclude(clauses, router, route._distinct(near[0], "Metal3"), route._distinct(far[0], "Metal3"),
+                   [Literal(0)], [Literal(0)])
+    assert clauses.pairs == []
