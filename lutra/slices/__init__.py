@@ -1,6 +1,6 @@
 """Slice generators"""
 
-from . import bias, buf, ef, gap, latch, tail
+from . import bias, buf, div2, ef, gap, latch, tail
 
 SLICES = {
     "lutra_bias": bias.lutra_bias,
@@ -12,4 +12,6 @@ SLICES = {
     "lutra_ef2": ef.lutra_ef2,
     "lutra_latch_ecl": latch.lutra_latch_ecl,
     "lutra_latch_e2cl": latch.lutra_latch_e2cl,
+    "lutra_div2_ecl": div2.lutra_div2_ecl,
+    "lutra_div2_e2cl": div2.lutra_div2_e2cl,
 }
