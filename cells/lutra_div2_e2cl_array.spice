@@ -1,0 +1,6 @@
+* lutra_div2_e2cl between two mirror images of itself
+.subckt lutra_div2_e2cl_array CLK1 CLK1_N Q0 Q0_N VB VCC VEE
+XLEFT CLK CLK_N Q0 Q0_N VB VCC VEE lutra_div2_e2cl
+XMIDDLE CLK CLK_N Q1 Q1_N VB VCC VEE lutra_div2_e2cl
+XRIGHT CLK1 CLK1_N Q1 Q1_N VB VCC VEE lutra_div2_e2cl
+.ends lutra_div2_e2cl_array
