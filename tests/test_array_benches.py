@@ -47,10 +47,18 @@ def edited(text, edits):
 
 # benches and rows
 def test_every_array_has_a_bench_with_rows():
-    print("check: every array [[cell]] names a [[bench]] whose deck instantiates the array and has own rows")
+    print("check: every array [[cell]] names a [[bench]] whose deck instantiates the array and has own rows, "
+          "unless signoff/pending holds its bench open")
     benches = {bench["name"]: bench for bench in CONFIG["bench"]}
-    arrays = [cell for cell in CONFIG["cell"] if cell["name"].endswith("_array")]
+    pending = (ROOT / "signoff/pending").read_text()
+    held = {cell["name"] for cell in CONFIG["cell"] if cell["name"].endswith("_array")
+            and re.search(rf"^lutra:logic:{cell['name']}/bench\s", pending, re.M)}
+    arrays = [cell for cell in CONFIG["cell"] if cell["name"].endswith("_array") and cell["name"] not in held]
+    print(f"  held open: {', '.join(sorted(held))}")
     assert len(arrays) == 9
+    assert held == {"lutra_div2_ecl_array", "lutra_div2_e2cl_array", "lutra_ef1_div2_ecl_array",
+                    "lutra_ef2_div2_e2cl_array"}
+    assert not any(cell["bench"] in benches for cell in CONFIG["cell"] if cell["name"] in held)
     for cell in arrays:
         bench = benches[cell["bench"]]
         deck = (ROOT / bench["deck"]).read_text()
