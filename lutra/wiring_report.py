@@ -12,12 +12,17 @@ from . import wiring
 from .slices import SLICES as GENERATORS
 
 LATCHES = ("lutra_latch_ecl", "lutra_latch_e2cl")
-SLICES = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2", *LATCHES)
+DIVIDERS = ("lutra_div2_ecl", "lutra_div2_e2cl")
+SLICES = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2", "lutra_ef1", "lutra_ef2", *LATCHES,
+          *DIVIDERS)
 # the cells that every recorded run must hold; slices drawn later are absent from older runs
 RECORDED = ("lutra_bias", "lutra_tail", "lutra_gap", "lutra_buf_x1", "lutra_buf_x2")
 BUFFERS = ("lutra_buf_x1", "lutra_buf_x2")
 RING_CELLS = ("lutra_bias", "lutra_buf_x1")
-BUDGETS = {"ratio": 1.5, "effective_ff": 8.5, "area_um2": 1000.0}
+BUDGETS = {"ratio": 1.5, "effective_ff": 8.5, "clock_ff": 14.0, "area_um2": 1000.0}
+# a divider's clock nets feed both latches and have a budget of their own
+CLOCKS = ("CLK", "CLK_N")
+MASTER_OUTPUTS = ("MQ", "MQ_N")
 HAND_FACTOR = 0.69
 HAND_WINDOW = (0.6, 1.6)
 EXTRACT = "signoff extract signoff/lutra.toml"
@@ -79,6 +84,11 @@ def met(value, budget):
     return "met" if value <= budget else "not met"
 
 
+def budget(cell, net):
+    """Effective wiring budget of a signal net: the clock budget for a divider's clock nets."""
+    return BUDGETS["clock_ff"] if cell in DIVIDERS and net in CLOCKS else BUDGETS["effective_ff"]
+
+
 def latch_nets(reader, cell, netlist):
     """Figures of every signal net that the generator names, inner nets included, in its order."""
     nets = {}
@@ -129,6 +139,7 @@ def measure(checkout, ring_file, command=REPORT):
         cells[cell] = {"width_um": field(entry, "width_um", f"build/report.json {cell}"),
                        "area_um2": field(entry, "area_um2", f"build/report.json {cell}"), "nets": nets}
     latches = {cell: latch_nets(readers[cell], cell, netlists[cell]) for cell in LATCHES}
+    dividers = {cell: latch_nets(readers[cell], cell, netlists[cell]) for cell in DIVIDERS}
     loads = {}
     for cell in BUFFERS:
         load = wiring.output_load(readers[cell])
@@ -156,7 +167,7 @@ def measure(checkout, ring_file, command=REPORT):
     return {"made_by": f"{command}, on build/ of commit {commit} (make cells, then {EXTRACT} with {EXTRACTOR}) "
                        f"and on the {RING} result of that build",
             "command": command, "commit": commit, "extract": f"{EXTRACT} with {EXTRACTOR}", "ring_command": RING,
-            "cells": cells, "latches": latches, "output_load": loads, "ring": ring_figures,
+            "cells": cells, "latches": latches, "dividers": dividers, "output_load": loads, "ring": ring_figures,
             "hand_check": {key: round(value, 4) for key, value in check.items()}}
 
 
@@ -170,17 +181,18 @@ def check_record(record, name):
         for key in ("width_um", "area_um2", "nets"):
             field(entry, key, f"{name} {cell}")
 
-    # check the latch nets of a run that has them
-    latches = record.get("latches", {})
-    if not isinstance(latches, dict):
-        raise ReportError(f"{name} latches is not a table of cells")
-    for cell in LATCHES:
-        if cell in latches:
-            nets = latches[cell]
-            if not isinstance(nets, dict) or not nets:
-                raise ReportError(f"{name} latches {cell} holds no nets")
-            for net, figures in nets.items():
-                field(figures, "effective", f"{name} {cell} net {net}")
+    # check the latch and divider nets of a run that has them
+    for key, group in (("latches", LATCHES), ("dividers", DIVIDERS)):
+        found = record.get(key, {})
+        if not isinstance(found, dict):
+            raise ReportError(f"{name} {key} is not a table of cells")
+        for cell in group:
+            if cell in found:
+                nets = found[cell]
+                if not isinstance(nets, dict) or not nets:
+                    raise ReportError(f"{name} {key} {cell} holds no nets")
+                for net, figures in nets.items():
+                    field(figures, "effective", f"{name} {cell} net {net}")
     for cell in BUFFERS:
         for key in ("output", "input", "ground_ff", "p_to_n_ff", "effective_ff"):
             field(field(record["output_load"], cell, f"{name} output_load"), key, f"{name} {cell} output load")
@@ -229,6 +241,16 @@ def latch_table(record):
                  f"{number(BUDGETS['effective_ff'], 1)} fF budget"), rows)
 
 
+def divider_table(record):
+    rows = []
+    for cell in DIVIDERS:
+        for net, figures in record["dividers"][cell].items():
+            rows.append((cell, net, *(number(figures[key]) for key in ("total", "ground", "p_to_n", "effective")),
+                         number(budget(cell, net), 1), met(figures["effective"], budget(cell, net))))
+    return grid(("slice", "net", "total (fF)", "to ground (fF)", "P-to-N (fF)", "effective (fF)",
+                 "budget (fF)", "verdict"), rows)
+
+
 def largest_latch_net(record, cell):
     """Budget cell of a latch's largest net, for a run that may predate the latch or its inner nets."""
     if cell not in record.get("latches", {}):
@@ -237,9 +259,30 @@ def largest_latch_net(record, cell):
     return f"{number(value)} {net} ({met(value, BUDGETS['effective_ff'])})"
 
 
+def largest_divider_net(record, cell, clocks):
+    """Budget cell of a divider's largest clock net, or of its largest other signal net."""
+    if cell not in record.get("dividers", {}):
+        return "not drawn" if cell not in record["cells"] else "inner nets not recorded"
+    nets = {net: figures for net, figures in record["dividers"][cell].items() if (net in CLOCKS) == clocks}
+    net, value = worst_net(nets)
+    return f"{number(value)} {net} ({met(value, budget(cell, net))})"
+
+
 def over_budget(record):
-    return [(cell, net) for cell in LATCHES for net, figures in record["latches"][cell].items()
-            if met(figures["effective"], BUDGETS["effective_ff"]) != "met"]
+    found = [(cell, net) for cell in LATCHES for net, figures in record["latches"][cell].items()
+             if met(figures["effective"], BUDGETS["effective_ff"]) != "met"]
+    return found + [(cell, net) for cell in DIVIDERS for net, figures in record["dividers"][cell].items()
+                    if met(figures["effective"], budget(cell, net)) != "met"]
+
+
+def verdict(record, key, cells):
+    """The sentence under a table of nets: which of them are over their budget."""
+    over = [(cell, net) for cell, net in over_budget(record) if cell in cells]
+    count = sum(len(record[key][cell]) for cell in cells)
+    if not over:
+        return paragraph("Every net is within its budget.")
+    return paragraph(f"{len(over)} of {count} nets {'is' if len(over) == 1 else 'are'} over the budget: "
+                     f"{spoken([f'{net} of {cell}' for cell, net in over])}.")
 
 
 def write(before, after):
@@ -277,7 +320,8 @@ def write(before, after):
         "budget\", at tt on the extracted netlists. The output load is the effective wiring of one buffer output net plus "
         "the input net of the next slice, here a slice of the same kind. It is worked out for both "
         "polarities, and the table gives the larger with the nets that make it. For a latch the table gives "
-        "the signal net with the most effective wiring.")
+        "the signal net with the most effective wiring, and for a divider its clock net and its other "
+        "signal net with the most.")
     rows = [("ring stage delay, extracted over schematic", f"at most {BUDGETS['ratio']}",
              *(f"{record['ring']['ratio']:.2f} ({met(record['ring']['ratio'], BUDGETS['ratio'])})"
                for _, record in runs))]
@@ -289,6 +333,11 @@ def write(before, after):
     for cell in LATCHES:
         rows.append((f"{cell} largest signal net (fF)", f"at most {BUDGETS['effective_ff']}",
                      *(largest_latch_net(record, cell) for _, record in runs)))
+    for cell in DIVIDERS:
+        rows.append((f"{cell} largest clock net (fF)", f"at most {number(BUDGETS['clock_ff'], 1)}",
+                     *(largest_divider_net(record, cell, True) for _, record in runs)))
+        rows.append((f"{cell} largest other signal net (fF)", f"at most {BUDGETS['effective_ff']}",
+                     *(largest_divider_net(record, cell, False) for _, record in runs)))
     rows.append(("lutra_buf_x1 area (um2)", f"at most {number(BUDGETS['area_um2'], 0)}",
                  *(f"{number(area)} ({met(area, BUDGETS['area_um2'])})"
                    for area in (record["cells"]["lutra_buf_x1"]["area_um2"] for _, record in runs))))
@@ -314,7 +363,7 @@ def write(before, after):
         "Signal nets are the ports other than VCC, VEE and VB. "
         + (f"{' and '.join(silent)} {'has' if len(silent) == 1 else 'have'} none. " if silent else "")
         + "Each slice is extracted alone, so the wiring between abutted slices is not included. "
-        "The inner signal nets of the latches are given in the next section.")
+        "The inner signal nets of the latches and the dividers are given in the next two sections.")
     for name, record in runs:
         lines += [f"{name.capitalize()}, commit {record['commit']}:", ""]
         lines += net_table(record)
@@ -337,15 +386,29 @@ def write(before, after):
         + inner + ". "
         "The report is not written when an extracted latch lacks one of these nets. A net over the budget "
         "is marked not met and does not stop the report, because it stands as an open item of sign-off "
-        "with its measured value. The clock nets of a divider, which feed two latches, have a budget of "
-        "their own and are not covered here.")
-    over = over_budget(after)
+        "with its measured value. The dividers are given in the next section.")
     lines += [f"After, commit {after['commit']}:", ""]
     lines += latch_table(after)
-    count = sum(len(nets) for nets in after["latches"].values())
-    lines += paragraph(f"{len(over)} of {count} nets {'is' if len(over) == 1 else 'are'} over the budget: "
-                       f"{spoken([f'{net} of {cell}' for cell, net in over])}." if over
-                       else "Every net is within the budget.")
+    lines += verdict(after, "latches", LATCHES)
+
+    # divider nets
+    lines += ["Divider signal nets", "-------------------", ""]
+    inner = ""
+    for cell in DIVIDERS:
+        nets = [net for net in after["dividers"][cell] if net not in after["cells"][cell]["nets"]
+                and net not in MASTER_OUTPUTS]
+        if nets:
+            inner += f" In {cell} the inner nets are {spoken(nets)}."
+    lines += paragraph(
+        f"A divider places two latch cores, the master M and the slave S. Its clock nets CLK and CLK_N "
+        f"feed both latches and must carry at most {number(BUDGETS['clock_ff'], 1)} fF of effective wiring. "
+        f"Every other signal net that the generator marks, the ports Q and Q_N, which the slave drives and the "
+        f"master takes back, the master's outputs MQ and MQ_N, and the inner nets of both cores, must carry "
+        f"at most {BUDGETS['effective_ff']} fF." + inner + " As for the latches, the report is not written "
+        "when one of these nets is missing, and a net over its budget is marked not met.")
+    lines += [f"After, commit {after['commit']}:", ""]
+    lines += divider_table(after)
+    lines += verdict(after, "dividers", DIVIDERS)
 
     # ring
     lines += ["Ring oscillator", "---------------", ""]
@@ -401,7 +464,7 @@ def main(argv=None):
     over = over_budget(after)
     print(f"wrote {args.out}: ring ratio {after['ring']['ratio']:.2f}, "
           f"lutra_buf_x1 output load {after['output_load']['lutra_buf_x1']['effective_ff']:.2f} fF, "
-          f"{len(over)} latch nets over {BUDGETS['effective_ff']} fF"
+          f"{len(over)} latch and divider nets over their budgets"
           + (f" ({', '.join(f'{cell} {net}' for cell, net in over)})" if over else ""))
     return 0
 

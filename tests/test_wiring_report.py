@@ -16,7 +16,8 @@ from lutra.slices import SLICES
 NETLISTS = {"lutra_bias": "wiring_bias.spice", "lutra_tail": "wiring_tail.spice", "lutra_gap": "wiring_gap.spice",
             "lutra_buf_x1": "wiring_buffer.spice", "lutra_buf_x2": "wiring_buffer.spice",
             "lutra_ef1": "wiring_buffer.spice", "lutra_ef2": "wiring_buffer.spice",
-            "lutra_latch_ecl": "wiring_latch_ecl.spice", "lutra_latch_e2cl": "wiring_latch_e2cl.spice"}
+            "lutra_latch_ecl": "wiring_latch_ecl.spice", "lutra_latch_e2cl": "wiring_latch_e2cl.spice",
+            "lutra_div2_ecl": "wiring_div2_ecl.spice", "lutra_div2_e2cl": "wiring_div2_e2cl.spice"}
 R_LOAD = 300.0
 C_EFF = 15.5
 
@@ -242,7 +243,7 @@ def test_latch_nets_either_side_of_the_budget(checkout):
     nets = record["latches"]["lutra_latch_e2cl"]
     assert nets["Q"]["effective"] == pytest.approx(8.49)
     assert nets["Q_N"]["effective"] == pytest.approx(8.51)
-    assert report.over_budget(record) == [("lutra_latch_e2cl", "Q_N")]
+    assert [pair for pair in report.over_budget(record) if pair[0] in report.LATCHES] == [("lutra_latch_e2cl", "Q_N")]
     text = report.write(record, record)
     print(text[text.index("Latch signal nets"):text.index("Ring oscillator")])
     assert latch_row(text, "lutra_latch_e2cl", "Q").endswith("  met")
@@ -275,7 +276,7 @@ def test_missing_inner_net_fails(checkout, net):
     assert f"no net {net.upper()}" in fails(lambda: report.measure(folder, ring))
 
 
-@pytest.mark.parametrize("cell", report.LATCHES)
+@pytest.mark.parametrize("cell", report.LATCHES + report.DIVIDERS)
 def test_missing_latch_netlist_fails(checkout, cell):
     print(f"check: a build without the extracted {cell} stops")
     folder, ring = checkout
@@ -325,4 +326,88 @@ def test_garbled_latch_record_fails(checkout, garble):
         del record["latches"]["lutra_latch_e2cl"]["DF"]["effective"]
     else:
         record["latches"] = ["lutra_latch_e2cl"]
+    fails(lambda: report.check_record(record, "before"))
+
+
+# divider signal nets
+def test_divider_budget_of_each_net():
+    print("check: a divider's CLK and CLK_N are held to 14 fF, its other nets and every latch net to 8.5 fF")
+    assert report.budget("lutra_div2_ecl", "CLK") == report.budget("lutra_div2_e2cl", "CLK_N") == 14.0
+    assert report.budget("lutra_div2_ecl", "Q") == report.budget("lutra_div2_e2cl", "MQ_N") == 8.5
+    assert report.budget("lutra_latch_ecl", "CLK") == 8.5
+
+
+def test_divider_nets_either_side_of_their_budgets(checkout):
+    print("check: CLK at 13.99 fF and Q at 8.50 fF are met, CLK_N at 14.01 fF and Q_N at 8.51 fF are not")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    nets = record["dividers"]["lutra_div2_ecl"]
+    assert [nets[net]["effective"] for net in ("CLK", "CLK_N", "Q", "Q_N")] == pytest.approx([13.99, 14.01, 8.5, 8.51])
+    assert [pair for pair in report.over_budget(record) if pair[0] in report.DIVIDERS] == \
+        [("lutra_div2_ecl", "CLK_N"), ("lutra_div2_ecl", "Q_N")]
+    text = report.write(record, record)
+    print(text[text.index("Divider signal nets"):text.index("Ring oscillator")])
+    for net, verdict in (("CLK", ["14.0", "met"]), ("CLK_N", ["14.0", "not", "met"]), ("Q", ["8.5", "met"]),
+                         ("Q_N", ["8.5", "not", "met"])):
+        assert latch_row(text, "lutra_div2_ecl", net).split()[-len(verdict):] == verdict
+    prose = " ".join(text.split())
+    assert "2 of 24 nets are over the budget: CLK_N of lutra_div2_ecl and Q_N of lutra_div2_ecl." in prose
+    assert "In lutra_div2_e2cl the inner nets are MX, MX_N, MDF, MDF_N, MQF, MQF_N, SX, SX_N, SDF, SDF_N, SQF and SQF_N." in prose
+
+
+def test_divider_nets_follow_the_generator(checkout):
+    print("check: every signal net of each divider generator is tabulated, in its order")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    for cell in report.DIVIDERS:
+        assert list(record["dividers"][cell]) == SLICES[cell]().signal_nets
+    assert list(record["dividers"]["lutra_div2_ecl"]) == ["CLK", "CLK_N", "Q", "Q_N", "MQ", "MQ_N"]
+
+
+@pytest.mark.parametrize("clocks, first, second, largest", [
+    (True, 13.0, 14.5, "14.50 CLK_N (not met)"), (True, 14.5, 13.0, "14.50 CLK (not met)"),
+    (False, 8.0, 9.0, "9.00 MQ (not met)"), (False, 9.0, 8.0, "9.00 Q (not met)")])
+def test_largest_divider_net_either_order(clocks, first, second, largest):
+    print(f"check: the {'clock' if clocks else 'other'} budget row of a divider takes the larger of "
+          f"{first} and {second} fF: {largest}")
+    names = ("CLK", "CLK_N") if clocks else ("Q", "MQ")
+    nets = {"CLK": {"effective": 1.0}, "CLK_N": {"effective": 1.0}, "Q": {"effective": 1.0}, "MQ": {"effective": 1.0}}
+    nets[names[0]]["effective"], nets[names[1]]["effective"] = first, second
+    record = {"cells": {"lutra_div2_ecl": {}}, "dividers": {"lutra_div2_ecl": nets}}
+    assert report.largest_divider_net(record, "lutra_div2_ecl", clocks) == largest
+
+
+def test_missing_divider_inner_net_fails(checkout):
+    print("check: an E2CL divider netlist without SQF_N stops and names the net")
+    folder, ring = checkout
+    path = folder / "build" / "extracted" / "lutra_div2_e2cl.spice"
+    path.write_text(re.sub(r"\bsqf_n\b", "net_9_9_9", path.read_text()))
+    assert "no net SQF_N" in fails(lambda: report.measure(folder, ring))
+
+
+def test_before_record_without_dividers(checkout):
+    print("check: a run recorded before the dividers were drawn reads, and the report marks them not drawn")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    before = json.loads(json.dumps(record))
+    for cell in report.DIVIDERS:
+        del before["cells"][cell]
+    del before["dividers"]
+    report.check_record(before, "before")
+    text = report.write(before, record)
+    row = next(line for line in text.splitlines() if line.startswith("lutra_div2_ecl largest clock net"))
+    assert "not drawn" in row and "14.01 CLK_N (not met)" in row
+
+
+@pytest.mark.parametrize("garble", ["empty", "no effective", "not a table"])
+def test_garbled_divider_record_fails(checkout, garble):
+    print(f"check: a recorded run whose divider nets are {garble} stops")
+    folder, ring = checkout
+    record = report.measure(folder, ring)
+    if garble == "empty":
+        record["dividers"]["lutra_div2_ecl"] = {}
+    elif garble == "no effective":
+        del record["dividers"]["lutra_div2_e2cl"]["MDF"]["effective"]
+    else:
+        record["dividers"] = ["lutra_div2_ecl"]
     fails(lambda: report.check_record(record, "before"))
