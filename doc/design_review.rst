@@ -172,6 +172,9 @@ Findings of the signal-core review
        binds, the patched layouts leave the loads' axis 5.09 um
        (lutra_latch_ecl) and 11.22 um (lutra_latch_e2cl) off the clock
        pair's, and the checker reports both (tests/test_latch_slices.py).
+       The dividers take each stack from the lone latch's placement, so the
+       fault moves them too, and the checker reports symmetry on both
+       (tests/test_div2_slices.py).
    * - R13
      - With 6 fF of wiring per node the ring runs at 1.34 to 1.52 times the
        schematic ring, depending on how much of the wiring is P-to-N
@@ -194,10 +197,15 @@ Findings of the signal-core review
        their x in one dimension, and a divider that reuses one solved latch
        core twice.
      - lutra/place.py places every slice on slots, and every solver run
-       ends OPTIMAL. The latches are generated from one latch core that a
-       divider can place twice; lutra_latch_e2cl (26 devices) places OPTIMAL
-       in 0.56 deterministic units and routes OPTIMAL. The dividers are
-       pending as ``todo:lutra_div2_ecl`` and ``todo:lutra_div2_e2cl``.
+       ends OPTIMAL. The dividers place the latch core twice through
+       ``latch.core`` and keep, within each stack, the placement of the lone
+       latch, so the solver only orders the stacks. Placed freely, the two
+       ECL cores were not proved in 20 deterministic units (FEASIBLE), and
+       the six E2CL stacks were not either when each kept its lone
+       placement but could stand anywhere. Packed from the left, both
+       dividers place OPTIMAL in under 0.1 deterministic units
+       (lutra_div2_e2cl, 52 devices: 0.024 and 0.007 for the two passes) and
+       route OPTIMAL, by the solver's own statistics in one build of both.
    * - R15
      - With thirty lutra_tail on VB, QA of lutra_bias saturates, QH reaches
        Vce 2.87 V and forward Vbc +0.91 V, and a tail current moves by up to

@@ -50,6 +50,13 @@ x. Its objective is the estimated capacitance of every net, weighted by class
 (signal nets 100, common-emitter nodes 10, bias and supply nets 1), and after
 that the slice width.
 
+A divider places the latch core twice, as the master and the slave. Each of
+its stacks keeps the x of its parts from the placement of the lone latch, so
+the solver only orders the stacks. They are packed from the left, and the order
+of every two stacks is its only choice, which it proves OPTIMAL in well under
+a deterministic second where a free placement of both cores is not proved in
+20.
+
 Rows stand on each other from the bottom of the device zone. Two npn13G2
 abut, because their pSD outlines merge, unless the generator sets a part
 apart: it then stands at least pSD.b clear of its left neighbour. The latches
@@ -72,6 +79,18 @@ two shapes, the wide-metal rule included, and minimises the weighted wire
 length with the same class weights as the placement. Via2 arrays fill the
 square where a column meets its track, or a pad where the current needs more
 cuts (see Current density).
+
+A net can also take some of its terminals on a second track, joined to its
+own by a Metal2 column (a bridge). The ECL divider needs this because the
+collectors of a core leave room for one pair of tracks between the emitter
+plates and the loads, and its two output pairs (Q and MQ) each run over their
+own core's collectors and also reach the data bases in the middle of the
+other core. Each of them takes those bases on a second track, and the
+placement keeps 3.36 um between the two cores for the four bridges, which
+stand half a pair pitch apart. The router tries bridges on a 0.48 um grid
+between the two groups of terminals, on the six cheapest heights of the own
+track and the twelve cheapest of the second. The equal-length stub of a
+bridged pair goes on its second track, at the end away from the bridge.
 
 Rails, VB and ring
 ------------------
@@ -220,6 +239,12 @@ jogs and stubs must pass the other's tracks. The latches take D at 28.56 and
 with CLK at 14.40 and 15.84 (lutra_latch_e2cl), and keep Q and Q_N on the
 template's output lanes. A slice that abuts a latch's inputs must use the
 same heights.
+
+The dividers take CLK and CLK_N on the template's lanes, where the follower
+that clocks them (lutra_ef1 or lutra_ef2) leaves, and give Q and Q_N on the
+output lanes. CLK must jog from its lane down to the clock pairs, about 10 um
+in lutra_div2_ecl and 17 um in lutra_div2_e2cl, so the placement keeps a further
+2.88 um beside the left edge band clear of devices for the two jog columns.
 
 A port net runs on its lane from the side edge to its jog. There a Metal2
 column, with a Via2 array at each end, takes it to the net's own track. The
