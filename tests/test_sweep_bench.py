@@ -452,10 +452,9 @@ def test_schematic_config_adds_only_missing_cells(tmp_path):
     names = set(config["library"]["cells"]) | {cell["name"] for cell in config.get("cell", [])}
     assert [cell["name"] for cell in listed] == [cell for cell in schematic.DIVIDERS if cell not in names]
 
-    # a configuration that lists the ECL divider already
-    path = ROOT / "signoff" / "lutra.toml"
+    # a configuration that lists the ECL divider alone
     copy = tmp_path / "lutra.toml"
-    copy.write_text(path.read_text() + '\n[[cell]]\nname = "lutra_div2_ecl"\n')
+    copy.write_text('[library]\ncells = ["lutra_buf_x1"]\n\n[[cell]]\nname = "lutra_div2_ecl"\n')
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(schematic, "ROOT", tmp_path)
         listed = tomllib.loads(schematic.config_text(copy)).get("cell", [])
