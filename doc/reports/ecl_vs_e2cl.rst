@@ -11,14 +11,13 @@ L2, 11 mA in all. In the kit the clock of either divider comes from an emitter
 follower slice and is never amplified, so the amplitude at the divider is the
 amplitude at the kit's input.
 
-Every figure in this report is made on the schematics by one run of
-``make sweep`` at commit 159700c, which calls::
+The table "Extracted dividers" comes from the sign-off benches on the extracted
+dividers. Every other figure in this report is made on the schematics by one
+run of ``make sweep`` at commit 159700c, which calls::
 
     .venv/bin/python benches/sweep/plot.py --out build/sweep --png doc/reports/ecl_vs_e2cl_sensitivity.png
 
-It took 13 minutes of wall time on three workers (34 CPU-minutes). The
-extracted figures come when the divider layouts are drawn, because signoff
-then runs the same benches on the netlist that ``signoff extract`` writes.
+It took 13 minutes of wall time on three workers (34 CPU-minutes).
 
 Bench
 -----
@@ -93,6 +92,36 @@ again from signoff's deck with a time step of 0.2 ps in place of 5 ps, gave
 the same edges within 1.5 ps. The curves below show that 2 GHz
 needs 406 mVppd to 570 mVppd, so the dividers need a larger or steeper clock at
 low rates than the 400 mVppd that the sweep applies.
+
+Extracted dividers
+------------------
+
+The same benches ran on the netlists that ``signoff extract`` writes from the
+drawn dividers, in ``signoff run signoff/lutra.toml --only spec`` on commit
+880cec2 (the figures are those of its post logs, with 10 fF on each output as
+above and the extracted lutra_bias on VB).
+
+=============================  ======  ========  =======  =========  ===============
+figure                         ECL tt  ECL slow  E2CL tt  E2CL slow  row
+=============================  ======  ========  =======  =========  ===============
+divides (2 GHz to fmax row)    1       1         1        0          1
+fmax (GHz)                     60      40        50       35         30 ECL, 40 E2CL
+self-oscillation (GHz)         19.04   13.43     15.23    10.57      reported
+sensitivity at 20 GHz (mVppd)  70      50        60       20         300 at most
+supply current (mA)            2.988   2.108     11.005   8.944
+power (mW)                     10.76   7.21      39.62    30.59
+fmax per power (GHz/mW)        5.58    5.55      1.26     1.14
+=============================  ======  ========  =======  =========  ===============
+
+The wiring of the drawn dividers costs about a third of the schematic fmax and
+self-oscillation frequency. The ECL divider meets its rows at both corners.
+The E2CL divider divides up to 35 GHz at slow and misses its 40 GHz row there,
+and so its divides row too, while its nets between the two cores carry 14 fF
+to 21 fF and its clock nets about 18 fF of effective wiring against budgets of
+8.5 fF and 14 fF (report "Wiring capacitance and ring delay", section "Divider
+signal nets"). On the extracted dividers the 2 GHz point divides at both
+corners, so the runt pulses described above appear on the schematics only.
+The sensitivity curves below are not yet run on the extracted dividers.
 
 Sensitivity curves
 ------------------
