@@ -55,9 +55,8 @@ def test_every_array_has_a_bench_with_rows():
             and re.search(rf"^lutra:logic:{cell['name']}/bench\s", pending, re.M)}
     arrays = [cell for cell in CONFIG["cell"] if cell["name"].endswith("_array") and cell["name"] not in held]
     print(f"  held open: {', '.join(sorted(held))}")
-    assert len(arrays) == 9
-    assert held == {"lutra_div2_ecl_array", "lutra_div2_e2cl_array", "lutra_ef1_div2_ecl_array",
-                    "lutra_ef2_div2_e2cl_array"}
+    assert len(arrays) == 11
+    assert held == {"lutra_div2_ecl_array", "lutra_div2_e2cl_array"}
     assert not any(cell["bench"] in benches for cell in CONFIG["cell"] if cell["name"] in held)
     for cell in arrays:
         bench = benches[cell["bench"]]
@@ -215,6 +214,92 @@ def test_garbled_signal_log_fails(logs, tmp_path, capsys, kind, edit, what):
     path = tmp_path / "run.log"
     path.write_text(text)
     failed_main(array, [kind, str(path)], capsys)
+
+
+# a follower clocking a divider
+def test_chain_from_log(logs):
+    print("check: the case gives least swing 298 mV, level 1 mV, clock 1 mV, supply 0.2 % of 5.01 mA")
+    assert array.figures(logs["chain"], "chain") == pytest.approx({
+        "swing_min_mv": 298.0, "level_error_mv": 1.0, "clock_error_mv": 1.0, "supply_error_pct": 0.2,
+        "supply_ma": 5.01})
+
+
+def test_every_chain_row_reads_its_figure():
+    print("check: each chain bench has a row for every figure that the script prints, with the array rows' limits")
+    for stem in ("ef1_div2_ecl", "ef2_div2_e2cl"):
+        bench = f"array_{stem}"
+        rows = {ROWS[name]["figure"].split(".")[1]: ROWS[name] for name in ROWS
+                if ROWS[name]["figure"].startswith(f"{bench}.")}
+        print(f"  {bench}: {', '.join(sorted(rows))}")
+        assert set(rows) == {"swing_min_mv", "level_error_mv", "clock_error_mv", "supply_error_pct"}
+        assert (rows["swing_min_mv"]["min"], rows["swing_min_mv"]["max"]) == (250, 360)
+        assert rows["level_error_mv"]["max"] == rows["clock_error_mv"]["max"] == 3
+        assert rows["supply_error_pct"]["max"] == 1
+
+
+@pytest.mark.parametrize("state, name, value, swing", [
+    ("h1", "v(q)", 3.5489, 248.9), ("h0", "v(q_n)", 3.5489, 248.9),
+    ("l1", "v(q)", 3.5489, 248.9), ("l0", "v(q_n)", 3.5529, 250.9)])
+def test_chain_swing_past_its_limit_at_either_clock(logs, state, name, value, swing):
+    print(f"check: {name} at {value} V in state {state} gives a least swing of {swing} mV")
+    values = array.figures(set_value(logs["chain"], state, f"{name}[last]", value), "chain")
+    assert values["swing_min_mv"] == pytest.approx(swing)
+    met = limit("ef1_div2_ecl_array_swing", "min") <= values["swing_min_mv"]
+    assert met == (swing >= 250)
+
+
+@pytest.mark.parametrize("array_value, lone_value", [(3.3031, 3.3), (3.3, 3.3031)])
+def test_chain_level_just_past_its_limit_in_both_orders(logs, array_value, lone_value):
+    print(f"check: Q at {array_value} V against the lone Q at {lone_value} V in state l0 fails the level row")
+    text = edited(logs["chain"], [("l0", "v(q)[last]", array_value), ("l0", "v(ql)[last]", lone_value)])
+    values = array.figures(text, "chain")
+    assert values["level_error_mv"] == pytest.approx(3.1)
+    assert values["level_error_mv"] > limit("ef1_div2_ecl_array_level")
+
+
+@pytest.mark.parametrize("state, name, value, error", [
+    ("h1", "v(xdut.clk_n)[last]", 2.4559, 2.9), ("l0", "v(clkl)[last]", 2.4561, 3.1)])
+def test_chain_clock_either_side_of_its_limit(logs, state, name, value, error):
+    print(f"check: {name} at {value} V in state {state} gives a clock error of {error} mV")
+    values = array.figures(set_value(logs["chain"], state, name, value), "chain")
+    assert values["clock_error_mv"] == pytest.approx(error)
+    assert (values["clock_error_mv"] > limit("ef1_div2_ecl_array_clock")) == (error > 3)
+
+
+@pytest.mark.parametrize("first, second", [(5.0551e-3, 5.01e-3), (5.01e-3, 4.9449e-3)])
+def test_chain_supply_just_past_its_limit_in_either_state(logs, first, second):
+    print(f"check: supplies of {first} A in h1 and {second} A in l1 against the lone 5 mA give 1.1 %, past the row")
+    text = edited(logs["chain"], [("h1", "i(vsup)[last]", first), ("l1", "i(vsup)[last]", second)])
+    values = array.figures(text, "chain")
+    assert values["supply_error_pct"] == pytest.approx(1.102, abs=1e-3)
+    assert values["supply_error_pct"] > limit("ef1_div2_ecl_array_supply")
+
+
+def test_a_chain_whose_divider_never_holds_fails(logs):
+    print("check: a divider that falls back to one state whatever was set fails swing and level")
+    text = edited(logs["chain"], [("h1", "v(q)[last]", 3.3), ("h1", "v(q_n)[last]", 3.6),
+                                  ("l1", "v(q)[last]", 3.3), ("l1", "v(q_n)[last]", 3.6)])
+    values = array.figures(text, "chain")
+    print(f"  {values}")
+    assert values["swing_min_mv"] < limit("ef1_div2_ecl_array_swing", "min")
+    assert values["level_error_mv"] > limit("ef1_div2_ecl_array_level")
+
+
+@pytest.mark.parametrize("edit, what", [
+    (lambda text: text.replace("state l1\n", "state lx\n"), "no state l1"),
+    (lambda text: dropped(text, "h0", "v(xdut.clk)[last]"), "a missing clock at the joint"),
+    (lambda text: set_value(text, "l0", "v(q)[last]", "3.3e+0x"), "a value that is not a number"),
+    (lambda text: set_value(text, "h1", "i(vsup1)[last]", "0"), "a lone pair that draws nothing"),
+    (lambda text: text.replace("state h1\n", "state h0\n"), "a state printed twice"),
+    (lambda text: "", "an empty log"),
+])
+def test_garbled_chain_log_fails(logs, tmp_path, capsys, edit, what):
+    print(f"check: a chain log with {what} stops")
+    text = edit(logs["chain"])
+    stops(array.ArrayError, lambda: array.figures(text, "chain"))
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    failed_main(array, ["chain", str(path)], capsys)
 
 
 # tail array

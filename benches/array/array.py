@@ -15,7 +15,13 @@ import printed  # noqa: E402
 IN_PHASE = ("hh", "ll")
 OPPOSED = ("hl", "lh")
 SIGNAL_STATES = IN_PHASE + OPPOSED
-KINDS = ("cml", "follower", "tail", "bias")
+KINDS = ("cml", "follower", "tail", "bias", "chain")
+
+# A chain's states are named by the clock level and the value of Q that was set, h for high and
+# l for low; its deck prints each figure at the last point of a DC sweep.
+CHAIN_STATES = ("h0", "h1", "l0", "l1")
+CHAIN_NAMES = tuple(f"{name}[last]" for name in (
+    "v(q)", "v(q_n)", "v(ql)", "v(ql_n)", "v(xdut.clk)", "v(xdut.clk_n)", "v(clkl)", "v(clkl_n)", "i(vsup)", "i(vsup1)"))
 
 TAIL_NAMES = ("i(vt0)", "i(vt)", "i(vtl)")
 TRIMS = ("0", "up", "down")
@@ -41,6 +47,13 @@ def read_signal(text, net="y"):
 def read_tail(text):
     """Return {name: value} printed after the 'state op' marker."""
     return printed.read_states(text, ("op",), TAIL_NAMES, ArrayError)["op"]
+
+
+def read_chain(text):
+    """Return {state: {name: value}} of the four states of a chain, names without their [last]."""
+    states = printed.read_states(text, CHAIN_STATES, CHAIN_NAMES, ArrayError)
+    return {state: {name[:-len("[last]")]: value for name, value in values.items()} for state, values in states.items()
+            if state in CHAIN_STATES}
 
 
 def read_bias(text):
@@ -144,6 +157,24 @@ def bias_figures(states):
     }
 
 
+def chain_figures(states):
+    """The divider's outputs and clock in a chain against the lone pair, with Q held low and high
+    at either clock level, and the chain's supply against the lone pair's."""
+    swings = []
+    for clock in "hl":
+        high, low = states[f"{clock}1"], states[f"{clock}0"]
+        swings += [high["v(q)"] - low["v(q)"], low["v(q_n)"] - high["v(q_n)"]]
+    return {
+        "swing_min_mv": 1e3 * min(swings),
+        "level_error_mv": 1e3 * max(abs(values[array] - values[lone]) for values in states.values()
+                                    for array, lone in (("v(q)", "v(ql)"), ("v(q_n)", "v(ql_n)"))),
+        "clock_error_mv": 1e3 * max(abs(values[array] - values[lone]) for values in states.values()
+                                    for array, lone in (("v(xdut.clk)", "v(clkl)"), ("v(xdut.clk_n)", "v(clkl_n)"))),
+        "supply_error_pct": supply_error(states, CHAIN_STATES, count=1),
+        "supply_ma": 1e3 * max(values["i(vsup)"] for values in states.values()),
+    }
+
+
 def figures(text, kind, net="y"):
     if kind == "cml":
         return signal_figures(read_signal(text, net), net, cml=True)
@@ -153,12 +184,15 @@ def figures(text, kind, net="y"):
         return tail_figures(read_tail(text))
     if kind == "bias":
         return bias_figures(read_bias(text))
+    if kind == "chain":
+        return chain_figures(read_chain(text))
     raise ArrayError(f"unknown kind {kind!r}; the kinds are {', '.join(KINDS)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of an abutment array from the log of its deck.")
-    parser.add_argument("kind", choices=KINDS, help="cml and follower arrays, lutra_tail_array or lutra_bias_array")
+    parser.add_argument("kind", choices=KINDS,
+                        help="cml and follower arrays, lutra_tail_array, lutra_bias_array, or a follower clocking a divider")
     parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--net", default="y", help="stem of the output nets of a signal deck (default: y)")
     args = parser.parse_args(argv)

@@ -47,15 +47,16 @@ Each abutment array is signed off as a cell of its own, with a bench named after
 
 | figure | benches | meaning | limit |
 | --- | --- | --- | --- |
-| swing_min_mv | signal arrays | least single-ended swing of the four array outputs, in phase | 250 mV to 360 mV |
-| level_error_mv | signal arrays | largest difference of an output level from the lone slice's | 3 mV |
+| swing_min_mv | signal arrays, chains | least single-ended swing of the four array outputs, in phase, or of a chain's two outputs in both states | 250 mV to 360 mV |
+| level_error_mv | signal arrays, chains | largest difference of an output level from the lone slice's | 3 mV |
+| clock_error_mv | chains | largest difference of the divider's clock at the joint from the lone follower's output | 3 mV |
 | joined_error_mv | signal arrays | difference of the joined outputs when driven against each other | 3 mV |
 | share_error_pct | CML arrays, array_tail | largest difference of one slice's swing or tail current from a third of the array's | 1 % |
-| supply_error_pct | all but array_tail | array supply against three lone slices | 1 % |
+| supply_error_pct | all but array_tail | array supply against three lone slices, or a chain's against the lone pair | 1 % |
 | tail_error_pct | array_tail, array_bias | largest difference of a tail from the lone slice's | 1 % |
 | vb_error_mv | array_bias | VB against the lone lutra_bias, also at IREF trims of +20 % and -20 % | 2.5 mV |
 
-The arrays of the dividers, each divider between two mirror images of itself and each follower clocking its divider by abutment (lutra_ef1_div2_ecl_array, lutra_ef2_div2_e2cl_array), are checked by drc and lvs, and their benches stand in signoff/pending.
+The arrays of the dividers are each divider between two mirror images of itself and each follower clocking its divider by abutment (lutra_ef1_div2_ecl_array, lutra_ef2_div2_e2cl_array). A divider keeps its state at DC, so the benches of the two chains set it by pulling one output down by 1 mA in a DC sweep and letting go: Q of the slave while CLK is high and MQ of the master while CLK is low. The chain's outputs and the clock at the joint must then match a lone follower clocking a lone divider. The mirror arrays of the dividers are checked by drc and lvs, and their benches stand in signoff/pending.
 
 The extraction holds no wire resistance, so at DC an array must match three lone slices up to the load on VB, and the limits are set at 1 % of current. These benches therefore show that every slice of an array is joined and works as the lone slice does, not what the resistance of the abutted rails costs.
 
