@@ -191,7 +191,7 @@ class Router:
             near, far = self.groups(net) if bridge else (self.terminals.get(net, []), [])
         jog = (jog_x,) + self.lanes[net] if net in self.lanes and jog_x is not None else None
 
-        # points that are no terminal: the jog on the track, the bridge on both tracks
+        # add the jog to the track and the bridge to both tracks as points that are no terminal
         joints = {track: []}
         links = []
         if jog:
@@ -214,7 +214,7 @@ class Router:
             for key, found in piece.spans.items():
                 spans.setdefault(key, []).extend(found)
 
-        # columns from the track to the lane and to the second track
+        # join the track to the lane and to the second track
         for x, other, current, bridged in links:
             width = units(wire_width(current))
             pads.append(self.crossing(net, x, track, current, width, pieces[0].widths[x]))
@@ -242,7 +242,7 @@ class Router:
                 shapes.append(("Metal3", net, left - piece.column_half[left], piece.track - width // 2,
                                right + piece.column_half[right], piece.track + width // 2, width))
 
-        # jog and bridge columns, and the lane piece to the edge
+        # draw the jog and bridge columns, and the lane piece to the edge
         for x, other, current, _ in links:
             width = units(wire_width(current))
             shapes.append(("Metal2", net, x - width // 2, min(other, track) - width // 2, x + width // 2,
@@ -441,7 +441,7 @@ class Router:
                 return sum(option.length[net] for option, net in zip(found, (positive, negative)))
             return None
 
-        # heights of the near group with their jog, cheapest first, and of the far group
+        # rank the heights of the near group, each with its jog, and of the far group
         mains = []
         for track in sorted(set(self.tracks(positive, near_p)) | set(self.tracks(negative, near_n))):
             for jog in jogs:
@@ -457,7 +457,7 @@ class Router:
         mains = sorted(mains)[:template.BRIDGE_TRACKS[0]]
         seconds = [height for _, height in sorted(seconds)[:template.BRIDGE_TRACKS[1]]]
 
-        # bridges between the far and the near group, the N one toward the near group
+        # try bridges between the far and the near group, the N one toward the near group
         near_x = [point.x for point in near_p + near_n]
         far_x = [point.x for point in far_p + far_n]
         toward = 1 if min(near_x) > max(far_x) else -1

@@ -25,7 +25,7 @@ def _divider(name, style, lone, bridged):
     master = latch.core(style, "M", MASTER)
     slave = latch.core(style, "S", SLAVE)
 
-    # pairs and signal nets; each core's data pair is the other core's output pair
+    # name each pair once, since a core's data pair is the other core's output pair
     pairs = [("CLK", "CLK_N"), ("Q", "Q_N"), ("MQ", "MQ_N")]
     pairs += [pair for pair in master.pairs + slave.pairs if not set(pair) & set(OUTER)]
     signal = list(OUTER) + [net for net in master.signal_nets + slave.signal_nets if net not in OUTER]
