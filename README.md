@@ -33,15 +33,15 @@ make check
 
 `make demo` is the main job. It creates a Python 3.11 environment in .venv, installs the package with its pinned dependencies, generates every slice and array into build/ and writes a table of the slices to build/report.md.
 
-`make check` is the test command. It runs the unit tests, generates the cells, checks their layout, extracts them, characterises the buffers, followers and latches, writes their views and runs `signoff run signoff/lutra.toml`, and it fails when signoff ends on SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through .ci/run.
+`make check` is the test command. It runs the unit tests, generates the cells, checks their layout, extracts them, characterises the buffers, followers, latches and dividers, writes their views and runs `signoff run signoff/lutra.toml`, and it fails when signoff ends on SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through .ci/run.
 
 ## Views
 
-lutra_buf_x1, lutra_buf_x2, lutra_ef1, lutra_ef2, lutra_latch_ecl and lutra_latch_e2cl ship with Liberty at tt and slow (lib/lutra_tt.lib, lib/lutra_slow.lib), a Verilog model (verilog/) and a datasheet (doc/datasheets/). `make characterise` runs `python -m lutra.characterise` on the netlists that `signoff extract` writes, with the extracted lutra_bias on VB, with every independent run in parallel and one ngspice thread each. The operating point of each input state is solved once, and every run that starts in that state takes it as its nodeset, because a cold operating point of the extracted E2CL latch needs gmin stepping and costs more than the transient. Every output pin is measured single-ended at 50 % of its own swing, with its own rise and fall tables over five input slews and five loads, and the input capacitance is the charge over the swing. A latch has CLK-to-Q and D-to-Q tables from one timing run per grid point, and setup and hold tables over three slews of CLK and of D at 2 fF, the load at which signoff checks them. Each setup and hold pair comes from one bisection of the data-to-clock time. `make views` writes the Verilog models (specify delays from the typical Liberty) and the datasheets into build/, and `make views-update` copies the built Liberty, Verilog and datasheets over the committed ones once you have read the diff. signoff compares the committed views with the built ones on every run.
+lutra_buf_x1, lutra_buf_x2, lutra_ef1, lutra_ef2, lutra_latch_ecl, lutra_latch_e2cl, lutra_div2_ecl and lutra_div2_e2cl ship with Liberty at tt and slow (lib/lutra_tt.lib, lib/lutra_slow.lib), a Verilog model (verilog/) and a datasheet (doc/datasheets/). `make characterise` runs `python -m lutra.characterise` on the netlists that `signoff extract` writes, with the extracted lutra_bias on VB, with every independent run in parallel and one ngspice thread each. The operating point of each input state is solved once, and every run that starts in that state takes it as its nodeset, because a cold operating point of the extracted E2CL latch needs gmin stepping and costs more than the transient. Every output pin is measured single-ended at 50 % of its own swing, with its own rise and fall tables over five input slews and five loads, and the input capacitance is the charge over the swing. A latch has CLK-to-Q and D-to-Q tables from one timing run per grid point, and setup and hold tables over three slews of CLK and of D at 2 fF, the load at which signoff checks them. Each setup and hold pair comes from one bisection of the data-to-clock time. A divider is an ff group clocked on !CLK whose next state is IQN, with a CLK-to-Q table of each output from one timing run per grid point. That run starts as signoff powers the divider up, with CLK low in the state that `start` declares in signoff/lutra.toml and Liberty calls state 0, and lets CLK rise, fall, rise and fall 400 ps apart, so each output rises and falls once. Its operating point is solved with the start nets held, because with the clock alone either state or the balanced point is a solution. The npn13G2 model heats itself with a thermal time constant of a few nanoseconds, so the delays depend on the clock's history. From this start the tables lie within 0.9 ps of the delays that signoff's arcs check simulates with the clock 2 ns apart (lutra_div2_ecl at slow, the worst), whereas tables taken after CLK had stood high were up to 1.4 ps slower than signoff's. `make views` writes the Verilog models (specify delays from the typical Liberty) and the datasheets into build/, and `make views-update` copies the built Liberty, Verilog and datasheets over the committed ones once you have read the diff. signoff compares the committed views with the built ones on every run.
 
 ## Sign-off
 
-The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1, dcop_buf_x2, dcop_ef1, dcop_ef2, dcop_latch_ecl and dcop_latch_e2cl: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. A latch's stored state is reached as a sequence of drives in one DC sweep: the value is written while the clock is high, the clock falls, and D may then turn against it, and the outputs must end on the value written. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, swing_ef1, swing_ef2, swing_latch_ecl, swing_latch_e2cl, tail and bias hold the swing, mirror-ratio and start-up rows, the latches in their two stored states with D against the value held. The faults bias_ratio_doubled (both swing_max rows), ef_output_cut (lvs, and the swing rows when the schematic is cut too) and latch_inputs_swapped (lvs, and logic when the schematic is swapped too) must be caught. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
+The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1, dcop_buf_x2, dcop_ef1, dcop_ef2, dcop_latch_ecl, dcop_latch_e2cl, dcop_div2_ecl and dcop_div2_e2cl: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. A latch's stored state is reached as a sequence of drives in one DC sweep: the value is written while the clock is high, the clock falls, and D may then turn against it, and the outputs must end on the value written. A divider's state is written by holding Q and Q_N at a value and releasing them (`Q=open`), after which they must keep the value that they were last held at: with CLK high the slave holds it, and with CLK low, which is reached while the outputs are still held, the slave passes on the master's value. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, swing_ef1, swing_ef2, swing_latch_ecl, swing_latch_e2cl, swing_div2_ecl, swing_div2_e2cl, tail and bias hold the swing, mirror-ratio and start-up rows, the latches in their two stored states with D against the value held, and the dividers with Q high held by the slave and Q low passed on from the master. The faults bias_ratio_doubled (both swing_max rows), ef_output_cut (lvs, and the swing rows when the schematic is cut too) and latch_inputs_swapped (lvs, and logic when the schematic is swapped too) must be caught. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
 
 Each abutment array is signed off as a cell of its own, with a bench named after it (array_bias, array_tail, array_buf_x1 and so on) that runs the extracted array beside a lone slice, each on its own lutra_bias, at DC at tt and slow. The nets that abutment joins inside an array are no ports of it, so the decks drive them by their names inside the array (xdut.a, xdut.d, xdut.t). The signal arrays are solved with the joined outputs of the middle and right slices driven in phase and against each other, which gives each slice's own swing. `benches/array/array.py` prints these figures:
 
