@@ -385,7 +385,9 @@ Cases from the second review
        tail and buffer slices".
      - ``todo:case:iref_trim_mixed``, ``todo:case:bias_trim``
    * - Fixed vbe_ef at the range points
-     - Not built yet. The dcop and swing benches come with characterisation.
+     - Open. The latch and divider dcop and swing benches take CLK from
+       vbe_ef. Through lutra_ef1 and lutra_ef2 both break forward Vbc at
+       +20 % of trim at hbt wcs with res bcs, 0 C, 3.42 V.
      - ``todo:case:vbe_ef_range``
    * - Forward Vbc of the output buffer with an AC-coupled load
      - Not built yet. It comes with lutra_ch_buf.

@@ -102,7 +102,8 @@ substrate.
 
 The tail-bias line VB has its own Metal3 track, 0.96 um wide with its centre at
 5.76, across the full width. Every tail of every slice takes its base voltage
-from it.
+from it. VB joins slices only by abutment and takes no capacitor, because added
+capacitance on VB can make the loop of lutra_bias oscillate.
 
 The ptap1 substrate ring is 0.96 um wide (pSD, Activ, Cont and Metal1), runs
 along all four edges and is tied to VEE. Its bottom segment lies under the VEE

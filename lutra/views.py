@@ -543,7 +543,10 @@ def latch_sheet(cell, results, summary, behaviour, corners):
               f"tables hold {search['load_ff']:g} fF on each output, the lightest load of the delay "
               "tables, at which signoff checks them. The rows with "
               f"{loaded:g} fF give the same figures at a load nearer to that of a latch input with its "
-              "wiring, and a timing budget should take the larger setup of the two.",
+              "wiring. Both rows hold for complementary 10 ps edges on D and CLK. With D from a real "
+              "lutra_buf_x1, whose pins rise and fall at different rates, setup from D's own 50 % point is "
+              "longer than either row, so a timing budget takes setup from a run with the real driver and "
+              "load.",
               "", "The differential crossing is reported only and is never written into Liberty.", "",
               f"The clock must not swing more than {LARGEST_INPUT_MV} mV single-ended, because a larger "
               "amplitude starves the off branch of the clock pair and lifts the off transistor's Vce "
@@ -627,7 +630,12 @@ def divider_sheet(cell, results, summary, behaviour, corners, speed):
               "mVppd up, at both corners on the netlist that ``signoff extract`` writes. signoff measures this "
               f"with the bench {bench}, which prints fmax_ghz, sens_mvppd_20g and the self-oscillation "
               "frequency sof_ghz. The report \"ECL against E2CL dividers\" gives these figures on the "
-              "schematics, with the sensitivity curves.", ""]
+              "schematics, with the sensitivity curves.", "",
+              "The divider divides a sine clock from 2 GHz up at tt and slow. A slower sine, or a square "
+              "clock with slow edges, leaves both latches partly open long enough for the pair to "
+              "self-oscillate, and the outputs then toggle more than once per clock period; at 2 GHz this "
+              "is also seen at the fast corner at 0 C and with device mismatch. A slow clock must be given "
+              "fast edges before the follower.", ""]
     return "\n".join(lines)
 
 

@@ -120,7 +120,8 @@ and so its divides row too, while its nets between the two cores carry 14 fF
 to 21 fF and its clock nets about 18 fF of effective wiring against budgets of
 8.5 fF and 14 fF (report "Wiring capacitance and ring delay", section "Divider
 signal nets"). On the extracted dividers the 2 GHz point divides at both
-corners, so the runt pulses described above appear on the schematics only.
+corners, but the extracted dividers show them too, below 2 GHz, and at 2 GHz
+at the fast corner at 0 C.
 The sensitivity curves below are not yet run on the extracted dividers.
 
 Sensitivity curves

@@ -491,7 +491,9 @@ Open items
   op failed" when run through lutra.dcop without start values. The signoff
   dcop benches of the latches may meet the same failure.
 * The E2CL divider divides at 40 GHz at slow with one 10 GHz step to spare, on
-  the schematic and with ideal clock drive. Its rate through lutra_ef2 and with
-  extracted wiring is not known (todo:case:ef2_rate_slow).
+  the schematic and with ideal clock drive. With extracted wiring it misses
+  40 GHz at slow (lutra:spec:div2_e2cl_fmax). Clocked through the real
+  lutra_ef2, the divider misses 40 GHz at slow by more than with the ideal sine
+  (todo:case:ef2_rate_slow).
 * The swing of the E2CL latch at slow is 266 mV, 16 mV above the 250 mV
   bound, and the static swing rows at the range points were not run here.

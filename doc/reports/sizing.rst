@@ -380,9 +380,9 @@ Loop response
 
 Runs ``step_1`` and ``step_30`` (deck ``step.cir``) put 10 pF on VB and step
 the trim from 0 to +20 % and back with 10 ns edges, at every corner, both
-temperature ends and both supply ends. VB moves by 43 mV to 54 mV and
-overshoots by 1.4 % to 2.7 % of the step, with one tail and with thirty, so
-the loop is well damped. No compensation capacitor is needed on G.
+temperature ends and both supply ends. These runs carry 10 pF on VB, which no
+cell or top level has, and steps too slow to excite the loop, so they do not
+show the damping of the loop as drawn.
 
 Alternatives
 ~~~~~~~~~~~~

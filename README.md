@@ -6,7 +6,7 @@ These slices exist now:
 
 | cell | function | current at tt | signal ports |
 | --- | --- | --- | --- |
-| lutra_bias | Vbe-referenced current and its mirror, whose base line VB is driven by a beta-helper follower, all on a rail three diodes above VEE so that no node moves with VCC; it drives thirty tails | 0.5 mA reference | IREF |
+| lutra_bias | Vbe-referenced current and its mirror, whose base line VB is driven by a beta-helper follower, all on a rail three diodes above VEE so that no node moves with VCC; it drives thirty tails with nothing on VB but the abutted slices; a capacitor on VB, or VB routed beyond abutment, can make its loop oscillate | 0.5 mA reference | IREF |
 | lutra_tail | tail current source with rppd degeneration and two headroom diodes | 1.0 mA | T |
 | lutra_gap | empty spacer that separates slices which must not connect | none | none |
 | lutra_buf_x1 | CML buffer and inverter with rsil loads | 1.0 mA | A A_N Y Y_N |
@@ -41,7 +41,7 @@ lutra_buf_x1, lutra_buf_x2, lutra_ef1, lutra_ef2, lutra_latch_ecl, lutra_latch_e
 
 ## Sign-off
 
-The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1, dcop_buf_x2, dcop_ef1, dcop_ef2, dcop_latch_ecl, dcop_latch_e2cl, dcop_div2_ecl and dcop_div2_e2cl: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. A latch's stored state is reached as a sequence of drives in one DC sweep: the value is written while the clock is high, the clock falls, and D may then turn against it, and the outputs must end on the value written. A divider's state is written by holding Q and Q_N at a value and releasing them (`Q=open`), after which they must keep the value that they were last held at: with CLK high the slave holds it, and with CLK low, which is reached while the outputs are still held, the slave passes on the master's value. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, swing_ef1, swing_ef2, swing_latch_ecl, swing_latch_e2cl, swing_div2_ecl, swing_div2_e2cl, tail and bias hold the swing, mirror-ratio and start-up rows, the latches in their two stored states with D against the value held, and the dividers with Q high held by the slave and Q low passed on from the master. The faults bias_ratio_doubled (both swing_max rows), ef_output_cut (lvs, and the swing rows when the schematic is cut too) and latch_inputs_swapped (lvs, and logic when the schematic is swapped too) must be caught. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
+The project is judged by `signoff`, which must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off. The DC operating-point test `python -m lutra.dcop` runs as the benches dcop_bias, dcop_tail, dcop_buf_x1, dcop_buf_x2, dcop_ef1, dcop_ef2, dcop_latch_ecl, dcop_latch_e2cl, dcop_div2_ecl and dcop_div2_e2cl: it holds every npn13G2 of a cell to the limits of Vce, Vbc and Ic per Nx in every static logic state, at the four range points and the two mixed pairings of the corner, at IREF trims of -20 %, 0 and +20 %. The latches and dividers take CLK at levels from vbe_ef; clocked through lutra_ef1 and lutra_ef2 they break the forward-Vbc limit at +20 % of trim at hbt wcs with res bcs, 0 C, 3.42 V (todo:case:vbe_ef_range). A latch's stored state is reached as a sequence of drives in one DC sweep: the value is written while the clock is high, the clock falls, and D may then turn against it, and the outputs must end on the value written. A divider's state is written by holding Q and Q_N at a value and releasing them (`Q=open`), after which they must keep the value that they were last held at: with CLK high the slave holds it, and with CLK low, which is reached while the outputs are still held, the slave passes on the master's value. You can run it alone on any netlist with `--bench` to have it judged against the limits file. The benches swing_buf_x1, swing_buf_x2, swing_ef1, swing_ef2, swing_latch_ecl, swing_latch_e2cl, swing_div2_ecl, swing_div2_e2cl, tail and bias hold the swing, mirror-ratio and start-up rows, the latches in their two stored states with D against the value held, and the dividers with Q high held by the slave and Q low passed on from the master. The faults bias_ratio_doubled (both swing_max rows), ef_output_cut (lvs, and the swing rows when the schematic is cut too) and latch_inputs_swapped (lvs, and logic when the schematic is swapped too) must be caught. Besides the rows of the specification, signoff/lutra.toml holds the speed budget of the signal core: its bench `ring_buf` runs a ring of five lutra_buf_x1 on the schematics and on the extracted netlist at tt, and two rows hold the ratio of their stage delays to 1.5 and the effective wiring of an output plus the next input to 8.5 fF. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while signoff/pending holds a row.
 
 Each abutment array is signed off as a cell of its own, with a bench named after it (array_bias, array_tail, array_buf_x1 and so on) that runs the extracted array beside a lone slice, each on its own lutra_bias, at DC at tt and slow. The nets that abutment joins inside an array are no ports of it, so the decks drive them by their names inside the array (xdut.a, xdut.d, xdut.t). The signal arrays are solved with the joined outputs of the middle and right slices driven in phase and against each other, which gives each slice's own swing. `benches/array/array.py` prints these figures:
 
