@@ -543,10 +543,10 @@ def latch_sheet(cell, results, summary, behaviour, corners):
               f"tables hold {search['load_ff']:g} fF on each output, the lightest load of the delay "
               "tables, at which signoff checks them. The rows with "
               f"{loaded:g} fF give the same figures at a load nearer to that of a latch input with its "
-              "wiring. Both rows hold for complementary 10 ps edges on D and CLK. With D from a real "
-              "lutra_buf_x1, whose pins rise and fall at different rates, setup from D's own 50 % point is "
-              "longer than either row, so a timing budget takes setup from a run with the real driver and "
-              "load.",
+              f"wiring. Both rows hold for complementary {NOMINAL_SLEW_PS:g} ps edges on D and CLK. With D "
+              "from a real lutra_buf_x1, whose pins rise and fall at different rates, setup from D's own "
+              "50 % point is longer than either row, so a timing budget takes setup from a run with the real "
+              "driver and load.",
               "", "The differential crossing is reported only and is never written into Liberty.", "",
               f"The clock must not swing more than {LARGEST_INPUT_MV} mV single-ended, because a larger "
               "amplitude starves the off branch of the clock pair and lifts the off transistor's Vce "
